@@ -1,0 +1,26 @@
+* ============================================================================
+* sokvar.spice  Sokvar bandgap reference macro
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Macro with both loops open for stability benches
+* ----------------------------------------------------------------------------
+* gl_ea is the EA's output and gl the core's gate line; vfb is the buffer's
+* inverting input. sokvar below closes both.
+.subckt sokvar_open vdd vss pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl_ea vfb
+Xctrl    vdd vss pd tmux_en tmux_sel1 tmux_sel0 pd_b tg0 tg1 tg2 tg3
++        tgb0 tgb1 tgb2 tgb3 idle sokvar_ctrl
+Xstartup vdd vss gl pd pd_b pbias nbias sokvar_startup
+Xcore    vdd vss gl va vb vbg vbe ve2 sokvar_core
+Xea      vdd vss va vb gl_ea pbias pd pd_b sokvar_ea
+Xbuffer  vdd vss vbg vfb vref nbias pd pd_b sokvar_buffer
+Xtmux    vdd vss vref vbe ve2 atest tg0 tg1 tg2 tg3 tgb0 tgb1 tgb2 tgb3 idle
++        sokvar_tmux
+.ends sokvar_open
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+.subckt sokvar vdd vss pd tmux_en tmux_sel1 tmux_sel0 vref atest
+Xmacro vdd vss pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl vref sokvar_open
+.ends sokvar

@@ -1,0 +1,54 @@
+* ============================================================================
+* sokvar_buffer.spice  Unity-gain reference output buffer
+* ============================================================================
+
+.subckt sokvar_buffer vdd vss vbg vfb vref nbias pd pd_b
+
+* ----------------------------------------------------------------------------
+* Tail, 4 x 1 uA from nbias
+* ----------------------------------------------------------------------------
+XMT1 tail nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ copy of the bias diode
+XMT2 tail nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMT3 tail nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMT4 tail nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* ----------------------------------------------------------------------------
+* Input pair and mirror
+* ----------------------------------------------------------------------------
+XM1  mirror vfb tail vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ strong inversion for slew, W*L for offset
+XM2  o1     vbg tail vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XM3  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ low VSG for slow_cold headroom
+XM4  o1     mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+
+* ----------------------------------------------------------------------------
+* Output stage, 8 uA
+* ----------------------------------------------------------------------------
+XMO1 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ mirror density, no systematic offset
+XMO2 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMO3 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMO4 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMS1 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ copy of the bias diode
+XMS2 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS3 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS4 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS5 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS6 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS7 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS8 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* ----------------------------------------------------------------------------
+* Miller compensation
+* ----------------------------------------------------------------------------
+XRZ  o1 cz vss sky130_fd_pr__res_high_po W=1 L=160   $ about 52 kohm, zero below the output pole for the pad load
+XCC  cz vref sky130_fd_pr__cap_mim_m3_1 W=29 L=29   $ about 1.7 pF, UGF above 2 MHz at fast_hot
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+XMPD vref pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ discharges 2 pF fast, L=0.5 for low off leakage
+XMPU o1   pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ holds only a gate node
+
+Ccw_o1   o1   vss 5f   $ estimate, Miller and gate routing
+Ccw_vref vref vss 10f  $ estimate, output strap to the macro pin
+
+.ends sokvar_buffer

@@ -1,0 +1,56 @@
+* ============================================================================
+* sokvar_ea.spice  Core error amplifier, two-stage Miller
+* ============================================================================
+.subckt sokvar_ea vdd vss va vb gl pbias pd pd_b
+
+* ----------------------------------------------------------------------------
+* Tail, 2 uA
+* ----------------------------------------------------------------------------
+* two pbias units in weak inversion, so the tail holds at VSD = 0.1 V (slow_cold)
+XPt0 cs pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XPt1 cs pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* ----------------------------------------------------------------------------
+* Input pair, well on the common source
+* ----------------------------------------------------------------------------
+* W/L = 40 keeps it in weak inversion at 1 uA, W*L = 1000 um2 for the offset
+XPa d1 va cs cs sky130_fd_pr__pfet_01v8_lvt W=200 L=5 nf=10 ad=29 as=29 pd=220 ps=220
+XPb o1 vb cs cs sky130_fd_pr__pfet_01v8_lvt W=200 L=5 nf=10 ad=29 as=29 pd=220 ps=220
+
+* ----------------------------------------------------------------------------
+* NMOS mirror
+* ----------------------------------------------------------------------------
+XNm0 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNm1 o1 d1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* ----------------------------------------------------------------------------
+* Second stage, sinks from P0 in the core
+* ----------------------------------------------------------------------------
+* 1.5x the mirror unit, so P0 carries 1.5 uA when o1 equals d1
+XN2 gl o1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* ----------------------------------------------------------------------------
+* Compensation
+* ----------------------------------------------------------------------------
+* Cc about 4 pF sets the core loop's UGF near 200 kHz
+XCc  cc gl sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+XRz  o1 cc vss sky130_fd_pr__res_high_po W=1 L=60
+* Cx matches Cc from vdd into the mirror diode, so the mirror cancels the
+* ripple current that Cc pulls from o1 while the gate line follows vdd
+XCx  cx vdd sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+XRx  d1 cx vss sky130_fd_pr__res_high_po W=1 L=60
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+* gate line to vdd turns P0 to P3 off, o1 low turns the second stage off
+XPpd gl pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNpd o1 pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* ----------------------------------------------------------------------------
+* Wire loads, estimated until drawn
+* ----------------------------------------------------------------------------
+Ccw_o1 o1 vss 5f
+Ccw_d1 d1 vss 5f
+Ccw_cs cs vss 5f
+.ends sokvar_ea

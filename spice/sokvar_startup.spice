@@ -1,0 +1,71 @@
+* ============================================================================
+* sokvar_startup.spice  Bias generator, start-up kick and detector
+* ============================================================================
+.subckt sokvar_startup vdd vss gl pd pd_b pbias nbias
+
+* ----------------------------------------------------------------------------
+* Beta multiplier, 1 uA
+* ----------------------------------------------------------------------------
+* nbias diode is the 1 uA unit copied by the EA, buffer and detector
+XNb0 nbias nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* K = 4, as four separate units
+XNk0 pbias nbias rs   vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNk1 pbias nbias rs   vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNk2 pbias nbias rs   vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNk3 pbias nbias rs   vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* Rb (59 kohm) sets 1 uA from the VGS difference of the K = 4 pair
+XRb  rs    vss   vss sky130_fd_pr__res_high_po W=1 L=180
+* pbias diode is the 1 uA unit copied by the EA tail
+XPb0 pbias pbias vdd  vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XPb1 nbias pbias vdd  vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* ----------------------------------------------------------------------------
+* Start device of the beta multiplier
+* ----------------------------------------------------------------------------
+* weak inverter senses nbias low; four L=20 in series keep its pull-up near 0.1 uA
+XPs0 st    pd    sp1  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XPs1 sp1   pd    sp2  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XPs2 sp2   pd    sp3  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XPs3 sp3   pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XNs0 st    nbias vss  vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNs1 st    pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XNst pbias st    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* ----------------------------------------------------------------------------
+* Detector
+* ----------------------------------------------------------------------------
+* copy of the core current at 2/3 of P1, against one 1 uA unit, so det rises
+* once the core runs at half of its 3 uA
+XPc  det   gl    vdd  vdd sky130_fd_pr__pfet_01v8 W=20 L=14 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XNc  det   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* preset armed in power-down
+XNdp det   pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* ----------------------------------------------------------------------------
+* Kick, NOR of det and pd
+* ----------------------------------------------------------------------------
+XPn0 kn    det   vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XPn1 kick  pd    kn   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XNn0 kick  det   vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XNn1 kick  pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* kick sink limited to four bias units, so it needs nbias and never fights pd
+XNk  gl    kick  kx   vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XNkb0 kx   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNkb1 kx   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNkb2 kx   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNkb3 kx   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+XNpd nbias pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XPpd pbias pd_b  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* ----------------------------------------------------------------------------
+* Wire loads, estimated until drawn
+* ----------------------------------------------------------------------------
+* nbias runs to the EA, buffer and detector, about 150 um
+Ccw_nbias nbias vss 20f
+Ccw_pbias pbias vss 10f
+Ccw_det   det   vss 3f
+.ends sokvar_startup
