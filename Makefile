@@ -1,0 +1,35 @@
+# ============================================================================
+# Makefile  Sokvar simulation and sign-off
+# ============================================================================
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= typical
+
+.PHONY: sim bench test clean
+
+# Main job: start-up of the whole macro at one corner
+sim:
+	signoff sim signoff/sokvar.toml macro --corner $(CORNER)
+
+# One bench at one corner, e.g. make bench BENCH=tc CORNER=slow_cold
+bench:
+	signoff sim signoff/sokvar.toml $(BENCH) --corner $(CORNER)
+
+# Whole sign-off of every configuration; only SIGNOFF PASS is signed off,
+# SIGNOFF OPEN means that every miss is on signoff/pending
+test:
+	@mkdir -p build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/$$name.log; \
+	  verdict=$$(tail -n 1 build/$$name.log); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "$$config: $$verdict"; status=1 ;; \
+	  esac; \
+	done; \
+	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build
