@@ -26,18 +26,18 @@ Rpad  atest 0 1g
 Cpad  atest 0 10p
 
 .control
-save v(vref) v(xdut.xmacro.vbg) v(xdut.xmacro.vb) v(xdut.xmacro.ve2) i(vsup)
+save v(vref) v(xdut.vbg) v(xdut.vb) v(xdut.ve2) i(vsup)
 tran 20n 80u 0 20n
 
 * ----------------------------------------------------------------------------
 * Figures after the ramp and after the last release
 * ----------------------------------------------------------------------------
-let icore = (v(xdut.xmacro.vb)-v(xdut.xmacro.ve2))/18.2e3
+let icore = (v(xdut.vb)-v(xdut.ve2))/18.2e3
 meas tran vref_ramp find v(vref) at=48u
-meas tran vbg_ramp  find v(xdut.xmacro.vbg) at=48u
+meas tran vbg_ramp  find v(xdut.vbg) at=48u
 meas tran i1_ramp   find icore at=48u
 meas tran vref_pd   find v(vref) at=79u
-meas tran vbg_pd    find v(xdut.xmacro.vbg) at=79u
+meas tran vbg_pd    find v(xdut.vbg) at=79u
 meas tran i1_pd     find icore at=79u
 meas tran idd       avg i(vsup) from=40u to=48u
 let idd_ua = -idd*1e6

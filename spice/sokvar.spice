@@ -5,9 +5,11 @@
 * ----------------------------------------------------------------------------
 * Macro with both loops open for stability benches
 * ----------------------------------------------------------------------------
-* gl_ea is the EA's output and gl the core's gate line; vfb is the buffer's
-* inverting input. sokvar below closes both.
+* gl_ea is the EA's output and gl the core's gate line, vfb is the buffer's
+* inverting input. sokvar below closes both. The core and bias nodes are
+* brought out so that operating-point benches can start from a transient.
 .subckt sokvar_open vdd vss pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl_ea vfb
++        va vb vbg ve2 nbias pbias
 Xctrl    vdd vss pd tmux_en tmux_sel1 tmux_sel0 pd_b tg0 tg1 tg2 tg3
 +        tgb0 tgb1 tgb2 tgb3 idle sokvar_ctrl
 Xstartup vdd vss gl pd pd_b pbias nbias sokvar_startup
@@ -22,5 +24,6 @@ Xtmux    vdd vss vref vbe ve2 atest tg0 tg1 tg2 tg3 tgb0 tgb1 tgb2 tgb3 idle
 * Macro
 * ----------------------------------------------------------------------------
 .subckt sokvar vdd vss pd tmux_en tmux_sel1 tmux_sel0 vref atest
-Xmacro vdd vss pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl vref sokvar_open
+Xmacro vdd vss pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl vref
++      va vb vbg ve2 nbias pbias sokvar_open
 .ends sokvar

@@ -1,0 +1,114 @@
+* ============================================================================
+* stab_core.sp  Core loop gain, broken at the gate line
+* ============================================================================
+.include ../spice/sokvar.spice
+
+* ----------------------------------------------------------------------------
+* Start-up guesses, overwritten from the transient below
+* ----------------------------------------------------------------------------
+.param pad_on=0
+.param start_gl=0 start_va=0 start_vb=0 start_vbg=0 start_vref=0 start_nbias=0
++      start_pbias=0
+.nodeset v(gl)={start_gl}
+.nodeset v(va)={start_va}
+.nodeset v(vb)={start_vb}
+.nodeset v(vbg)={start_vbg}
+.nodeset v(vref)={start_vref}
+.nodeset v(nbias)={start_nbias}
+.nodeset v(pbias)={start_pbias}
+
+* ----------------------------------------------------------------------------
+* Supply, pins and loads
+* ----------------------------------------------------------------------------
+Vsup  sup  0 dc {vdd} pwl(0 0 20u {vdd})
+Rsup  sup  vdd 1
+Rpd   pd        0 1k
+* code 2 (ve2) on the pad when pad_on = 1
+Vten  ten  0 {pad_on*vdd}
+Rten  ten  tmux_en   1k
+Vts1  ts1  0 {pad_on*vdd}
+Rts1  ts1  tmux_sel1 1k
+Rts0  tmux_sel0 0 1k
+
+* ----------------------------------------------------------------------------
+* Loop probe between the EA output and the gate line
+* ----------------------------------------------------------------------------
+* Vprobe and Iprobe give the voltage and current loop gains (Middlebrook),
+* with the DC loop closed through Vprobe.
+Vprobe gl gl_ea dc 0 ac 1
+Iprobe 0  gl_ea dc 0 ac 0
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl_ea vref
++     va vb vbg ve2 nbias pbias sokvar_open
+Cload vref 0 2p
+Rpad  atest 0 1g
+Cpad  atest 0 10p
+
+.control
+save v(gl) v(va) v(vb) v(vbg)
++    v(vref) v(nbias) v(pbias)
+tran 50n 50u
+
+* start the operating point from the settled transient
+let last = length(v(vref)) - 1
+let s_gl    = v(gl)[last]
+let s_va    = v(va)[last]
+let s_vb    = v(vb)[last]
+let s_vbg   = v(vbg)[last]
+let s_vref  = v(vref)[last]
+let s_nbias = v(nbias)[last]
+let s_pbias = v(pbias)[last]
+alterparam start_gl    = $&s_gl
+alterparam start_va    = $&s_va
+alterparam start_vb    = $&s_vb
+alterparam start_vbg   = $&s_vbg
+alterparam start_vref  = $&s_vref
+alterparam start_nbias = $&s_nbias
+alterparam start_pbias = $&s_pbias
+reset
+
+* ----------------------------------------------------------------------------
+* Loop gain with the mux off, then with ve2 on the pad
+* ----------------------------------------------------------------------------
+let pm_list = vector(2)
+let ugf_list = vector(2)
+let ok_list = vector(2)
+set plot_keep = $curplot
+foreach pad 0 1
+  alterparam pad_on = $pad
+  reset
+  op
+  let vbg_op  = v(vbg)
+  let vref_op = v(vref)
+  let core_op = (v(vb) - v(ve2))/18.2e3
+  echo "op (pad $pad): vbg $&vbg_op V, vref $&vref_op V, core $&core_op A"
+  set op_ok = 0
+  if (vbg_op ge 1.14) & (vbg_op le 1.26) & (vref_op ge 1.14) & (vref_op le 1.26) & (core_op ge 1.5e-6) & (core_op le 4.5e-6)
+    set op_ok = 1
+  end
+
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 40 10 100meg
+  let tv = -v(gl_ea)/v(gl)
+  set tv_plot = $curplot
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 40 10 100meg
+  let ti = (1 + i(vprobe))/(-i(vprobe))
+  let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tdb=0 fall=1
+  meas ac phase find tph when tdb=0 fall=1
+  let pm = 180 + phase
+  let gain0 = tdb[0]
+  echo "loop (pad $pad): dc gain $&gain0 dB, ugf $&ugf Hz, pm $&pm deg"
+  if $op_ok = 1
+    echo "pm_deg = $&pm"
+    echo "ugf_hz = $&ugf"
+  else
+    echo "operating point outside its window: no figure printed"
+  end
+end
+.endc
+.end

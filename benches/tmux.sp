@@ -1,0 +1,100 @@
+* ============================================================================
+* tmux.sp  Test pad reading of each node, 1 Gohm and 10 pF
+* ============================================================================
+.include ../spice/sokvar.spice
+
+* ----------------------------------------------------------------------------
+* Supply, pins and loads
+* ----------------------------------------------------------------------------
+Vsup  sup  0 pwl(0 0 20u {vdd})
+Rsup  sup  vdd 1
+Rpd   pd   0 1k
+* 8 us dwells from 50 us: idle 0 idle 1 idle 2 idle 3, then 0 1 2 3 0 2 1 3 2
+* 0 3 1 0 (every ordered pair of codes) and idle again
+Ven   enx  0 pwl(0 0 58u 0 58.002u {vdd} 66u {vdd} 66.002u 0 74u 0 74.002u {vdd}
++     82u {vdd} 82.002u 0 90u 0 90.002u {vdd} 98u {vdd} 98.002u 0 106u 0
++     106.002u {vdd} 218u {vdd} 218.002u 0)
+Vs1   s1x  0 pwl(0 0 90u 0 90.002u {vdd} 98u {vdd} 98.002u 0 106u 0 106.002u {vdd}
++     114u {vdd} 114.002u 0 130u 0 130.002u {vdd} 146u {vdd} 146.002u 0 154u 0
++     154.002u {vdd} 162u {vdd} 162.002u 0 170u 0 170.002u {vdd} 186u {vdd}
++     186.002u 0 194u 0 194.002u {vdd} 202u {vdd} 202.002u 0)
+Vs0   s0x  0 pwl(0 0 74u 0 74.002u {vdd} 82u {vdd} 82.002u 0 106u 0 106.002u {vdd}
++     114u {vdd} 114.002u 0 122u 0 122.002u {vdd} 130u {vdd} 130.002u 0 138u 0
++     138.002u {vdd} 146u {vdd} 146.002u 0 162u 0 162.002u {vdd} 178u {vdd}
++     178.002u 0 194u 0 194.002u {vdd} 210u {vdd} 210.002u 0)
+Rten  enx  tmux_en   1k
+Rts1  s1x  tmux_sel1 1k
+Rts0  s0x  tmux_sel0 1k
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest sokvar
+Cload vref 0 2p
+Rpad  atest 0 1g
+Cpad  atest 0 10p
+
+.control
+save v(vref) v(atest) v(xdut.vbg) v(xdut.vb) v(xdut.ve2) v(xdut.xmacro.vbe)
+tran 10n 226u 0 10n
+
+* ----------------------------------------------------------------------------
+* Nodes with the mux off
+* ----------------------------------------------------------------------------
+meas tran ref0 avg v(vref) from=40u to=50u
+meas tran ref1 avg v(xdut.xmacro.vbe) from=40u to=50u
+meas tran ref2 avg v(xdut.ve2) from=40u to=50u
+meas tran vbg0 avg v(xdut.vbg) from=40u to=50u
+let core = (v(xdut.vb) - v(xdut.ve2))/18.2e3
+meas tran core0 avg core from=40u to=50u
+echo "mux off: vref $&ref0 V, vbe $&ref1 V, ve2 $&ref2 V, vbg $&vbg0 V, core $&core0 A"
+set op_ok = 0
+if (vbg0 ge 1.14) & (vbg0 le 1.26) & (ref0 ge 1.14) & (ref0 le 1.26) & (core0 ge 1.5e-6) & (core0 le 4.5e-6)
+  set op_ok = 1
+end
+
+* ----------------------------------------------------------------------------
+* Each dwell: pad error at its end, vref recovery after its edge
+* ----------------------------------------------------------------------------
+* code 9 is idle
+compose codes values 9 0 9 1 9 2 9 3 0 1 2 3 0 2 1 3 2 0 3 1 0 9
+let outside = abs(v(vref) - ref0) gt 0.005*ref0
+let recovery_max = 0
+let k = 0
+while k lt length(codes)
+  let t_edge = 50u + k*8u + 2n
+  let t_from = t_edge + 7u
+  let t_to   = t_edge + 8u - 2n
+  let code = codes[k]
+  let late = outside*(time gt t_edge)*(time lt t_to)
+  let recovery = maximum(late*time) - t_edge
+  if recovery lt 0
+    let recovery = 0
+  end
+  if recovery gt recovery_max
+    let recovery_max = recovery
+  end
+  if code lt 9
+    meas tran pad avg v(atest) from=$&t_from to=$&t_to
+    let ref = ref0
+    if code = 1
+      let ref = ref1
+    end
+    if code = 2
+      let ref = ref2
+    end
+    if code = 3
+      let ref = 0
+    end
+    let err = abs(pad - ref)*1e3
+    echo "dwell $&k code $&code: pad $&pad V, node $&ref V, error $&err mV"
+    if $op_ok = 1
+      echo "err_mv = $&err"
+    end
+  end
+  let k = k + 1
+end
+let recovery_us = recovery_max*1e6
+if $op_ok = 1
+  echo "vref_recovery_us = $&recovery_us"
+else
+  echo "operating point outside its window: no figure printed"
+end
+.endc
+.end

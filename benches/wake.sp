@@ -1,0 +1,44 @@
+* ============================================================================
+* wake.sp  Wake from power-down into 2 pF
+* ============================================================================
+.include ../spice/sokvar.spice
+
+* ----------------------------------------------------------------------------
+* Supply, pins and loads
+* ----------------------------------------------------------------------------
+Vsup  sup  0 pwl(0 0 20u {vdd})
+Rsup  sup  vdd 1
+* pd high from 40 us to 60 us, released with a 2 ns edge
+Vpd   pdx  0 pwl(0 0 40u 0 40.002u {vdd} 60u {vdd} 60.002u 0)
+Rpd   pdx  pd 1k
+Rten  tmux_en   0 1k
+Rts1  tmux_sel1 0 1k
+Rts0  tmux_sel0 0 1k
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest sokvar
+Cload vref 0 2p
+Rpad  atest 0 1g
+Cpad  atest 0 10p
+
+.control
+save v(vref) v(xdut.vbg) v(xdut.vb) v(xdut.ve2)
+tran 10n 100u 0 10n
+
+* ----------------------------------------------------------------------------
+* Last excursion beyond 0.5 % of the settled value
+* ----------------------------------------------------------------------------
+meas tran vfinal avg v(vref) from=95u to=100u
+meas tran vbg_final find v(xdut.vbg) at=100u
+meas tran vpd find v(vref) at=59.9u
+let core = (v(xdut.vb) - v(xdut.ve2))/18.2e3
+meas tran core_final find core at=100u
+let outside = (abs(v(vref) - vfinal) gt 0.005*vfinal) & (time ge 60.001u)
+let t_last = maximum(outside*time)
+let t_wake_us = (t_last - 60.001u)*1e6
+echo "settled: vref $&vfinal V, vbg $&vbg_final V, core $&core_final A, vref in pd $&vpd V"
+if (vfinal ge 1.14) & (vfinal le 1.26) & (vbg_final ge 1.14) & (vbg_final le 1.26) & (core_final ge 1.5e-6) & (core_final le 4.5e-6) & (vpd lt 0.05)
+  echo "t_wake_us = $&t_wake_us"
+else
+  echo "not woken to its window, or vref not low in power-down: no figure printed"
+end
+.endc
+.end
