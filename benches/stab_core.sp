@@ -76,6 +76,7 @@ set plot_keep = $curplot
 foreach pad 0 1
   alterparam pad_on = $pad
   reset
+  option reltol=1e-5
   op
   let vbg_op  = v(vbg)
   let vref_op = v(vref)

@@ -54,6 +54,10 @@ alterparam start_nbias = $&s_nbias
 alterparam start_pbias = $&s_pbias
 reset
 
+* Operating points and sweeps need a tighter tolerance than the start-up:
+* at reltol 1e-3 the temperature sweep scatters by 0.5 mV.
+option reltol=1e-5
+
 * ----------------------------------------------------------------------------
 * Sweep, with the operating point checked at every temperature
 * ----------------------------------------------------------------------------

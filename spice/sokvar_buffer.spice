@@ -15,18 +15,21 @@ XMT4 tail nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 
 * ----------------------------------------------------------------------------
 * Input pair and mirror
 * ----------------------------------------------------------------------------
-XM1  mirror vfb tail vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ strong inversion for slew, W*L for offset
-XM2  o1     vbg tail vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM3  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ low VSG for slow_cold headroom
-XM4  o1     mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XM1  mirror vfb    tail vss sky130_fd_pr__nfet_01v8     W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ moderate inversion for gm, W*L for offset
+XM2  o1     vbg    tail vss sky130_fd_pr__nfet_01v8     W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XM3  mirror mirror vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=8  L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1   $ strong inversion, gm well below the pair's
+XM4  o1     mirror vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=8  L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * ----------------------------------------------------------------------------
 * Output stage, 8 uA
 * ----------------------------------------------------------------------------
-XMO1 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ mirror density, no systematic offset
-XMO2 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-XMO3 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-XMO4 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* The output devices are shorter than the mirror to keep o1 light. W is set
+* so that their VSG at 2 uA each matches the mirror's within 5 mV at every
+* corner, which keeps the systematic offset below 0.05 mV.
+XMO1 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.6 L=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 nf=1
+XMO2 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.6 L=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 nf=1
+XMO3 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.6 L=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 nf=1
+XMO4 vref o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.6 L=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 nf=1
 XMS1 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ copy of the bias diode
 XMS2 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMS3 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -39,14 +42,18 @@ XMS8 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
-XRZ  o1 cz vss sky130_fd_pr__res_high_po W=1 L=160   $ about 52 kohm, zero below the output pole for the pad load
-XCC  cz vref sky130_fd_pr__cap_mim_m3_1 W=29 L=29   $ about 1.7 pF, UGF above 2 MHz at fast_hot
+XRZ  o1 cz vss sky130_fd_pr__res_high_po W=1 L=140   $ about 46 kohm, zero below the output pole for the pad load
+XCC  cz cb sky130_fd_pr__cap_mim_m3_1 W=38 L=38      $ about 2.9 pF, PM at slow_cold and with the pad
+XMSW cb pd vref vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1   $ lvt for low Ron at slow_cold, L=2 for 15 nA off leakage at fast_hot
 
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
+* In pd both plates of XCC sit at vdd, close to the running o1 - vref of
+* -0.47 to +0.29 V, so the wake does not have to slew the capacitor.
 XMPD vref pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ discharges 2 pF fast, L=0.5 for low off leakage
 XMPU o1   pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ holds only a gate node
+XMCB cb   pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ holds only a capacitor plate
 
 Ccw_o1   o1   vss 5f   $ estimate, Miller and gate routing
 Ccw_vref vref vss 10f  $ estimate, output strap to the macro pin

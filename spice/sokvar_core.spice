@@ -9,10 +9,18 @@
 * P0 is the diode master at half of P1, so the EA's second stage sets 1.5 uA
 XP0 gl  gl vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=14 ad=4.35 as=4.35 pd=30.6 ps=30.6
 * W*L = 420 um2 each for the P1:P2 match, 3 uA at 27 C
-XP1 va  gl vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=14 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XP2 vb  gl vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=14 ad=8.7 as=8.7 pd=60.6 ps=60.6
-* 0.1 um over P1 sets R2/R1 between whole segments (0.3 % of I3, 2.5 mV of vbg)
-XP3 vbg gl vdd vdd sky130_fd_pr__pfet_01v8 W=30.1 L=14 ad=8.73 as=8.73 pd=60.8 ps=60.8
+XP1 d1  gl vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=14 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XP2 d2  gl vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=14 ad=8.7 as=8.7 pd=60.6 ps=60.6
+* 0.4 um under P1 trims the tilt between whole R2 segments (0.1 um is 0.3 %
+* of I3, 2.5 mV of vbg)
+XP3 vbg gl vdd vdd sky130_fd_pr__pfet_01v8 W=29.6 L=14 ad=8.58 as=8.58 pd=59.8 ps=59.8
+
+* Rd1 and Rd2, near R2, lift the P1 and P2 drains to about vbg. P1 to P3 then
+* share one VSD and one output conductance, so a supply step moves all three
+* currents alike and the loop cancels it (P3 alone at 0.37 V VSD cost 10 dB
+* of PSRR at slow_cold).
+XRd1 d1 va vss sky130_fd_pr__res_high_po W=1 L=550
+XRd2 d2 vb vss sky130_fd_pr__res_high_po W=1 L=550
 
 * ----------------------------------------------------------------------------
 * Bipolar devices, 1 : 8 : 1
@@ -109,5 +117,7 @@ Ccw_vb  vb  vss 6f
 * vbg to the buffer, about 80 um
 Ccw_vbg vbg vss 12f
 Ccw_ve2 ve2 vss 8f
+Ccw_d1  d1  vss 5f
+Ccw_d2  d2  vss 5f
 Ccw_vbe vbe vss 5f
 .ends sokvar_core

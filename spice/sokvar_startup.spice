@@ -23,10 +23,10 @@ XPb1 nbias pbias vdd  vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6
 * Start device of the beta multiplier
 * ----------------------------------------------------------------------------
 * weak inverter senses nbias low; four L=20 in series keep its pull-up near 0.1 uA
-XPs0 st    pd    sp1  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XPs1 sp1   pd    sp2  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XPs2 sp2   pd    sp3  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XPs3 sp3   pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XPs0 st    pd    sp1  vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XPs1 sp1   pd    sp2  vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XPs2 sp2   pd    sp3  vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XPs3 sp3   pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XNs0 st    nbias vss  vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XNs1 st    pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XNst pbias st    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -59,7 +59,8 @@ XNkb3 kx   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6
 * Power-down
 * ----------------------------------------------------------------------------
 XNpd nbias pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XPpd pbias pd_b  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* L=1 keeps its leakage at fast_hot out of the 1 uA diode
+XPpd pbias pd_b  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated until drawn
