@@ -9,19 +9,21 @@
 Vsup  sup  0 pwl(0 0 20u {vdd})
 Rsup  sup  vdd 1
 Rpd   pd   0 1k
-* 8 us dwells from 50 us: idle 0 idle 1 idle 2 idle 3, then 0 1 2 3 0 2 1 3 2
-* 0 3 1 0 (every ordered pair of codes) and idle again
-Ven   enx  0 pwl(0 0 58u 0 58.002u {vdd} 66u {vdd} 66.002u 0 74u 0 74.002u {vdd}
-+     82u {vdd} 82.002u 0 90u 0 90.002u {vdd} 98u {vdd} 98.002u 0 106u 0
-+     106.002u {vdd} 218u {vdd} 218.002u 0)
-Vs1   s1x  0 pwl(0 0 90u 0 90.002u {vdd} 98u {vdd} 98.002u 0 106u 0 106.002u {vdd}
-+     114u {vdd} 114.002u 0 130u 0 130.002u {vdd} 146u {vdd} 146.002u 0 154u 0
-+     154.002u {vdd} 162u {vdd} 162.002u 0 170u 0 170.002u {vdd} 186u {vdd}
-+     186.002u 0 194u 0 194.002u {vdd} 202u {vdd} 202.002u 0)
-Vs0   s0x  0 pwl(0 0 74u 0 74.002u {vdd} 82u {vdd} 82.002u 0 106u 0 106.002u {vdd}
-+     114u {vdd} 114.002u 0 122u 0 122.002u {vdd} 130u {vdd} 130.002u 0 138u 0
-+     138.002u {vdd} 146u {vdd} 146.002u 0 162u 0 162.002u {vdd} 178u {vdd}
-+     178.002u 0 194u 0 194.002u {vdd} 210u {vdd} 210.002u 0)
+* 16 us dwells from 50 us: idle 0 idle 1 idle 2 idle 3, then 0 1 2 3 0 2 1 3
+* 2 0 3 1 0 (every ordered pair of codes) and idle again
+Ven   enx  0 pwl(0 0 66u 0 66.002u {vdd} 82u {vdd} 82.002u 0 98u 0
++    98.002u {vdd} 114u {vdd} 114.002u 0 130u 0 130.002u {vdd} 146u {vdd}
++    146.002u 0 162u 0 162.002u {vdd} 386u {vdd} 386.002u 0)
+Vs1   s1x  0 pwl(0 0 130u 0 130.002u {vdd} 146u {vdd} 146.002u 0 162u 0
++    162.002u {vdd} 178u {vdd} 178.002u 0 210u 0 210.002u {vdd} 242u {vdd}
++    242.002u 0 258u 0 258.002u {vdd} 274u {vdd} 274.002u 0 290u 0
++    290.002u {vdd} 322u {vdd} 322.002u 0 338u 0 338.002u {vdd} 354u {vdd}
++    354.002u 0)
+Vs0   s0x  0 pwl(0 0 98u 0 98.002u {vdd} 114u {vdd} 114.002u 0 162u 0
++    162.002u {vdd} 178u {vdd} 178.002u 0 194u 0 194.002u {vdd} 210u {vdd}
++    210.002u 0 226u 0 226.002u {vdd} 242u {vdd} 242.002u 0 274u 0
++    274.002u {vdd} 306u {vdd} 306.002u 0 338u 0 338.002u {vdd} 370u {vdd}
++    370.002u 0)
 Rten  enx  tmux_en   1k
 Rts1  s1x  tmux_sel1 1k
 Rts0  s0x  tmux_sel0 1k
@@ -32,7 +34,7 @@ Cpad  atest 0 10p
 
 .control
 save v(vref) v(atest) v(xdut.vbg) v(xdut.vb) v(xdut.ve2) v(xdut.xmacro.vbe)
-tran 10n 226u 0 10n
+tran 10n 402u 0 10n
 
 * ----------------------------------------------------------------------------
 * Nodes with the mux off
@@ -58,9 +60,9 @@ let outside = abs(v(vref) - ref0) gt 0.005*ref0
 let recovery_max = 0
 let k = 0
 while k lt length(codes)
-  let t_edge = 50u + k*8u + 2n
-  let t_from = t_edge + 7u
-  let t_to   = t_edge + 8u - 2n
+  let t_edge = 50u + k*16u + 2n
+  let t_from = t_edge + 15u
+  let t_to   = t_edge + 16u - 2n
   let code = codes[k]
   let late = outside*(time gt t_edge)*(time lt t_to)
   let recovery = maximum(late*time) - t_edge

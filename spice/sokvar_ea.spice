@@ -33,14 +33,16 @@ XN2  gl  o1   vss vss sky130_fd_pr__nfet_01v8 W=60 L=8 ad=17.4 as=17.4 pd=120.6 
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* Cc about 4 pF sets the core loop's UGF near 200 kHz
-XCc  cc gl sky130_fd_pr__cap_mim_m3_1 W=45 L=45
-XRz  o1 rz vss sky130_fd_pr__res_high_po W=1 L=60
-* opens Cc from o1 in power-down, about 2 kohm in series with Rz when running
+* Cc (3.2 pF) sets the core loop's UGF to 170 to 310 kHz over the corners.
+* Rz (130 kohm) puts its zero under the gate-line pole, for 55 deg at fast_hot.
+XCc  cc gl sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XRz  o1 rz vss sky130_fd_pr__res_high_po W=1 L=400
+* opens Cc from o1 in power-down, about 2 kohm added to Rz when running
 XNcc rz pd_b cc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * Cx matches Cc from vdd into the mirror diode, so the mirror cancels the
-* ripple current that Cc pulls from o1 while the gate line follows vdd
-XCx  cx vdd sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+* ripple current that Cc pulls from o1 while the gate line follows vdd.
+* Rx (195 kohm) hides Cx from the d1 pole above 200 kHz.
+XCx  cx vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 XRx  d1 cx vss sky130_fd_pr__res_high_po W=1 L=600
 
 * ----------------------------------------------------------------------------
