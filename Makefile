@@ -4,7 +4,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: sim bench test clean
+.PHONY: sim bench test ncorr-sweep clean
 
 # Main job: start-up of the whole macro at one corner
 sim:
@@ -30,6 +30,10 @@ test:
 	done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Ncorr length and gate sweep at typical, for the design notes
+ncorr-sweep:
+	tools/ncorr_sweep.sh
 
 clean:
 	rm -rf build

@@ -40,6 +40,11 @@ meas tran vref_pd   find v(vref) at=79u
 meas tran vbg_pd    find v(xdut.vbg) at=79u
 meas tran i1_pd     find icore at=79u
 meas tran idd       avg i(vsup) from=40u to=48u
+let outside = abs(v(vref) - vref_ramp) gt 0.005*vref_ramp
+let t_start = maximum(outside*(time lt 48u)*time) - 24.002u
+let t_release = maximum(outside*(time gt 60u)*time) - 60.002u
+let t_start_us = t_start*1e6
+let t_release_us = t_release*1e6
 let idd_ua = -idd*1e6
 let core_ua = i1_ramp*1e6
 echo "vref_v = $&vref_ramp"
@@ -48,5 +53,7 @@ echo "vbg_v = $&vbg_ramp"
 echo "vbg_v = $&vbg_pd"
 echo "core_ua = $&core_ua"
 echo "idd_ua = $&idd_ua"
+echo "t_start_us = $&t_start_us"
+echo "t_release_us = $&t_release_us"
 .endc
 .end

@@ -102,7 +102,7 @@ XR2_49 r2_49  vbe    vss sky130_fd_pr__res_high_po W=1 L=10
 * Curvature correction
 * ----------------------------------------------------------------------------
 * Ncorr: W 0.5, two L=20 in series (L=40 is past the last model bin), gate on va.
-* About 0.2 uA cold and 0.04 uA hot, taken from Q2 (sweep in the design notes).
+* About 90 nA at -40 C, 38 nA at 27 C and 7 nA at 125 C, taken from Q2.
 XNc0 ve2   va nc_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XNc1 nc_1  va vss  vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 

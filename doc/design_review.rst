@@ -1,0 +1,98 @@
+===========================
+Sokvar design review table
+===========================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed for faults in ordinary operation, at limits and mode changes, and against its budgets. Each finding below names the case that failed, its severity, the fix and the bench, row or run that covers it. Figures are from ``signoff run signoff/sokvar.toml`` on the schematic at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - EA input ceiling at slow_cold: a pair of W/L 2.5 needs 0.75 to 0.80 V of VSG, and the tail collapses.
+     - serious
+     - pfet_01v8_lvt pair W=200 L=5 in weak inversion with its well on the common source, tail of two weak-inversion units.
+     - function_corners, psrr_1khz and pm_core at slow_cold (met); the psrr bench prints the tail VSD (0.195 V at slow_cold).
+   * - 2
+     - PSRR at 1 kHz near 45 dB with the gate line held against vss.
+     - serious
+     - Second stage sinks from P0, so the gate line follows vdd; Cx cancels Cc's ripple current (section 2, case 1); Rd1 and Rd2 match the VSD of P1 to P3.
+     - psrr_1khz at every corner (53.4 dB worst, slow_cold); the psrr bench prints the gate ripple ratio (1.003); the no_cx fault.
+   * - 3
+     - Core loop margin 15 to 42 deg with the pad on vb.
+     - serious
+     - va, vb and the bias gate are not on the mux; Cc and Rz set the UGF and zero with the pair's real capacitance.
+     - pm_core at every corner, with the mux off and with ve2 on the pad (54.0 deg worst, fast_hot).
+   * - 4
+     - Pad error on vbg at 125 C of 1.34 mV (source impedance over 200 kohm).
+     - serious
+     - vbg is read through vref; the error is taken against the node with the mux off; diode leakage was checked to scale with the area given.
+     - pad_error at every corner at 125 C (0.01 mV worst).
+   * - 5
+     - Gate of Ncorr on va lifts vbg to 1.266 V for a 1.5 mV bow.
+     - serious
+     - The sweep of Ncorr's length and gate node is recorded in the design notes; two L=20 devices on va stop at a 2.6 mV bow with vref at 1.249 V.
+     - function_typical and function_corners (1.2464 to 1.249 V), tc_typical (12.6 ppm/C), the Ncorr sweep.
+   * - 6
+     - Power-down entry restarts the core or fights the pull-up through the kick; logic leakage of 25 cells.
+     - serious
+     - The kick sink needs nbias and is gated off by pd, the detector is preset armed, the beta multiplier and its start device stop; 10 kit cells.
+     - macro bench with pd pulses of 0.2, 1 and 3 us during start-up (met); wake; powerdown_current_stretch (68 nA at fast_hot).
+   * - 7
+     - Entering va from an idle pad drops the core and only the kick restarts it; reading the bias gate stops every bias.
+     - serious
+     - The mux reads vref, vbe, ve2 and vss only.
+     - tmux bench: every code entered from idle and from every other code, vref recovery printed (8 us).
+   * - 8
+     - A dead reference can pass the operating-point benches.
+     - serious
+     - tc, psrr, stab_core and stab_buffer start from the node voltages of a transient start-up and print no figure unless vbg, vref and the core current are in their windows at every point.
+     - each of those benches; the idd, wake, tmux and mismatch benches check the same from their transients.
+   * - 9
+     - Wake at slow_cold of 8.8 to 10.8 us.
+     - moderate
+     - Core current 3 us at typical; Cc held at its running voltage in power-down; Rz raised for a faster, well-damped core loop.
+     - wake at every corner (8.8 us worst, slow_cold); the no_kick fault.
+   * - 10
+     - Buffer with pfet_01v8 in mirror and output at slow_cold.
+     - moderate
+     - pfet_01v8_lvt mirror and output device.
+     - function_corners and pm_buffer at slow_cold (met).
+   * - 11
+     - VREF spread with 0.35 um resistors.
+     - moderate
+     - Every resistor segment 1 um wide.
+     - vref_sigma (6.3 mV over 30 samples).
+
+2 Cases from the second review
+==============================
+
+The second review read the plan and the specification and raised two more cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Cc from o1 to the gate line draws the gate line's supply ripple out of o1, so the input pair must supply it and the PSRR falls to about 40 dB.
+     - serious
+     - Cx, equal to Cc, from vdd through Rx into the mirror diode, so the mirror cancels the ripple current. Its pole is hidden above 200 kHz by Rx and is inside the stab_core figures.
+     - psrr_1khz (53.4 dB worst with Cx; 35.0 to 41.0 dB with Cx left out, ``signoff sim`` psrr at the three corners); the no_cx fault, caught by psrr_1khz.
+   * - 2
+     - The tc and psrr rows are specified on the extracted core, and no configuration checks the layout, so a drawn R1 connection of 180 ohm would pass.
+     - serious
+     - Not built yet. The core layout, its configuration of kind analog with DRC, LVS and extraction, and the use of its extracted netlist in the tc and psrr benches (failing when it is missing) belong to the next milestone.
+     - signoff/pending (extracted_core, layout_core); every figure above is from the schematic.
