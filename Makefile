@@ -18,6 +18,7 @@ bench:
 # SIGNOFF OPEN means that every miss is on signoff/pending
 test:
 	@mkdir -p build
+	@python3 tests/run_measure_tests.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

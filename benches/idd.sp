@@ -35,7 +35,11 @@ let core = (v(xdut.vb) - v(xdut.ve2))/18.2e3
 meas tran core_run find core at=50u
 let idd_ua = -i_run*1e6
 let ipd_na = -i_pd*1e9
-if (vref_run ge 1.14) & (vref_run le 1.26) & (vbg_run ge 1.14) & (vbg_run le 1.26) & (core_run ge 1.5e-6) & (core_run le 4.5e-6)
+let window_vbg  = vbg_run
+let window_vref = vref_run
+let window_core = core_run
+source $ROOT/benches/measure/window.ctl
+if window_ok = 1
   echo "idd_ua = $&idd_ua"
 else
   echo "not running in its window: no idd_ua printed"

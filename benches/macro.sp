@@ -40,11 +40,14 @@ meas tran vref_pd   find v(vref) at=79u
 meas tran vbg_pd    find v(xdut.vbg) at=79u
 meas tran i1_pd     find icore at=79u
 meas tran idd       avg i(vsup) from=40u to=48u
-let outside = abs(v(vref) - vref_ramp) gt 0.005*vref_ramp
-let t_start = maximum(outside*(time lt 48u)*time) - 24.002u
-let t_release = maximum(outside*(time gt 60u)*time) - 60.002u
-let t_start_us = t_start*1e6
-let t_release_us = t_release*1e6
+let settle_in    = v(vref)
+let settle_final = vref_ramp
+let settle_band  = 0.005
+compose settle_edges values 24.002e-6 60.002e-6
+compose settle_ends  values 48e-6 80e-6
+source $ROOT/benches/measure/settle.ctl
+let t_start_us = settle_times[0]*1e6
+let t_release_us = settle_times[1]*1e6
 let idd_ua = -idd*1e6
 let core_ua = i1_ramp*1e6
 echo "vref_v = $&vref_ramp"

@@ -62,16 +62,14 @@ option reltol=1e-5
 * Operating point used by the ac run
 * ----------------------------------------------------------------------------
 op
-let vbg_op   = v(vbg)
-let vref_op  = v(vref)
-let core_op  = (v(vb) - v(ve2))/18.2e3
-let tail_vsd = v(vdd) - v(xdut.xea.cs)
-echo "op: vbg $&vbg_op V, vref $&vref_op V, core $&core_op A, tail VSD $&tail_vsd V"
-set op_ok = 0
-if (vbg_op ge 1.14) & (vbg_op le 1.26) & (vref_op ge 1.14) & (vref_op le 1.26) & (core_op ge 1.5e-6) & (core_op le 4.5e-6)
-  set op_ok = 1
-end
-set vref_op_v = $&vref_op
+let window_vbg  = v(vbg)
+let window_vref = v(vref)
+let window_core = (v(vb) - v(ve2))/18.2e3
+let tail_vsd    = v(vdd) - v(xdut.xea.cs)
+echo "op: vbg $&window_vbg V, vref $&window_vref V, core $&window_core A, tail VSD $&tail_vsd V"
+source $ROOT/benches/measure/window.ctl
+set op_ok = $&window_ok
+set vref_op_v = $&window_vref
 set tail_vsd_v = $&tail_vsd
 
 ac dec 20 10 10meg

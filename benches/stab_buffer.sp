@@ -68,44 +68,33 @@ reset
 * ----------------------------------------------------------------------------
 * Loop gain with the mux off, then with vref on the pad
 * ----------------------------------------------------------------------------
-let pm_list = vector(2)
-let ugf_list = vector(2)
-let ok_list = vector(2)
-set plot_keep = $curplot
 foreach pad 0 1
   alterparam pad_on = $pad
   reset
   option reltol=1e-5
   op
-  let vbg_op  = v(vbg)
-  let vref_op = v(vref)
-  let core_op = (v(vb) - v(ve2))/18.2e3
-  echo "op (pad $pad): vbg $&vbg_op V, vref $&vref_op V, core $&core_op A"
-  set op_ok = 0
-  if (vbg_op ge 1.14) & (vbg_op le 1.26) & (vref_op ge 1.14) & (vref_op le 1.26) & (core_op ge 1.5e-6) & (core_op le 4.5e-6)
-    set op_ok = 1
-  end
+  let window_vbg  = v(vbg)
+  let window_vref = v(vref)
+  let window_core = (v(vb) - v(ve2))/18.2e3
+  echo "op (pad $pad): vbg $&window_vbg V, vref $&window_vref V, core $&window_core A"
+  source $ROOT/benches/measure/window.ctl
+  set op_ok = $&window_ok
 
   alter vprobe acmag=1
   alter iprobe acmag=0
   ac dec 40 100 1g
-  let tv = -v(vref)/v(vfb)
-  set tv_plot = $curplot
+  let loop_vinj = v(vfb)
+  let loop_vret = v(vref)
+  set loop_tv_plot = $curplot
   alter vprobe acmag=0
   alter iprobe acmag=1
   ac dec 40 100 1g
-  let ti = (1 + i(vprobe))/(-i(vprobe))
-  let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac ugf when tdb=0 fall=1
-  meas ac phase find tph when tdb=0 fall=1
-  let pm = 180 + phase
-  let gain0 = tdb[0]
-  echo "loop (pad $pad): dc gain $&gain0 dB, ugf $&ugf Hz, pm $&pm deg"
+  let loop_iprobe = i(vprobe)
+  source $ROOT/benches/measure/loop.ctl
+  echo "loop (pad $pad): dc gain $&loop_dc_db dB, ugf $&loop_ugf Hz, pm $&loop_pm deg"
   if $op_ok = 1
-    echo "pm_deg = $&pm"
-    echo "ugf_hz = $&ugf"
+    echo "pm_deg = $&loop_pm"
+    echo "ugf_hz = $&loop_ugf"
   else
     echo "operating point outside its window: no figure printed"
   end

@@ -62,18 +62,17 @@ option reltol=1e-5
 * Sweep, with the operating point checked at every temperature
 * ----------------------------------------------------------------------------
 dc temp -40 125 5
-let core = (vb - ve2)/18.2e3
-let bad = (vbg lt 1.14) + (vbg gt 1.26) + (vref lt 1.14) + (vref gt 1.26)
-+       + (core lt 1.5e-6) + (core gt 4.5e-6)
-let vmax = maximum(vref)
-let vmin = minimum(vref)
-let vmean = mean(vref)
-let tc = (vmax - vmin)/(vmean*165)*1e6
-let span = length(vref)
-if (maximum(bad) = 0) & (span = 34)
-  echo "tc_ppm = $&tc"
-  echo "vref_max_v = $&vmax"
-  echo "vref_min_v = $&vmin"
+let window_vbg  = vbg
+let window_vref = vref
+let window_core = (vb - ve2)/18.2e3
+source $ROOT/benches/measure/window.ctl
+let box_in   = vref
+let box_span = 165
+source $ROOT/benches/measure/box.ctl
+if (window_ok = 1) & (box_points = 34)
+  echo "tc_ppm = $&box_ppm"
+  echo "vref_max_v = $&box_max"
+  echo "vref_min_v = $&box_min"
 else
   echo "operating point outside its window at some temperature: no figure printed"
 end

@@ -46,54 +46,44 @@ meas tran vbg0 avg v(xdut.vbg) from=40u to=50u
 let core = (v(xdut.vb) - v(xdut.ve2))/18.2e3
 meas tran core0 avg core from=40u to=50u
 echo "mux off: vref $&ref0 V, vbe $&ref1 V, ve2 $&ref2 V, vbg $&vbg0 V, core $&core0 A"
-set op_ok = 0
-if (vbg0 ge 1.14) & (vbg0 le 1.26) & (ref0 ge 1.14) & (ref0 le 1.26) & (core0 ge 1.5e-6) & (core0 le 4.5e-6)
-  set op_ok = 1
-end
+let window_vbg  = vbg0
+let window_vref = ref0
+let window_core = core0
+source $ROOT/benches/measure/window.ctl
+set op_ok = $&window_ok
 
 * ----------------------------------------------------------------------------
 * Each dwell: pad error at its end, vref recovery after its edge
 * ----------------------------------------------------------------------------
 * code 9 is idle
-compose codes values 9 0 9 1 9 2 9 3 0 1 2 3 0 2 1 3 2 0 3 1 0 9
-let outside = abs(v(vref) - ref0) gt 0.005*ref0
-let recovery_max = 0
-let k = 0
-while k lt length(codes)
-  let t_edge = 50u + k*16u + 2n
-  let t_from = t_edge + 15u
-  let t_to   = t_edge + 16u - 2n
-  let code = codes[k]
-  let late = outside*(time gt t_edge)*(time lt t_to)
-  let recovery = maximum(late*time) - t_edge
-  if recovery lt 0
-    let recovery = 0
-  end
-  if recovery gt recovery_max
-    let recovery_max = recovery
-  end
-  if code lt 9
-    meas tran pad avg v(atest) from=$&t_from to=$&t_to
-    let ref = ref0
-    if code = 1
-      let ref = ref1
-    end
-    if code = 2
-      let ref = ref2
-    end
-    if code = 3
-      let ref = 0
-    end
-    let err = abs(pad - ref)*1e3
-    echo "dwell $&k code $&code: pad $&pad V, node $&ref V, error $&err mV"
-    if $op_ok = 1
-      echo "err_mv = $&err"
-    end
-  end
-  let k = k + 1
-end
-let recovery_us = recovery_max*1e6
+compose pad_codes values 9 0 9 1 9 2 9 3 0 1 2 3 0 2 1 3 2 0 3 1 0 9
+let pad_nodes = vector(4)
+let pad_nodes[0] = ref0
+let pad_nodes[1] = ref1
+let pad_nodes[2] = ref2
+let pad_nodes[3] = 0
+let pad_in     = v(atest)
+let pad_first  = 50u
+let pad_length = 16u
+let pad_rise   = 2n
+let pad_read   = 1u
+source $ROOT/benches/measure/pad.ctl
+
+let settle_in    = v(vref)
+let settle_final = ref0
+let settle_band  = 0.005
+let settle_edges = pad_first + vector(length(pad_codes))*pad_length + pad_rise
+let settle_ends  = settle_edges + pad_length - pad_rise
+source $ROOT/benches/measure/settle.ctl
+
 if $op_ok = 1
+  let k = 0
+  while k lt pad_reads
+    let err = pad_err_mv[k]
+    echo "err_mv = $&err"
+    let k = k + 1
+  end
+  let recovery_us = settle_worst*1e6
   echo "vref_recovery_us = $&recovery_us"
 else
   echo "operating point outside its window: no figure printed"

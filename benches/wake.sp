@@ -31,11 +31,19 @@ meas tran vbg_final find v(xdut.vbg) at=100u
 meas tran vpd find v(vref) at=59.9u
 let core = (v(xdut.vb) - v(xdut.ve2))/18.2e3
 meas tran core_final find core at=100u
-let outside = (abs(v(vref) - vfinal) gt 0.005*vfinal) & (time ge 60.001u)
-let t_last = maximum(outside*time)
-let t_wake_us = (t_last - 60.001u)*1e6
+let settle_in    = v(vref)
+let settle_final = vfinal
+let settle_band  = 0.005
+let settle_edges = 60.001u
+let settle_ends  = 100u
+source $ROOT/benches/measure/settle.ctl
+let t_wake_us = settle_worst*1e6
 echo "settled: vref $&vfinal V, vbg $&vbg_final V, core $&core_final A, vref in pd $&vpd V"
-if (vfinal ge 1.14) & (vfinal le 1.26) & (vbg_final ge 1.14) & (vbg_final le 1.26) & (core_final ge 1.5e-6) & (core_final le 4.5e-6) & (vpd lt 0.05)
+let window_vbg  = vbg_final
+let window_vref = vfinal
+let window_core = core_final
+source $ROOT/benches/measure/window.ctl
+if (window_ok = 1) & (vpd lt 0.05)
   echo "t_wake_us = $&t_wake_us"
 else
   echo "not woken to its window, or vref not low in power-down: no figure printed"

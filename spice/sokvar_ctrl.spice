@@ -1,7 +1,6 @@
-* ----------------------------------------------------------------------------
-* sokvar_ctrl.spice
-* Test mux decoder and power-down inverter
-* ----------------------------------------------------------------------------
+* ============================================================================
+* sokvar_ctrl.spice  Test mux decoder and power-down inverter
+* ============================================================================
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .subckt sokvar_ctrl vdd vss pd tmux_en tmux_sel1 tmux_sel0 pd_b tg0 tg1 tg2 tg3

@@ -1,7 +1,6 @@
-* ----------------------------------------------------------------------------
-* sokvar_tmux.spice
-* Analog test mux with series resistor and clamps
-* ----------------------------------------------------------------------------
+* ============================================================================
+* sokvar_tmux.spice  Analog test mux with series resistor and clamps
+* ============================================================================
 
 .subckt sokvar_tmux vdd vss vref vbe ve2 atest tg0 tg1 tg2 tg3 tgb0 tgb1 tgb2
 + tgb3 idle

@@ -6,7 +6,19 @@ Ncorr (nfet_01v8, W 0.5 µm) draws its current from ve2, the emitter node of the
 
 The table is made by `tools/ncorr_sweep.sh` (make ncorr-sweep), which runs `signoff sim signoff/sokvar.toml tc --corner typical` on a copy of the macro for each point.
 
-SWEEP_TABLE
+The sweep was run on 2026-12-25 with the circuit of this commit, apart from Ncorr and P3.
+
+| Ncorr | Gate | Best P3 width | tc_ppm | vref over -40 to 125 C |
+|---|---|---|---|---|
+| none | | 28.9 um | 21.1 | 1.2285 to 1.2328 V |
+| one L=20 | va | 29.9 um | 23.8 | 1.2546 to 1.2595 V (at 30.0 um vref passes 1.26 V and the bench prints no figure) |
+| two L=20 in series | va | 29.6 um | 12.6 | 1.2465 to 1.2491 V |
+| two L=20 in series | vbe | 29.6 um | 12.6 | 1.2465 to 1.2490 V |
+| two L=20 in series | R2 tap 25, about 0.97 V | 29.0 um | 69.1 | 1.2445 to 1.2588 V (above 29.0 um vref passes 1.26 V) |
+| three L=20 in series | va | 29.35 um | 15.3 | 1.2401 to 1.2433 V |
+| four L=20 in series | va | 29.2 um | 17.2 | 1.2364 to 1.2399 V |
+
+A longer Ncorr corrects too little, and a shorter one corrects so much that the tilt can only be restored with vref above 1.26 V.
 
 The design uses two L=20 µm devices in series with the gate on va and P3 at 29.6 µm. The plan's hot-side variant (gate on a flat node near the NMOS threshold) was not built, because every node of the core that sits near 0.5 V falls with temperature; it needs a high-value tap of vbg, which the first cut does not have. The taps of R2 behave like vbe, as the table shows.
 
