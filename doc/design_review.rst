@@ -50,7 +50,7 @@ The plan was reviewed for faults in ordinary operation, at limits and mode chang
      - Entering va from an idle pad drops the core and only the kick restarts it; reading the bias gate stops every bias.
      - serious
      - The mux reads vref, vbe, ve2 and vss only.
-     - tmux bench: every code entered from idle and from every other code, vref recovery printed (8 us).
+     - tmux bench: every code entered from idle and from every other code, vref recovery printed (4.7 to 7.6 us over the corners).
    * - 8
      - A dead reference can pass the operating-point benches.
      - serious

@@ -40,7 +40,8 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 10 | 22.6 µA in power-down with o1 pulled to vdd (an intermediate attempt at 9) | o1 forward-biased the pair's drain into its well, and the pair fed the mirror diode | Dropped, o1 is pulled low and Cc is switched instead | `sim idd typical` |
 | 11 | Wake 11.6 µs at slow_cold after fix 9 | Once the kick stops, the EA must raise o1 by 0.27 V with a 130 kHz loop | Rz from 20 to 130 kohm and Cc from 4 to 3.2 pF: UGF 170 kHz and PM 70 deg at slow_cold, 54 deg at fast_hot, wake 8.8 µs | `sim stab_core`, `sim wake` at slow_cold and fast_hot |
 | 12 | tc_ppm 15.6 where the converged sweep gives 12.5 | signoff runs ngspice in its hsa compatibility mode, where the default reltol leaves 0.5 mV of scatter in the temperature sweep | `option reltol=1e-5` for the operating-point part of the tc, psrr and stab benches | `sim tc typical`, same deck with and without the option |
-| 13 | Pad error 0.67 mV on ve2 at 125 C | Entering ve2 from idle drags it to 0.09 V, and the core takes about 10 µs to recover, longer than the 8 µs dwell | The bench dwells 16 µs a code and prints vref's recovery (8 µs) | `sim tmux typical` |
+| 13 | Pad error 0.67 mV on ve2 at 125 C | Entering ve2 from idle drags it to 0.09 V, and the core takes about 10 µs to recover, longer than the 8 µs dwell | The bench dwells 16 µs a code and prints vref's recovery (4.7 to 7.6 µs over the corners) | `sim tmux typical` |
 | 14 | VREF sigma 18.1 mV | EA mirror W=4 L=4 and buffer mirror W=16 L=2 dominated | EA mirror W=40 L=8, buffer pair W=16 L=4 and mirror W=8 L=4 (buffer 0.98 mV), sigma 6.3 mV | `signoff run` vref_sigma row |
 | 15 | Buffer phase margin 17 deg in its first cut, 4.1 mV of systematic offset at fast_hot | Low output-stage gm, and output devices at a quarter of the mirror's current density | Shorter output devices at the mirror's VSG, larger nulling resistor | scratch buffer decks, three corners |
 | 16 | `.nodeset` with a parameter on a hierarchical node is a syntax error in ngspice | ngspice's parser | sokvar_open brings the core and bias nodes out as ports, and the benches set them at the top level | `sim psrr typical` |
+| 17 | A measurement fragment run with `source` replaced the circuit, so the stab benches' second `op` ran on an empty one | A fragment with an ordinary title line is loaded as a new circuit | Fragments start with the `*ng_script` title | fragment checks in tests/cases |
