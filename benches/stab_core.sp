@@ -4,18 +4,10 @@
 .include ../spice/sokvar.spice
 
 * ----------------------------------------------------------------------------
-* Start-up guesses, overwritten from the transient below
+* Start-up guesses, set from a transient by start.ctl
 * ----------------------------------------------------------------------------
 .param pad_on=0
-.param start_gl=0 start_va=0 start_vb=0 start_vbg=0 start_vref=0 start_nbias=0
-+      start_pbias=0
-.nodeset v(gl)={start_gl}
-.nodeset v(va)={start_va}
-.nodeset v(vb)={start_vb}
-.nodeset v(vbg)={start_vbg}
-.nodeset v(vref)={start_vref}
-.nodeset v(nbias)={start_nbias}
-.nodeset v(pbias)={start_pbias}
+.include $ROOT/benches/start.inc
 
 * ----------------------------------------------------------------------------
 * Supply, pins and loads
@@ -44,27 +36,7 @@ Rpad  atest 0 1g
 Cpad  atest 0 10p
 
 .control
-save v(gl) v(va) v(vb) v(vbg)
-+    v(vref) v(nbias) v(pbias)
-tran 50n 50u
-
-* start the operating point from the settled transient
-let last = length(v(vref)) - 1
-let s_gl    = v(gl)[last]
-let s_va    = v(va)[last]
-let s_vb    = v(vb)[last]
-let s_vbg   = v(vbg)[last]
-let s_vref  = v(vref)[last]
-let s_nbias = v(nbias)[last]
-let s_pbias = v(pbias)[last]
-alterparam start_gl    = $&s_gl
-alterparam start_va    = $&s_va
-alterparam start_vb    = $&s_vb
-alterparam start_vbg   = $&s_vbg
-alterparam start_vref  = $&s_vref
-alterparam start_nbias = $&s_nbias
-alterparam start_pbias = $&s_pbias
-reset
+source $ROOT/benches/start.ctl
 
 * ----------------------------------------------------------------------------
 * Loop gain with the mux off, then with ve2 on the pad

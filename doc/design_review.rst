@@ -5,7 +5,7 @@ Sokvar design review table
 1 Findings on the plan
 ======================
 
-The plan was reviewed for faults in ordinary operation, at limits and mode changes, and against its budgets. Each finding below names the case that failed, its severity, the fix and the bench, row or run that covers it. Figures are from ``signoff run signoff/sokvar.toml`` on the schematic at the three corners.
+The plan was reviewed for faults in ordinary operation, at limits and mode changes, and against its budgets. Each finding below names the case that failed, its severity, the fix and the bench, row or run that covers it. Figures are from ``signoff run signoff/sokvar.toml`` on the schematic at the three corners, in the clean-clone CI run of commit f309aa1.
 
 .. list-table::
    :header-rows: 1

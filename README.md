@@ -94,7 +94,7 @@ The project needs `signoff`, its sign-off command. Only its last line decides, a
 | Folder | Content |
 |---|---|
 | spice/ | one block a file, and sokvar.spice |
-| benches/ | one ngspice deck a bench |
+| benches/ | one ngspice deck a bench, and the transient start (start.inc, start.ctl) of the operating-point benches |
 | benches/measure/ | measurement fragments shared by the benches and their tests |
 | signoff/ | sokvar.toml, the locked limits, the pending list |
 | tests/cases/ | known-answer cases of the measurement fragments |
