@@ -4,7 +4,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: sim bench test ncorr-sweep clean
+.PHONY: sim bench test ncorr-sweep crossings mismatch-300 clean
 
 # Main job: start-up of the whole macro at one corner
 sim:
@@ -19,6 +19,7 @@ bench:
 test:
 	@mkdir -p build
 	@python3 tests/run_measure_tests.py
+	@python3 -m unittest -q tests/test_samples.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -35,6 +36,14 @@ test:
 # Ncorr length and gate sweep at typical, for the design notes
 ncorr-sweep:
 	tools/ncorr_sweep.sh
+
+# Shortest benches at the crossings of the ranges, outside CI
+crossings:
+	tools/crossings.sh
+
+# VREF over 300 mismatch samples and die TC over 30, outside CI
+mismatch-300:
+	tools/mismatch300.sh
 
 clean:
 	rm -rf build

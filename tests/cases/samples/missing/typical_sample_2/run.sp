@@ -1,0 +1,1 @@
+* deck only, its run.log is missing
