@@ -106,18 +106,4 @@ XR2_49 r2_49  vbe    vss sky130_fd_pr__res_high_po W=1 L=10
 XNc0 ve2   va nc_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XNc1 nc_1  va vss  vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
-* ----------------------------------------------------------------------------
-* Wire loads, estimated until drawn
-* ----------------------------------------------------------------------------
-* gate line across the four PMOS, about 60 um of met1
-Ccw_gl  gl  vss 10f
-* va and vb from the PNP array to the pair, about 40 um each
-Ccw_va  va  vss 6f
-Ccw_vb  vb  vss 6f
-* vbg to the buffer, about 80 um
-Ccw_vbg vbg vss 12f
-Ccw_ve2 ve2 vss 8f
-Ccw_d1  d1  vss 5f
-Ccw_d2  d2  vss 5f
-Ccw_vbe vbe vss 5f
 .ends sokvar_core

@@ -1,0 +1,662 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sokvar_core.py  Layout of the Sokvar bandgap core
+# ============================================================================
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wire_ohm import path_ohm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Sizes and counts, as in spice/sokvar_core.spice
+# ----------------------------------------------------------------------------
+# PMOS fingers: count and width of each, all at PMOS_L. P3 trims the tilt.
+PMOS_L       = 14.0
+PMOS_FINGERS = {"P0": (2, 7.5), "P1": (4, 7.5), "P2": (4, 7.5), "P3": (4, 7.4)}
+PMOS_DRAIN   = {"P0": "gl", "P1": "d1", "P2": "d2", "P3": "vbg"}
+
+# res_high_po unit and the series strings, each from its first net to its last
+RES_W   = 1.0
+RES_L   = 10.0
+STRINGS = {
+    "R1":  (5,  "vb",  "ve2"),
+    "R2":  (50, "vbg", "vbe"),
+    "Rd1": (50, "d1",  "va"),
+    "Rd2": (50, "d2",  "vb"),
+}
+
+# Ncorr, a stack of equal nfet_01v8 from ve2 to vss, gates on va
+NCORR_W     = 0.5
+NCORR_L     = 20.0
+NCORR_STACK = 2
+
+# PNP array, 5 x 5 from the bottom left; Q2 rings Q1, Q3 on the outer ring
+PNP_ROLES = [
+    "D  D  D  D  D",
+    "D  Q2 Q2 Q2 D",
+    "D  Q2 Q1 Q2 Q3",
+    "D  Q2 Q2 Q2 D",
+    "D  D  D  D  D",
+]
+PNP_CELL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+PSDM, NSDM       = (94, 20), (93, 44)
+POLY, POLYRES    = (66, 20), (66, 13)
+RPM, NPC         = (86, 20), (95, 20)
+LICON, LI, MCON  = (66, 44), (67, 20), (67, 44)
+MET1, VIA1       = (68, 20), (68, 44)
+MET2, VIA2       = (69, 20), (69, 44)
+MET3             = (70, 20)
+LABEL            = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+RES_X0      = 3.0      # left edge of the left dummy resistor
+RES_PITCH   = 1.4
+HEAD        = 2.1      # poly head beyond the POLYRES body
+PAD         = 2.2      # head pad on li and met1, 0.1 over the body
+TRACK_W     = 1.0
+TRACK_PITCH = 1.3
+PNP_PITCH   = 7.0
+PNP_SIZE    = 6.7
+PNP_TOP     = -8.0
+PMOS_GATE_Y = 24.1
+PMOS_GAP    = 0.6
+PMOS_END    = 1.2
+SD          = 0.5      # source and drain strip of a MOS
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Core:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("sokvar_core")
+        self.paths = {"r1": [], "r2": []}
+
+    # ------------------------------------------------------------------------
+    # Shapes
+    # ------------------------------------------------------------------------
+    def shapes(self, layer):
+        return self.top.shapes(self.layout.layer(*layer))
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.shapes(layer).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, layer, text, x, y):
+        self.shapes(LABEL[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Fills a box with an array of cuts, centred; returns the count."""
+        columns = int((x1 - x0 + space + 1e-9) // (size + space))
+        rows = int((y1 - y0 + space + 1e-9) // (size + space))
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no {layer} cut fits in {x1 - x0:.3f} x {y1 - y0:.3f} um")
+        # centred, rounded down to the grid so that no enclosure shrinks
+        slack_x = x1 - x0 - columns * size - (columns - 1) * space
+        slack_y = y1 - y0 - rows * size - (rows - 1) * space
+        left = snap(x0) + int(slack_x / 2 / GRID + 1e-6) * GRID
+        bottom = snap(y0) + int(slack_y / 2 / GRID + 1e-6) * GRID
+        for column in range(columns):
+            for row in range(rows):
+                x = snap(left + column * (size + space))
+                y = snap(bottom + row * (size + space))
+                self.box(layer, x, y, x + size, y + size)
+        return columns * rows
+
+    # Cut arrays with the kit's enclosures, inside a box of both metals
+    def mcons(self, x0, y0, x1, y1):
+        return self.cuts(MCON, x0 + 0.03, y0 + 0.06, x1 - 0.03, y1 - 0.06, 0.17, 0.19)
+
+    def via1s(self, x0, y0, x1, y1):
+        return self.cuts(VIA1, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.15, 0.17)
+
+    def via2s(self, x0, y0, x1, y1):
+        return self.cuts(VIA2, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.2, 0.2)
+
+    def licons(self, x0, y0, x1, y1):
+        return self.cuts(LICON, x0, y0, x1, y1, 0.17, 0.17)
+
+    def stack(self, x0, y0, x1, y1):
+        """met1 to met3 on one box; returns the via1 and via2 counts."""
+        self.box(MET1, x0, y0, x1, y1)
+        self.box(MET2, x0, y0, x1, y1)
+        self.box(MET3, x0, y0, x1, y1)
+        return self.via1s(x0, y0, x1, y1), self.via2s(x0, y0, x1, y1)
+
+    # ------------------------------------------------------------------------
+    # Resistor array
+    # ------------------------------------------------------------------------
+    def resistor_order(self):
+        """Strings interleaved left of R1 and mirrored right of it."""
+        others = [name for name in STRINGS if name != "R1"]
+
+        def interleave(counts):
+            order = []
+            while any(counts.values()):
+                for name in others:
+                    if counts[name]:
+                        order.append(name)
+                        counts[name] -= 1
+            return order
+
+        left = interleave({name: (STRINGS[name][0] + 1) // 2 for name in others})
+        right = interleave({name: STRINGS[name][0] // 2 for name in others})[::-1]
+        return ["dummy"] + left + ["R1"] * STRINGS["R1"][0] + right + ["dummy"]
+
+    def unit_x(self, position):
+        return RES_X0 + position * RES_PITCH
+
+    def pad_y(self, side):
+        if side == "top":
+            return RES_L - 0.1, RES_L + HEAD
+        return -HEAD, 0.1
+
+    def resistor_unit(self, position, dummy):
+        x = self.unit_x(position)
+        self.box(POLY, x, -HEAD, x + RES_W, RES_L + HEAD)
+        self.box(POLYRES, x, 0, x + RES_W, RES_L)
+
+        # two 0.19 x 2.0 slots a head, 0.52 apart
+        for slot in (0.05, RES_W - 0.24):
+            self.box(LICON, x + slot, -HEAD + 0.08, x + slot + 0.19, -0.02)
+            self.box(LICON, x + slot, RES_L + 0.02, x + slot + 0.19, RES_L + HEAD - 0.08)
+
+        for side in ("bottom", "top"):
+            y0, y1 = self.pad_y(side)
+            self.box(LI, x, y0, x + RES_W, y1)
+            if not dummy:
+                self.box(MET1, x, y0, x + RES_W, y1)
+                self.pad_mcons = self.mcons(x, y0, x + RES_W, y1)
+
+    def resistor_tap(self, x_tap, x_pad):
+        """Ties a dummy's heads to the substrate through a tap beside it."""
+        self.box(TAP, x_tap, -HEAD, x_tap + 0.5, RES_L + HEAD)
+        self.box(PSDM, x_tap - 0.125, -HEAD - 0.125, x_tap + 0.625, RES_L + HEAD + 0.125)
+        self.box(LI, x_tap, -HEAD, x_tap + 0.5, RES_L + HEAD)
+        self.licons(x_tap + 0.165, -HEAD + 0.1, x_tap + 0.335, RES_L + HEAD - 0.1)
+        for side in ("bottom", "top"):
+            y0, y1 = self.pad_y(side)
+            self.box(LI, min(x_tap, x_pad), y0, max(x_tap + 0.5, x_pad + RES_W), y1)
+
+    def track_y(self, side, index):
+        if side == "top":
+            y0 = RES_L + HEAD + 0.5 + index * TRACK_PITCH
+        else:
+            y0 = -HEAD - 0.5 - TRACK_W - index * TRACK_PITCH
+        return y0, y0 + TRACK_W
+
+    def resistors(self):
+        order = self.resistor_order()
+        self.res_units = {name: [] for name in STRINGS}
+        for position, name in enumerate(order):
+            self.resistor_unit(position, name == "dummy")
+            if name != "dummy":
+                self.res_units[name].append(position)
+        last = len(order) - 1
+        self.resistor_tap(RES_X0 - 2.1, self.unit_x(0))
+        self.resistor_tap(self.unit_x(last) + RES_W + 1.6, self.unit_x(last))
+        self.res_right = self.unit_x(last) + RES_W + 2.1
+
+        # implants over the whole row
+        x0, x1 = self.unit_x(0), self.unit_x(last) + RES_W
+        self.box(RPM, x0 - 0.2, -HEAD - 0.2, x1 + 0.2, RES_L + HEAD + 0.2)
+        self.box(PSDM, x0 - 0.11, -HEAD - 0.11, x1 + 0.11, RES_L + HEAD + 0.11)
+        self.box(NPC, x0 - 0.095, -HEAD - 0.095, x1 + 0.095, RES_L + HEAD + 0.095)
+
+        # series connections; each string starts on the top head
+        tracks = [name for name in STRINGS if name != "R1"]
+        self.junction_ohm = {}
+        self.res_ends = {}
+        for name, positions in self.res_units.items():
+            path = []
+            for k in range(len(positions) - 1):
+                side = "bottom" if k % 2 == 0 else "top"
+                path += self.junction(positions[k], positions[k + 1], side,
+                                      tracks.index(name) if name in tracks else None)
+            self.junction_ohm[name] = path
+            end_side = "top" if len(positions) % 2 == 0 else "bottom"
+            self.res_ends[name] = (positions[0], positions[-1], end_side)
+
+    def junction(self, a, b, side, track):
+        """Joins two heads of one string; returns the metal path between them."""
+        xa, xb = self.unit_x(a), self.unit_x(b)
+        y0, y1 = self.pad_y(side)
+        mcon = ("cut", "mcon", self.pad_mcons)
+        if b - a == 1:
+            self.box(MET1, xa, y0, xb + RES_W, y1)
+            return [mcon, ("wire", "met1", xb - xa, PAD), mcon]
+        if track is None:
+            raise ValueError("units of R1 must sit side by side")
+        t0, t1 = self.track_y(side, track)
+        stub = abs((t0 + t1) / 2 - (y0 + y1) / 2)
+        path = [mcon]
+        for x in (xa, xb):
+            self.box(MET1, x, min(y0, t0), x + RES_W, max(y1, t1))
+            vias = self.via1s(x, t0, x + RES_W, t1)
+        self.box(MET2, xa, t0, xb + RES_W, t1)
+        path += [("wire", "met1", stub, RES_W), ("cut", "via1", vias),
+                 ("wire", "met2", xb - xa, TRACK_W),
+                 ("cut", "via1", vias), ("wire", "met1", stub, RES_W), mcon]
+        return path
+
+    def head_stack(self, position, side):
+        x = self.unit_x(position)
+        y0, y1 = self.pad_y(side)
+        via1, via2 = self.stack(x, y0, x + RES_W, y1)
+        return [("cut", "mcon", self.pad_mcons), ("cut", "via1", via1), ("cut", "via2", via2)]
+
+    # ------------------------------------------------------------------------
+    # PMOS row
+    # ------------------------------------------------------------------------
+    def pmos_order(self):
+        """Fingers interleaved left of the centre and mirrored right of it."""
+        names = list(PMOS_FINGERS)
+        counts = {name: PMOS_FINGERS[name][0] // 2 for name in names}
+        left = []
+        while any(counts.values()):
+            for name in names:
+                if counts[name]:
+                    left.append(name)
+                    counts[name] -= 1
+        return left + left[::-1]
+
+    def mos_strip(self, x0, x1, y0, y1, metal=True):
+        """Contacted source or drain strip of a MOS."""
+        self.box(LI, x0, y0, x1, y1)
+        self.licons(x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+        if metal:
+            self.box(MET1, x0, y0, x1, y1)
+            self.mcons(x0, y0, x1, y1)
+
+    def poly_contacts(self, x0, x1, y0, y1):
+        """Column of gate contacts on li, 0.08 of poly beyond each licon."""
+        self.box(NPC, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+        self.box(LI, x0 - 0.04, y0 - 0.08, x1 + 0.04, y1 + 0.08)
+        self.licons(x0, y0, x1, y1)
+
+    def pmos(self):
+        fingers = self.pmos_order()
+        width = max(w for _, w in PMOS_FINGERS.values())
+        g0, g1 = PMOS_GATE_Y, PMOS_GATE_Y + PMOS_L
+        left = 2.0
+        islands = [("dummy", left, width)]
+        x = left + width + PMOS_END
+        for name in fingers:
+            w = PMOS_FINGERS[name][1]
+            islands.append((name, x + (width - w) / 2, w))
+            x += width + PMOS_GAP
+        x += PMOS_END - PMOS_GAP
+        islands.append(("dummy", x, width))
+        right = x + width
+        first, last = islands[1][1], islands[-2][1] + islands[-2][2]
+
+        # diffusion, implants, well and tap
+        for name, x0, w in islands:
+            self.box(DIFF, x0, g0 - SD, x0 + w, g1 + SD)
+        # A 14 um gate puts the drains 15.4 um from a tap above the sources,
+        # past the 15 um latch-up limit, so a second tap runs under the drains.
+        tap0 = g1 + SD + 0.4
+        low0 = g0 - SD - 0.9
+        self.box(PSDM, left - 0.125, g0 - SD - 0.2, right + 0.125, g1 + SD + 0.2)
+        self.box(NWELL, left - 1.1, low0 - 0.4, right + 1.1, tap0 + 0.9)
+        for y0, n0, n1 in ((tap0, g1 + SD + 0.2, tap0 + 0.625), (low0, low0 - 0.125, g0 - SD - 0.2)):
+            self.box(TAP, left, y0, right, y0 + 0.5)
+            self.box(NSDM, left - 0.125, n0, right + 0.125, n1)
+            self.box(LI, left, y0, right, y0 + 0.5)
+            self.licons(left + 0.1, y0 + 0.165, right - 0.1, y0 + 0.335)
+        self.mcons(left, tap0, right, tap0 + 0.5)
+
+        # gate of the devices, contacted in both end gaps
+        self.box(POLY, first - 0.62, g0, last + 0.62, g1)
+        gate_x = [(first - 0.52, first - 0.35), (last + 0.35, last + 0.52)]
+        for x0, x1 in gate_x:
+            self.poly_contacts(x0, x1, g0 + 0.2, g1 - 0.2)
+
+        # dummies: gate contacted outside, every terminal on vdd through li
+        for x0, w, outer in ((left, width, -1), (islands[-1][1], width, 1)):
+            c0 = x0 - 0.52 if outer < 0 else x0 + w + 0.35
+            self.box(POLY, min(x0 - 0.13, c0 - 0.1), g0, max(x0 + w + 0.13, c0 + 0.27), g1)
+            self.poly_contacts(c0, c0 + 0.17, g0 + 0.2, g1 - 0.2)
+            self.box(LI, min(x0, c0 - 0.04), low0, max(x0 + w, c0 + 0.21), g1 + SD)
+            self.licons(x0 + 0.06, g0 - SD + 0.165, x0 + w - 0.06, g0 - 0.165)
+            self.licons(x0 + 0.06, g1 + 0.165, x0 + w - 0.06, g1 + SD - 0.165)
+            self.mcons(x0, g1, x0 + w, g1 + SD)
+
+        # sources and tap on one vdd strip
+        for name, x0, w in islands[1:-1]:
+            self.mos_strip(x0, x0 + w, g1, g1 + SD)
+        self.box(MET1, left - 0.62, g1, right + 0.62, tap0 + 0.5)
+        self.label(MET1, "vdd", (left + right) / 2, tap0 + 0.25)
+
+        # drains down to one met2 track a net
+        nets = ["vbg", "d2", "d1", "gl"]
+        self.pmos_track = {}
+        for index, net in enumerate(nets):
+            y0 = RES_L + HEAD + 0.5 + 3 * TRACK_PITCH + 0.3 + index * TRACK_PITCH
+            self.pmos_track[net] = (y0, y0 + TRACK_W)
+        drop = {net: [] for net in nets}
+        for name, x0, w in islands[1:-1]:
+            self.mos_strip(x0, x0 + w, g0 - SD, g0)
+            net = PMOS_DRAIN[name]
+            t0, t1 = self.pmos_track[net]
+            xc = x0 + w / 2
+            self.box(MET1, xc - 0.5, t0, xc + 0.5, g0)
+            self.via1s(xc - 0.5, t0, xc + 0.5, t1)
+            drop[net].append(xc)
+
+        # gate contacts down to the gl track
+        t0, t1 = self.pmos_track["gl"]
+        for (x0, x1), outer in zip(gate_x, (-1, 1)):
+            self.box(MET1, x0 - 0.06, g0 + 0.2, x1 + 0.06, g1 - 0.2)
+            self.mcons(x0 - 0.06, g0 + 0.2, x1 + 0.06, g1 - 0.2)
+            wide = (x0 - 0.6, x1 + 0.06) if outer < 0 else (x0 - 0.06, x1 + 0.6)
+            self.box(MET1, wide[0], t0, wide[1], g0 + 0.2)
+            self.via1s(wide[0], t0, wide[1], t1)
+            drop["gl"].append((wide[0] + wide[1]) / 2)
+        self.pmos_drop = drop
+        self.pmos_box = (left - 1.1, right + 1.1)
+
+    def pmos_tracks(self, extra):
+        """Draws the PMOS tracks over every stub that lands on them."""
+        for net, (t0, t1) in self.pmos_track.items():
+            xs = self.pmos_drop[net] + extra.get(net, [])
+            self.box(MET2, min(xs) - 0.5, t0, max(xs) + 0.5, t1)
+        t0, t1 = self.pmos_track["gl"]
+        self.label(MET2, "gl", min(self.pmos_drop["gl"]), (t0 + t1) / 2)
+
+    # ------------------------------------------------------------------------
+    # PNP array
+    # ------------------------------------------------------------------------
+    def pnp_cell(self):
+        path = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/pymacros/cells/"
+                            "fixed_devices/bjt/pnp", PNP_CELL + ".gds")
+        kit = db.Layout()
+        kit.read(path)
+        source = kit.cell(PNP_CELL)
+        if source is None:
+            raise ValueError(f"{path} has no cell {PNP_CELL}")
+        cell = self.layout.create_cell(PNP_CELL)
+        cell.copy_tree(source)
+
+        # The kit's labels would name every emitter alike once flattened.
+        for layer in self.layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(layer).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(layer).erase(shape)
+        return cell
+
+    def pnps(self, centre_x):
+        cell = self.pnp_cell()
+        x0 = centre_x - (5 * PNP_PITCH - (PNP_PITCH - PNP_SIZE)) / 2
+        y0 = PNP_TOP - (5 * PNP_PITCH - (PNP_PITCH - PNP_SIZE))
+        self.pnp_origin = (x0, y0)
+        roles = {}
+        for row, line in enumerate(reversed(PNP_ROLES)):
+            for column, role in enumerate(line.split()):
+                roles[(row, column)] = role
+        self.pnp_roles = roles
+
+        size = 5 * PNP_PITCH - (PNP_PITCH - PNP_SIZE)
+        full = db.Region(db.Box(*[round(v / 0.001) for v in (x0, y0, x0 + size, y0 + size)]))
+        holes = db.Region()
+        wells = db.Region()
+        for (row, column), role in roles.items():
+            cx, cy = x0 + column * PNP_PITCH, y0 + row * PNP_PITCH
+            self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(cx, cy))))
+            wells.insert(db.Box(*[round(v / 0.001) for v in
+                                  (cx + 0.765, cy + 0.765, cx + 5.935, cy + 5.935)]))
+            holes.insert(db.Box(*[round(v / 0.001) for v in
+                                  (cx + 1.305, cy + 1.305, cx + 5.395, cy + 5.395)]))
+            if role == "D":
+                self.dummy_emitter(cx, cy, row, column)
+
+            # mcons on the collector and base rings
+            for offset in (0.38, 1.125):
+                low, high = offset, PNP_SIZE - offset
+                steps = int((high - low - 0.8) // 0.72) + 1
+                for step in range(steps):
+                    along = low + 0.4 + step * 0.72
+                    for px, py in ((along, low), (along, high), (low, along), (high, along)):
+                        self.box(MCON, cx + px - 0.085, cy + py - 0.085,
+                                 cx + px + 0.085, cy + py + 0.085)
+
+        # vss on met1 over every ring, psdm between the cells. A solid plane
+        # over the dummies would be wide metal, whose 0.28 um spacing rule
+        # trips at the corners of the emitter holes.
+        self.shapes(MET1).insert(full.sized(-130) - holes)
+        self.shapes(PSDM).insert(full - wells)
+        self.label(MET1, "vss", x0 + 0.4, y0 + 0.4)
+
+    def dummy_emitter(self, cx, cy, row, column):
+        """Emitter to the outer collector ring through met2."""
+        e0, e1 = cx + 1.825, cx + 4.875
+        f0, f1 = cy + 1.825, cy + 4.875
+        self.via1s(e0, f0, e1, f1)
+        if row == 0:
+            ring = (e0, cy + 0.13, e1, cy + 1.305)
+        elif row == 4:
+            ring = (e0, cy + 5.395, e1, cy + 6.57)
+        elif column == 0:
+            ring = (cx + 0.13, f0, cx + 1.305, f1)
+        else:
+            ring = (cx + 5.395, f0, cx + 6.57, f1)
+        self.via1s(*ring)
+        self.box(MET2, min(e0, ring[0]), min(f0, ring[1]), max(e1, ring[2]), max(f1, ring[3]))
+
+    def emitter(self, row, column):
+        x0, y0 = self.pnp_origin
+        cx, cy = x0 + column * PNP_PITCH, y0 + row * PNP_PITCH
+        return cx + 1.825, cy + 1.825, cx + 4.875, cy + 4.875
+
+    def emitter_stack(self, row, column, top=MET3):
+        """Emitter met1 up to met2 or met3; returns the path to the emitter."""
+        x0, y0, x1, y1 = self.emitter(row, column)
+        self.box(MET2, x0, y0, x1, y1)
+        path = [("cut", "via1", self.via1s(x0, y0, x1, y1)),
+                ("cut", "mcon", 36)]  # the kit cell's own mcons on the emitter
+        if top == MET3:
+            self.box(MET3, x0, y0, x1, y1)
+            path.insert(0, ("cut", "via2", self.via2s(x0, y0, x1, y1)))
+        return path
+
+    # ------------------------------------------------------------------------
+    # Ncorr
+    # ------------------------------------------------------------------------
+    def ncorr(self, drain_x, y):
+        """Horizontal stack, source at the left, drain pad centred on drain_x."""
+        length = SD + NCORR_STACK * NCORR_L + (NCORR_STACK - 1) * 0.45 + SD
+        x0 = drain_x - 0.5 - length
+        x1 = x0 + length
+        self.box(DIFF, x0, y, x1, y + NCORR_W)
+        self.box(NSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + NCORR_W + 0.125)
+        gates = []
+        for k in range(NCORR_STACK):
+            g0 = x0 + SD + k * (NCORR_L + 0.45)
+            gates.append((g0, g0 + NCORR_L))
+            self.box(POLY, g0, y - 0.73, g0 + NCORR_L, y + NCORR_W + 0.13)
+        self.box(POLY, gates[0][0], y - 0.73, gates[-1][1], y - 0.13)
+
+        # source and drain contacts
+        for s0 in (x0, x1 - SD):
+            self.box(LI, s0, y, s0 + SD, y + NCORR_W)
+            self.licons(s0 + 0.165, y + 0.165, s0 + 0.335, y + 0.335)
+            self.box(MCON, s0 + 0.165, y + 0.165, s0 + 0.335, y + 0.335)
+        self.box(MET1, x0, y, x0 + SD, y + 1.0)
+        self.box(MET1, x1 - SD, y, x1 + 1.0, y + 0.5)
+        self.box(MET1, x1, y - 0.25, x1 + 1.0, y + 0.75)
+        self.stack(x1, y - 0.25, x1 + 1.0, y + 0.75)
+        self.ncorr_span = (x0, x1)
+
+        # substrate tap over the source half, under the vss strap
+        t0, t1 = y + NCORR_W + 0.4, y + NCORR_W + 0.9
+        tap_end = x0 + length / 2
+        self.box(TAP, x0, t0, tap_end, t1)
+        self.box(PSDM, x0 - 0.125, t0 - 0.125, tap_end + 0.125, t1 + 0.125)
+        self.box(LI, x0, t0, tap_end, t1)
+        self.licons(x0 + 0.1, t0 + 0.165, tap_end - 0.1, t1 - 0.165)
+        self.mcons(x0, t0, tap_end, t1)
+        return y - 0.43
+
+    def gate_contact(self, x, y):
+        """Poly contact at (x, y) up to met2."""
+        self.box(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box(LI, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        self.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box(MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box(MET2, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+    # ------------------------------------------------------------------------
+    # Whole core
+    # ------------------------------------------------------------------------
+    def build(self):
+        self.resistors()
+        self.pmos()
+        r1 = self.res_units["R1"]
+        centre = (self.unit_x(r1[0]) + self.unit_x(r1[-1]) + RES_W) / 2
+        self.pnps(centre)
+
+        mcon = ("cut", "mcon", self.pad_mcons)
+        ends = self.res_ends
+
+        # starts of R2, Rd1 and Rd2 up to the PMOS tracks
+        extra = {}
+        for name in ("R2", "Rd1", "Rd2"):
+            position = ends[name][0]
+            net = STRINGS[name][1]
+            x = self.unit_x(position)
+            t0, t1 = self.pmos_track[net]
+            self.box(MET1, x, RES_L - 0.1, x + RES_W, t1)
+            self.via1s(x, t0, x + RES_W, t1)
+            extra[net] = [x + RES_W / 2]
+        self.pmos_tracks(extra)
+        vbg_x = self.unit_x(ends["R2"][0]) + RES_W / 2
+        self.label(MET1, "vbg", vbg_x, RES_L + HEAD / 2)
+
+        # vb: Rd2's end on met3 to the top head of R1
+        r1_start, r1_end, r1_side = ends["R1"]
+        rd2_end = ends["Rd2"][1]
+        y0, y1 = self.pad_y("top")
+        self.head_stack(r1_start, "top")
+        self.head_stack(rd2_end, "top")
+        self.box(MET3, self.unit_x(r1_start), y0, self.unit_x(rd2_end) + RES_W, y1)
+        self.label(MET1, "vb", self.unit_x(r1_start) + RES_W / 2, (y0 + y1) / 2)
+
+        # R1 path: vb pad, its junctions, then down to the ve2 plate
+        r1_path = [mcon] + self.junction_ohm["R1"]
+        r1_path += self.head_stack(r1_end, r1_side)
+        px0, py0 = self.pnp_origin
+        plate = (px0 + PNP_PITCH + 1.525, py0 + PNP_PITCH + 1.525,
+                 px0 + 3 * PNP_PITCH + 5.175, py0 + 3 * PNP_PITCH + 5.175)
+        self.box(MET3, *plate)
+        xc = self.unit_x(r1_end) + RES_W / 2
+        pad0, pad1 = self.pad_y(r1_side)
+        self.box(MET3, xc - 1.5, plate[3] - 0.5, xc + 1.5, (pad0 + pad1) / 2)
+        r1_path.append(("wire", "met3", (pad0 + pad1) / 2 - plate[3], 3.0))
+        r1_path.append(("wire", "met3", plate[2] - plate[0], plate[3] - plate[1]))
+        branches = [self.emitter_stack(row, column)
+                    for (row, column), role in sorted(self.pnp_roles.items()) if role == "Q2"]
+        r1_path.append(("parallel", branches))
+        self.label(MET3, "ve2", (plate[0] + plate[2]) / 2, plate[3] - 1.0)
+        self.paths["r1"] = r1_path
+
+        # va: Rd1's end up, right past the row, down on met2 to the gap
+        # row above Q1, then left to the Ncorr gates
+        q1 = next(key for key, role in self.pnp_roles.items() if role == "Q1")
+        q3 = next(key for key, role in self.pnp_roles.items() if role == "Q3")
+        self.emitter_stack(*q1, top=MET2)
+        e0, e1, e2, e3 = self.emitter(*q1)
+        gap0 = e3 + 1.575
+        gap1 = gap0 + 0.8
+        self.box(MET2, (e0 + e2) / 2 - 0.5, e3 - 0.5, (e0 + e2) / 2 + 0.5, gap1)
+        self.label(MET2, "va", (e0 + e2) / 2, (e1 + e3) / 2)
+        rd1_end = ends["Rd1"][1]
+        self.head_stack(rd1_end, "top")
+        x = self.unit_x(rd1_end)
+        va_y = (RES_L + HEAD + 0.7, RES_L + HEAD + 1.7)
+        va_x = (self.res_right + 1.0, self.res_right + 2.0)
+        self.box(MET3, x, RES_L - 0.1, x + RES_W, va_y[1])
+        self.box(MET3, x, va_y[0], va_x[1], va_y[1])
+        self.box(MET2, va_x[0], va_y[0], va_x[1], va_y[1])
+        self.via2s(va_x[0], va_y[0], va_x[1], va_y[1])
+        self.box(MET2, va_x[0], gap0, va_x[1], va_y[1])
+        ncorr_gate_x = px0 - 1.6
+        self.box(MET2, ncorr_gate_x - 0.4, gap0, va_x[1], gap1)
+
+        # Ncorr below the array, drain under the plate
+        ncorr_y = py0 - 3.5
+        gate_y = self.ncorr(centre - 0.5, ncorr_y)
+        self.gate_contact(ncorr_gate_x, gate_y)
+        self.box(MET2, ncorr_gate_x - 0.4, gate_y, ncorr_gate_x + 0.4, gap1)
+        self.box(MET3, centre - 1.0, ncorr_y - 0.25, centre + 1.0, plate[1] + 0.5)
+        s0 = self.ncorr_span[0]
+        self.box(MET1, s0, ncorr_y + 0.85, px0 + 1.0, py0 + 0.3)
+
+        # vbe: R2's end on met3 right past the row, down and left to Q3
+        r2_end = ends["R2"][1]
+        r2_path = [mcon] + self.junction_ohm["R2"] + self.head_stack(r2_end, "top")
+        vbe_x = (self.res_right + 3.0, self.res_right + 6.0)
+        q0, q1_, q2, q3_ = self.emitter(*q3)
+        qy = (q1_ + q3_) / 2
+        x = self.unit_x(r2_end)
+        self.box(MET3, x, y0, vbe_x[1], y1)
+        self.box(MET3, vbe_x[0], qy - 1.5, vbe_x[1], y1)
+        self.box(MET3, q0, qy - 1.5, vbe_x[1], qy + 1.5)
+        r2_path += [("wire", "met3", sum(vbe_x) / 2 - x - RES_W / 2, PAD),
+                    ("wire", "met3", (y0 + y1) / 2 - qy, 3.0),
+                    ("wire", "met3", sum(vbe_x) / 2 - (q0 + q2) / 2, 3.0)]
+        r2_path += self.emitter_stack(*q3)
+        self.label(MET3, "vbe", (q0 + q2) / 2, qy)
+        self.paths["r2"] = r2_path
+
+    def area_um2(self):
+        box = self.top.dbbox()
+        return box.width() * box.height()
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draws the Sokvar core and sums its path metal.")
+    parser.add_argument("--gds", default=str(ROOT / "build/layout/sokvar_core.gds"))
+    parser.add_argument("--figures", action="store_true",
+                        help="print the path resistances as figures and write no GDS")
+    args = parser.parse_args()
+
+    core = Core()
+    core.build()
+    r1 = path_ohm(core.paths["r1"])
+    r2 = path_ohm(core.paths["r2"])
+    if args.figures:
+        print(f"r1_path_ohm = {r1:.4f}")
+        print(f"r2_path_ohm = {r2:.4f}")
+        return 0
+
+    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
+    core.layout.write(args.gds)
+    print(f"wrote {args.gds}: {core.area_um2():.0f} um2")
+    print(f"metal in the R1 path {r1:.2f} ohm, in the R2 path {r2:.2f} ohm")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
