@@ -1,10 +1,11 @@
 # ============================================================================
 # Makefile  Sokvar simulation and sign-off
 # ============================================================================
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER  ?= typical
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER     ?= typical
+PYTHON_EXE ?= python3
 
-.PHONY: sim bench test ncorr-sweep clean
+.PHONY: sim bench test layout png ncorr-sweep clean
 
 # Main job: start-up of the whole macro at one corner
 sim:
@@ -16,9 +17,10 @@ bench:
 
 # Whole sign-off of every configuration; only SIGNOFF PASS is signed off,
 # SIGNOFF OPEN means that every miss is on signoff/pending
-test:
+test: layout
 	@mkdir -p build
 	@python3 tests/run_measure_tests.py
+	@python3 tests/run_metal_tests.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -31,6 +33,14 @@ test:
 	done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# GDS of the drawn core, build/layout/sokvar_core.gds
+layout:
+	$(PYTHON_EXE) layout/sokvar_core.py
+
+# PNG of the drawn core for the datasheet, doc/sokvar_core_layout.png
+png: layout
+	$(PYTHON_EXE) layout/render.py
 
 # Ncorr length and gate sweep at typical, for the design notes
 ncorr-sweep:

@@ -635,11 +635,28 @@ class Core:
         return box.width() * box.height()
 
 
+def resistor_units(netlist):
+    """Counts the unit resistors in an extracted netlist."""
+    count = 0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if not words or not words[0].startswith("x") or "sky130_fd_pr__res_high_po" not in words:
+            continue
+        sizes = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            if abs(float(sizes["w"]) - RES_W) < 1e-6 and abs(float(sizes["l"]) - RES_L) < 1e-6:
+                count += 1
+        except (KeyError, ValueError):
+            continue
+    return count
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draws the Sokvar core and sums its path metal.")
     parser.add_argument("--gds", default=str(ROOT / "build/layout/sokvar_core.gds"))
-    parser.add_argument("--figures", action="store_true",
-                        help="print the path resistances as figures and write no GDS")
+    parser.add_argument("--figures", metavar="NETLIST",
+                        help="print the path resistances as figures and write no GDS, once "
+                             "NETLIST (the extracted core) shows the resistor units drawn here")
     args = parser.parse_args()
 
     core = Core()
@@ -647,6 +664,12 @@ def main():
     r1 = path_ohm(core.paths["r1"])
     r2 = path_ohm(core.paths["r2"])
     if args.figures:
+        drawn = sum(count for count, _, _ in STRINGS.values()) + 2
+        found = resistor_units(args.figures)
+        if found != drawn:
+            print(f"{args.figures} holds {found} res_high_po units of w={RES_W:g} l={RES_L:g}, "
+                  f"and this script draws {drawn}: the figures would not be its layout's")
+            return 1
         print(f"r1_path_ohm = {r1:.4f}")
         print(f"r2_path_ohm = {r2:.4f}")
         return 0
