@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# render.py  PNG of the core layout for the datasheet
+# render.py  PNG of the core layout, doc/sokvar_core_layout.png
 # ============================================================================
 import argparse
 import os
