@@ -20,7 +20,8 @@ bench:
 test: layout
 	@mkdir -p build
 	@python3 tests/run_measure_tests.py
-.PHONY: sim bench test layout png ncorr-sweep crossings mismatch-300 clean
+	@python3 tests/run_metal_tests.py
+	@python3 -m unittest -q tests/test_samples.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
