@@ -42,18 +42,21 @@ XMS8 vref nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
-XRZ  o1 cz vss sky130_fd_pr__res_high_po W=1 L=140   $ about 46 kohm, zero below the output pole for the pad load
-XCC  cz cb sky130_fd_pr__cap_mim_m3_1 W=38 L=38      $ about 2.9 pF, PM at slow_cold and with the pad
-XMSW cb pd vref vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1   $ lvt for low Ron at slow_cold, L=2 for 15 nA off leakage at fast_hot
+XRZ  o1 cz vss sky130_fd_pr__res_high_po W=1 L=160   $ about 53 kohm, zero below the output pole for the pad load
+XCC  cz vref sky130_fd_pr__cap_mim_m3_1 W=38 L=38    $ about 2.9 pF, PM at slow_cold and with the pad
 
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
-* In pd both plates of XCC sit at vdd, close to the running o1 - vref of
-* -0.47 to +0.29 V, so the wake does not have to slew the capacitor.
+* In pd o1 sits at vdd and vref at vss, and XCC stays on vref. A plate held
+* at vdd and joined to vref on release pulled o1 down through XCC while
+* nbias was still 0, so the output device turned fully on with nothing to
+* sink and vref reached 1.81 V at fast_hot.
 XMPD vref pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ discharges 2 pF fast, L=0.5 for low off leakage
 XMPU o1   pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ holds only a gate node
-XMCB cb   pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ holds only a capacitor plate
+* vbg floats at 0.2 to 0.64 V on leakage in pd, and the buffer would follow
+* it on release. L=1 for low off leakage at fast_hot.
+XMPG vbg  pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1
 
 Ccw_o1   o1   vss 5f   $ estimate, Miller and gate routing
 Ccw_vref vref vss 10f  $ estimate, output strap to the macro pin

@@ -36,9 +36,7 @@ XN2  gl  o1   vss vss sky130_fd_pr__nfet_01v8 W=60 L=8 ad=17.4 as=17.4 pd=120.6 
 * Cc (3.2 pF) sets the core loop's UGF to 170 to 310 kHz over the corners.
 * Rz (130 kohm) puts its zero under the gate-line pole, for 55 deg at fast_hot.
 XCc  cc gl sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-XRz  o1 rz vss sky130_fd_pr__res_high_po W=1 L=400
-* opens Cc from o1 in power-down, about 2 kohm added to Rz when running
-XNcc rz pd_b cc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XRz  o1 cc vss sky130_fd_pr__res_high_po W=1 L=400
 * Cx matches Cc from vdd into the mirror diode, so the mirror cancels the
 * ripple current that Cc pulls from o1 while the gate line follows vdd.
 * Rx (195 kohm) hides Cx from the d1 pole above 200 kHz.
@@ -49,12 +47,35 @@ XRx  d1 cx vss sky130_fd_pr__res_high_po W=1 L=600
 * Power-down
 * ----------------------------------------------------------------------------
 * Gate line to vdd turns P0 to P3 off, o1 low turns the second stage off.
-* Both plates of Cc sit at vdd, so Cc keeps about the 30 mV that it holds
-* when running and needs no slewing on wake. L=1 because an L=0.15 PMOS
-* leaks 74 nA into these nodes at fast_hot.
+* Cc stays on o1 through Rz, so o1 and cc both sit at vss and the release
+* puts no charge onto o1. L=1 because an L=0.15 PMOS leaks 74 nA into these
+* nodes at fast_hot.
 XPpd gl pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XPcc cc pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XNpd o1 pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* ----------------------------------------------------------------------------
+* Start assist
+* ----------------------------------------------------------------------------
+* Cc must swing by about the gate line's 1 to 1.3 V on every wake. The assist
+* charges it from four bias units while the core draws less than about 6 %
+* of its current, so XN2 carries the gate line down with the loop closed and
+* o1 ends near its running level. A kick on the gate line alone drags o1 to
+* vss through Cc and the core falls back once the kick ends.
+* copy of P0 at 1/3, 0.5 uA when running
+XPsc nc  gl    vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=14 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XNsd nc  nc    vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNss run nc    vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* 3 % of a bias unit, so run falls once the copy passes 30 nA
+XPsr run pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
+* four bias units into cc, off with no current once run is low
+XPk0 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XPk1 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XPk2 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XPk3 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XNks kx  run   cc  vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Rz shorted while the assist runs. The assist current through Rz would hold
+* o1 above cc and drive the gate line past its level when the assist ends.
+XNby o1  run   cc  vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated until drawn
@@ -63,4 +84,5 @@ Ccw_o1 o1 vss 5f
 Ccw_d1 d1 vss 5f
 Ccw_cs cs vss 5f
 Ccw_cc cc vss 3f
+Ccw_run run vss 2f
 .ends sokvar_ea

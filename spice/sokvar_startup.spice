@@ -40,6 +40,12 @@ XPc  det   gl    vdd  vdd sky130_fd_pr__pfet_01v8 W=20 L=14 ad=5.8 as=5.8 pd=40.
 XNc  det   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * preset armed in power-down
 XNdp det   pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* Latch. Once det trips and the kick falls, XPl1 holds det high until pd, so
+* the kick fires once a wake. Without it the kick toggled five times at
+* slow_cold while the core current hovered at the threshold. XPl0 opens in
+* pd so the preset draws no current.
+XPl0 dl    pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XPl1 det   kick  dl   vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ----------------------------------------------------------------------------
 * Kick, NOR of det and pd
@@ -48,12 +54,11 @@ XPn0 kn    det   vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2
 XPn1 kick  pd    kn   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XNn0 kick  det   vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XNn1 kick  pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-* kick sink limited to four bias units, so it needs nbias and never fights pd
+* Kick sink limited to one bias unit, so it needs nbias and never fights pd.
+* It lifts the core out of its zero-current state. The EA's start assist
+* moves the gate line, and a larger sink here pulls o1 low through Cc.
 XNk  gl    kick  kx   vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XNkb0 kx   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNkb1 kx   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNkb2 kx   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNkb3 kx   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNkb kx    nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * ----------------------------------------------------------------------------
 * Power-down
@@ -69,4 +74,5 @@ XPpd pbias pd_b  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6
 Ccw_nbias nbias vss 20f
 Ccw_pbias pbias vss 10f
 Ccw_det   det   vss 3f
+Ccw_kick  kick  vss 2f
 .ends sokvar_startup
