@@ -38,6 +38,25 @@ let settle_edges = 60.001u
 let settle_ends  = 100u
 source $ROOT/benches/measure/settle.ctl
 let t_wake_us = settle_worst*1e6
+
+* ----------------------------------------------------------------------------
+* Peak and largest fall after release, vref and vbg
+* ----------------------------------------------------------------------------
+let excursion_from = 60u
+let excursion_to   = 100u
+let excursion_in    = v(vref)
+let excursion_final = vfinal
+source $ROOT/benches/measure/excursion.ctl
+let vref_peak_v        = excursion_peak
+let wake_overshoot_pct = excursion_over
+let wake_fall_pct      = excursion_fall
+let excursion_in    = v(xdut.vbg)
+let excursion_final = vbg_final
+source $ROOT/benches/measure/excursion.ctl
+let vbg_peak_v        = excursion_peak
+let vbg_overshoot_pct = excursion_over
+let vbg_fall_pct      = excursion_fall
+
 echo "settled: vref $&vfinal V, vbg $&vbg_final V, core $&core_final A, vref in pd $&vpd V"
 let window_vbg  = vbg_final
 let window_vref = vfinal
@@ -45,6 +64,12 @@ let window_core = core_final
 source $ROOT/benches/measure/window.ctl
 if (window_ok = 1) & (vpd lt 0.05)
   echo "t_wake_us = $&t_wake_us"
+  echo "vref_peak_v = $&vref_peak_v"
+  echo "wake_overshoot_pct = $&wake_overshoot_pct"
+  echo "wake_fall_pct = $&wake_fall_pct"
+  echo "vbg_peak_v = $&vbg_peak_v"
+  echo "vbg_overshoot_pct = $&vbg_overshoot_pct"
+  echo "vbg_fall_pct = $&vbg_fall_pct"
 else
   echo "not woken to its window, or vref not low in power-down: no figure printed"
 end
