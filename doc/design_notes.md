@@ -45,3 +45,14 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 15 | Buffer phase margin 17 deg in its first cut, 4.1 mV of systematic offset at fast_hot | Low output-stage gm, and output devices at a quarter of the mirror's current density | Shorter output devices at the mirror's VSG, larger nulling resistor | scratch buffer decks, three corners |
 | 16 | `.nodeset` with a parameter on a hierarchical node is a syntax error in ngspice | ngspice's parser | sokvar_open brings the core and bias nodes out as ports, and the benches set them at the top level | `sim psrr typical` |
 | 17 | A measurement fragment run with `source` replaced the circuit, so the stab benches' second `op` ran on an empty one | A fragment with an ordinary title line is loaded as a new circuit | Fragments start with the `*ng_script` title | fragment checks in tests/cases |
+| 18 | Magic LU.3 at 16 places on the PMOS row | With L = 14 µm the drains sat 15.4 µm from the only n-tap, above the sources | Second n-tap row under the drains, tied to vdd through the dummies' li | `signoff run signoff/sokvar_core.toml --only drc` |
+| 19 | Magic LU.2 at the source end of Ncorr | The 41 µm stack reached 24 µm past the PNP array's collector taps | Substrate tap along Ncorr's source half, under the vss strap | `signoff run signoff/sokvar_core.toml --only drc` |
+| 20 | Magic met1.3a at the emitter-hole corners of one Q2 unit | A solid vss met1 plane over the dummy PNPs was wide metal (over 3 µm), and its 0.28 µm spacing rule trips at the hole corners | Every cell keeps its emitter hole, and dummy emitters reach the collector ring through met2 | `signoff run signoff/sokvar_core.toml --only drc` |
+| 21 | licon.2, ct.2, via.2 (KLayout) and mcon.2 (Magic) in cut arrays | Each cut was rounded to the 5 nm grid on its own, so some spacings came out 5 nm short | The array origin is rounded down to the grid once, and the cuts step from it | `signoff run signoff/sokvar_core.toml --only drc` |
+| 22 | LVS: XRd1 and XRd2 L=550 in the schematic, L=500 in the layout | The layout draws Rd1 and Rd2 as 50 units of L=10, and the schematic still had one 550 µm device | The schematic's Rd1 and Rd2 became strings of the unit (section 1) | `signoff extract signoff/sokvar_core.toml` |
+| 23 | vref peaked at 1.81 V at fast_hot within 0.3 µs of release | The buffer's Miller plate, held at vdd in pd and joined to vref at 0 V, pulled o1 down through XCC while nbias was still 0 | XCC stays on vref, with o1 at vdd and vref at vss in pd | `sim wake fast_hot`, scratch wake waveforms |
+| 24 | The gate line fell from 1.98 to 1.02 V before any bias existed, and vbg peaked 12.5 % high at fast_hot | Cc's plate, held at vdd in pd, lifted o1 to 0.56 V when joined to it | Cc stays on o1 through Rz, and both sit at vss in pd | scratch wake waveforms, fast_hot |
+| 25 | The kick toggled five times at slow_cold | The detector had no latch and the core current hovered at its threshold | XPl0 and XPl1 latch the detector until pd | scratch wake waveforms, slow_cold |
+| 26 | With Cc held low and the kick latched, the core collapsed after the kick (12.8 µs, 39 % fall of vbg at slow_cold) | The gate-line kick drags o1 to vss through Cc, so XN2 is off when the kick ends | An EA start assist charges Cc from four bias units, with Rz shorted, below about 6 % core current; the kick is one unit | scratch wake decks, three corners |
+| 27 | An assist stopping at half the core current overshot vbg by 8 % at slow_cold and 35 % at fast_hot | XN2 carries the gate line's charging current when the assist ends, and o1 lags cc through Rz | The assist threshold is about 6 %, and Rz is shorted while the assist runs | scratch wake decks, three corners |
+| 28 | pm_buffer dropped to 49.4° at fast_hot | XMSW's on-resistance had been part of the nulling resistance | XRZ from L=140 to L=160 (53.8°) | `sim stab_buffer fast_hot` |
