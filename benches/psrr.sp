@@ -50,6 +50,19 @@ let gate = mag(v(gl)/v(vdd))
 meas ac psrr_1k find psrr at=1k
 meas ac gate_1k find gate at=1k
 
+* ----------------------------------------------------------------------------
+* Where the ripple comes from, at 1 kHz
+* ----------------------------------------------------------------------------
+* The core multiplies the EA's input ripple (vb - va) by about R2/R1, and the
+* buffer adds its own (vref - vbg). Printed for reading, not judged.
+let ripple_vbg    = mag(v(vbg)/v(vdd))
+let ripple_input  = mag((v(vb) - v(va))/v(vdd))
+let ripple_buffer = mag((v(vref) - v(vbg))/v(vdd))
+meas ac vbg_1k    find ripple_vbg    at=1k
+meas ac input_1k  find ripple_input  at=1k
+meas ac buffer_1k find ripple_buffer at=1k
+echo "ripple at 1 kHz: vbg $&vbg_1k, vb - va $&input_1k, vref - vbg $&buffer_1k V/V"
+
 if $op_ok = 1
   echo "psrr_db = $&psrr_1k"
   echo "vref_op_v = $vref_op_v"

@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+# ============================================================================
+# ncorr_sweep.py  Ncorr size and R2 tilt sweep at typical
+# ============================================================================
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "sokvar_core.spice"
+UNIT = "sky130_fd_pr__res_high_po W=1 L=10"
+
+# Fractions of a unit as groups of whole units: ("p", k) is k units in
+# parallel, ("s", a, b) is a units in series beside b units in series.
+GROUPS = {
+    Fraction(0): [],
+    Fraction(1, 12): [("p", 12)],
+    Fraction(1, 6): [("p", 6)],
+    Fraction(1, 4): [("p", 4)],
+    Fraction(1, 3): [("p", 3)],
+    Fraction(5, 12): [("p", 4), ("p", 6)],
+    Fraction(1, 2): [("p", 2)],
+    Fraction(7, 12): [("p", 3), ("p", 4)],
+    Fraction(2, 3): [("s", 1, 2)],
+    Fraction(3, 4): [("s", 1, 3)],
+    Fraction(5, 6): [("p", 2), ("p", 3)],
+    Fraction(11, 12): [("p", 4), ("s", 1, 2)],
+}
+
+# Rd1 and Rd2 carry R2's value plus a third of a unit (see the core)
+RD_OFFSET = Fraction(1, 3)
+
+# Ncorr points: width, lengths of the series stack, gate
+POINTS = [(w, ls, "va")
+          for w in (0.42, 0.5)
+          for ls in ((20, 20), (15, 15, 15), (16, 16, 16), (17, 17, 17),
+                     (18, 18, 18), (19, 19, 19), (20, 20, 20))]
+
+
+# ----------------------------------------------------------------------------
+# Netlist lines
+# ----------------------------------------------------------------------------
+def string_lines(name, top, bottom, value):
+    """A resistor string of the given value in units, top to bottom."""
+    whole = int(value)
+    items = [("u",)] * whole + GROUPS[value - whole]
+    node_prefix = name.lower()
+    lines = []
+    count = 0
+    node = top
+    for index, item in enumerate(items):
+        after = bottom if index == len(items) - 1 else f"{node_prefix}_{index + 1}"
+        if item[0] == "u":
+            branches = [1]
+        elif item[0] == "p":
+            branches = [1] * item[1]
+        else:
+            branches = list(item[1:])
+        for branch, length in enumerate(branches):
+            here = node
+            for step in range(length):
+                there = after if step == length - 1 else f"{node_prefix}_{index + 1}{'ab'[branch]}{step + 1}"
+                lines.append(f"X{name}_{count:<3d} {here:<8s} {there:<8s} vss {UNIT}")
+                count += 1
+                here = there
+        node = after
+    return lines
+
+
+def ncorr_lines(width, lengths, gate):
+    area = round(width * 0.29, 3)
+    perimeter = round(2 * width + 0.58, 3)
+    lines = []
+    node = "ve2"
+    for index, length in enumerate(lengths):
+        after = "vss" if index == len(lengths) - 1 else f"nc_{index + 1}"
+        lines.append(f"XNc{index} {node:<5s} {gate} {after:<5s} vss sky130_fd_pr__nfet_01v8 "
+                     f"W={width} L={length} ad={area} as={area} pd={perimeter} ps={perimeter}")
+        node = after
+    return lines
+
+
+def replace_block(text, prefix, lines):
+    """Put lines where the first line starting with prefix was, drop the rest."""
+    out = []
+    placed = False
+    for line in text.splitlines():
+        if line.startswith(prefix):
+            if not placed:
+                out.extend(lines)
+                placed = True
+            continue
+        out.append(line)
+    if not placed:
+        raise SystemExit(f"no line starting with {prefix} in {CORE}")
+    return "\n".join(out) + "\n"
+
+
+def core_text(width, lengths, gate, r2):
+    text = CORE.read_text()
+    text = replace_block(text, "XNc", ncorr_lines(width, lengths, gate))
+    text = replace_block(text, "XR2_", string_lines("R2", "vbg", "vbe", r2))
+    text = replace_block(text, "XRd1_", string_lines("Rd1", "d1", "va", r2 + RD_OFFSET))
+    text = replace_block(text, "XRd2_", string_lines("Rd2", "d2", "vb", r2 + RD_OFFSET))
+    return text
+
+
+# ----------------------------------------------------------------------------
+# One tc run on a copy of the project
+# ----------------------------------------------------------------------------
+RESULT = re.compile(r"^tc typical: .*tc_ppm=([-\d.e+]+), vref_max_v=([\d.e+-]+), vref_min_v=([\d.e+-]+)")
+
+
+def run(out, point, r2):
+    width, lengths, gate = point
+    tag = f"w{width}_l{'-'.join(map(str, lengths))}_{gate}_r{float(r2):.4f}"
+    folder = out / tag
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    for sub in ("spice", "benches", "signoff", "tests"):
+        shutil.copytree(ROOT / sub, folder / sub)
+    (folder / "spice" / "sokvar_core.spice").write_text(core_text(width, lengths, gate, r2))
+    log = subprocess.run(["signoff", "sim", "signoff/sokvar.toml", "tc", "--corner", "typical", "-j", "1"],
+                         cwd=folder, capture_output=True, text=True).stdout
+    for line in log.splitlines():
+        match = RESULT.match(line)
+        if match:
+            return tuple(float(x) for x in match.groups())
+    return None
+
+
+def label(r2):
+    whole = int(r2)
+    part = r2 - whole
+    return f"{whole}" if part == 0 else f"{whole} {part.numerator}/{part.denominator}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", 2)))
+    parser.add_argument("--coarse", default="47.5:50.5", help="R2 range in units, stepped by halves")
+    parser.add_argument("--points", help="subset, e.g. 0.5:20,20:va;0.42:15,15,15:va")
+    parser.add_argument("--print-strings", metavar="R2", help="print the R2, Rd1 and Rd2 strings and stop")
+    args = parser.parse_args()
+
+    if args.print_strings:
+        r2 = Fraction(args.print_strings)
+        for name, top, bottom, value in (("R2", "vbg", "vbe", r2), ("Rd1", "d1", "va", r2 + RD_OFFSET),
+                                         ("Rd2", "d2", "vb", r2 + RD_OFFSET)):
+            print("\n".join(string_lines(name, top, bottom, value)))
+            print()
+        return
+
+    points = POINTS
+    if args.points:
+        points = []
+        for item in args.points.split(";"):
+            width, lengths, gate = item.split(":")
+            points.append((float(width), tuple(int(x) for x in lengths.split(",")), gate))
+    low, high = (Fraction(x) for x in args.coarse.split(":"))
+    out = ROOT / "build" / "ncorr"
+    out.mkdir(parents=True, exist_ok=True)
+    results = {}
+
+    def sweep(values):
+        jobs = [(point, r2) for point in points for r2 in values(point) if (point, r2) not in results]
+        with ThreadPoolExecutor(args.jobs) as pool:
+            for (point, r2), figure in zip(jobs, pool.map(lambda job: run(out, *job), jobs)):
+                results[(point, r2)] = figure
+                shown = "no figure" if figure is None else "tc_ppm %.2f, vref %.4f to %.4f V" % (
+                    figure[0], figure[2], figure[1])
+                print(f"W={point[0]} L={'+'.join(map(str, point[1]))} gate={point[2]} R2={label(r2)}: {shown}",
+                      flush=True)
+
+    def best(point):
+        done = [(figure[0], r2) for (p, r2), figure in results.items() if p == point and figure]
+        return min(done)[1] if done else None
+
+    # Halves over the whole range, then sixths and twelfths around the best
+    halves = [low + Fraction(k, 2) for k in range(int((high - low) * 2) + 1)]
+    sweep(lambda point: halves)
+    sweep(lambda point: [best(point) + Fraction(k, 6) for k in (-2, -1, 1, 2)] if best(point) else [])
+    sweep(lambda point: [best(point) + Fraction(k, 12) for k in (-1, 1)] if best(point) else [])
+
+    print()
+    print("| Ncorr W | Ncorr L | Gate | Best R2 | tc_ppm | vref over -40 to 125 C |")
+    print("|---|---|---|---|---|---|")
+    for point in points:
+        r2 = best(point)
+        if r2 is None:
+            print(f"| {point[0]} um | {' + '.join(map(str, point[1]))} um | {point[2]} | | no figure | |")
+            continue
+        tc, vmax, vmin = results[(point, r2)]
+        print(f"| {point[0]} um | {' + '.join(map(str, point[1]))} um | {point[2]} | {label(r2)} units "
+              f"| {tc:.2f} | {vmin:.4f} to {vmax:.4f} V |")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

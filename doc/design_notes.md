@@ -2,25 +2,37 @@
 
 ## 1 Curvature correction
 
-Ncorr (nfet_01v8, W 0.5 µm) draws its current from ve2, the emitter node of the eight Q2 units, and is placed inside the core loop. With its gate on va the current is largest cold, so the cold end of vbg is lifted and R2/R1 must rise to restore the tilt. Each point of the sweep below is the best tilt of one Ncorr configuration, found by stepping P3's width from 29.0 to 30.4 µm in 0.2 µm steps (0.1 µm moves I3 by 0.3 % and vbg by about 2.5 mV). The figures are the tc bench's tc_ppm and the highest vref of the sweep, on the schematic at typical.
+Ncorr (nfet_01v8) draws its current from ve2, the emitter node of the eight Q2 units, and is placed inside the core loop. With its gate on va the current is largest cold, so the cold end of vbg is lifted and R2/R1 must rise to restore the tilt. P1 to P3 are identical, and the tilt is set by R2 alone: whole units plus a fraction made of whole units in parallel (a quarter is four units in parallel), in steps of a twelfth of a unit. A twelfth moves vref by about 1 mV and tc_ppm by about 1.3 ppm/C near the best tilt, and a half unit by 8 to 10 ppm/C. Rd1 and Rd2 follow R2 at every point, a third of a unit above it.
 
-The table is made by `tools/ncorr_sweep.sh` (make ncorr-sweep), which runs `signoff sim signoff/sokvar.toml tc --corner typical` on a copy of the macro for each point.
+Each point of the sweep below is the best tilt of one Ncorr size. The figures are the tc bench's tc_ppm and the vref range over -40 to 125 °C, on the schematic at typical. `tools/ncorr_sweep.sh` (make ncorr-sweep) copies the macro for each point, rewrites Ncorr and the R2, Rd1 and Rd2 strings, and runs `signoff sim signoff/sokvar.toml tc --corner typical` on the copy. It steps R2 by halves over a range, then by sixths and twelfths around the best value.
 
-The sweep was run on 2026-12-25 with the circuit of this commit, apart from Ncorr and P3.
+The sweep was run on 2026-12-25 on the circuit of this commit, apart from Ncorr and the strings. Rows marked A come from `JOBS=2 tools/ncorr_sweep.sh` (R2 from 47.5 to 50.5 units), rows marked B from `JOBS=2 tools/ncorr_sweep.sh --points "0.44:20,20:va;0.46:20,20:va;0.48:20,20:va" --coarse 49:49.5`.
 
-| Ncorr | Gate | Best P3 width | tc_ppm | vref over -40 to 125 C |
-|---|---|---|---|---|
-| none | | 28.9 um | 21.1 | 1.2285 to 1.2328 V |
-| one L=20 | va | 29.9 um | 23.8 | 1.2546 to 1.2595 V (at 30.0 um vref passes 1.26 V and the bench prints no figure) |
-| two L=20 in series | va | 29.6 um | 12.6 | 1.2465 to 1.2491 V |
-| two L=20 in series | vbe | 29.6 um | 12.6 | 1.2465 to 1.2490 V |
-| two L=20 in series | R2 tap 25, about 0.97 V | 29.0 um | 69.1 | 1.2445 to 1.2588 V (above 29.0 um vref passes 1.26 V) |
-| three L=20 in series | va | 29.35 um | 15.3 | 1.2401 to 1.2433 V |
-| four L=20 in series | va | 29.2 um | 17.2 | 1.2364 to 1.2399 V |
+| Ncorr W | Ncorr L in series | Gate | Best R2 | tc_ppm | vref over -40 to 125 C | Run |
+|---|---|---|---|---|---|---|
+| 0.42 um | 20 + 20 um | va | 49 1/6 units | 13.35 | 1.2444 to 1.2471 V | A |
+| 0.44 um | 20 + 20 um | va | 49 1/6 units | 13.57 | 1.2444 to 1.2472 V | B |
+| 0.46 um | 20 + 20 um | va | 49 1/4 units | 13.15 | 1.2455 to 1.2483 V | B |
+| 0.48 um | 20 + 20 um | va | 49 1/4 units | 12.84 | 1.2457 to 1.2483 V | B |
+| 0.5 um | 20 + 20 um | va | 49 1/3 units | 13.01 | 1.2467 to 1.2493 V | A |
+| 0.42 um | 15 + 15 + 15 um | va | 49 units | 14.43 | 1.2419 to 1.2449 V | A |
+| 0.5 um | 15 + 15 + 15 um | va | 49 1/12 units | 14.11 | 1.2432 to 1.2461 V | A |
+| 0.42 um | 16 + 16 + 16 um | va | 48 11/12 units | 15.18 | 1.2407 to 1.2438 V | A |
+| 0.5 um | 16 + 16 + 16 um | va | 49 1/12 units | 14.27 | 1.2430 to 1.2460 V | A |
+| 0.42 um | 17 + 17 + 17 um | va | 48 11/12 units | 15.31 | 1.2406 to 1.2437 V | A |
+| 0.5 um | 17 + 17 + 17 um | va | 49 units | 14.39 | 1.2419 to 1.2449 V | A |
+| 0.42 um | 18 + 18 + 18 um | va | 48 5/6 units | 15.71 | 1.2394 to 1.2426 V | A |
+| 0.5 um | 18 + 18 + 18 um | va | 48 11/12 units | 15.24 | 1.2407 to 1.2438 V | A |
+| 0.42 um | 19 + 19 + 19 um | va | 48 5/6 units | 15.80 | 1.2393 to 1.2426 V | A |
+| 0.5 um | 19 + 19 + 19 um | va | 48 11/12 units | 15.10 | 1.2406 to 1.2437 V | A |
+| 0.42 um | 20 + 20 + 20 um | va | 48 3/4 units | 16.38 | 1.2382 to 1.2415 V | A |
+| 0.5 um | 20 + 20 + 20 um | va | 48 5/6 units | 15.81 | 1.2394 to 1.2427 V | A |
 
-A longer Ncorr corrects too little, and a shorter one corrects so much that the tilt can only be restored with vref above 1.26 V.
+Two devices of L=20 µm give the lowest residual bow, about 2.6 mV, and between W 0.42 and 0.5 µm the bow hardly changes while the best tilt moves by a twelfth of a unit. Three-device stacks correct less. From L=45 to 60 µm every 2 mV taken off vref costs about 1 ppm/C, and no point at or under 15 ppm/C has its highest vref below 1.244 V. Centring VREF for 300 samples needs a mean under 1.239 V.
 
-The design uses two L=20 µm devices in series with the gate on va and P3 at 29.6 µm. The plan's hot-side variant (gate on a flat node near the NMOS threshold) was not built, because every node of the core that sits near 0.5 V falls with temperature; it needs a high-value tap of vbg, which the first cut does not have. The taps of R2 behave like vbe, as the table shows.
+The design uses W 0.48 µm, two L=20 µm in series with the gate on va, and R2 = 49 1/4 units. It has the lowest tc_ppm of the sweep, because tc_typical is binding on the extracted core, where extraction and the R1 path resistance each add to it. VREF stays off the centre of its window. The mismatch run at typical (`signoff sim signoff/sokvar.toml mismatch --corner typical --samples 30`, on this commit) gave a mean of 1.2467 V, a sigma of 6.43 mV and a highest sample of 1.2650 V, so the mean plus three sigma is about 1.266 V and a 300-sample run can be expected to hold a few samples above 1.26 V. Moving to three L=15 µm devices would take about 2 mV off vref for 1.3 ppm/C more, which does not centre it either.
+
+The plan's hot-side variant (gate on a flat node near the NMOS threshold) was not built. Every node of the core near 0.5 V falls with temperature, and the taps of R2, Rd1 and Rd2 sit at VBE plus a fraction of the PTAT term, so they fall too. It needs a high-value divider of vbg, which the core does not have.
 
 ## 2 Failures met and their fixes
 
