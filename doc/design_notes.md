@@ -68,3 +68,6 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 26 | With Cc held low and the kick latched, the core collapsed after the kick (12.8 µs, 39 % fall of vbg at slow_cold) | The gate-line kick drags o1 to vss through Cc, so XN2 is off when the kick ends | An EA start assist charges Cc from four bias units, with Rz shorted, below about 6 % core current; the kick is one unit | scratch wake decks, three corners |
 | 27 | An assist stopping at half the core current overshot vbg by 8 % at slow_cold and 35 % at fast_hot | XN2 carries the gate line's charging current when the assist ends, and o1 lags cc through Rz | The assist threshold is about 6 %, and Rz is shorted while the assist runs | scratch wake decks, three corners |
 | 28 | pm_buffer dropped to 49.4° at fast_hot | XMSW's on-resistance had been part of the nulling resistance | XRZ from L=140 to L=160 (53.8°) | `sim stab_buffer fast_hot` |
+| 29 | PSRR 48.5 dB at ff, 125 C, 1.62 V with Rd split into 50 units and P3 at 29.6 um (45.3 dB with 49 units, 50.4 dB with P3 = P1 and Rd = R2) | The EA's input-referred supply term (0.22 mV/V, flat from 10 Hz to 1 kHz) reaches vbg about 11 times larger, and the buffer adds 0.8 mV/V. The single Rd had cancelled it with a 2.4 mV VSD offset and P3's narrower width, where the gds/I of P1 to P3 (7 %/V at 0.37 V VSD) moves about 0.1 %/V per mV | P3 = P1, and Rd1 and Rd2 = R2 + 1/3 unit (drains 3 to 5 mV above vbg). Offsets from 1/6 to 1/2 unit keep 53.7 dB or more at all 12 supply and temperature ends | scratch psrr copies with ripple prints at fast_hot, vdd 1.62; `sim psrr` at the three corners with `--at vdd=1.62,1.98 --at temp=-40,125` on copies with offsets from 0 to 1 unit |
+| 30 | PSRR 21.5 dB at ff, -40 C, 1.98 V with P1 to P3 at the same area and W=42 L=10 (W=60 L=7 and W=84 L=5 collapsed at ff, 125 C, 1.62 V) | The start-up detector's copy of P1 (W=20 L=14) falls below its 1 uA unit at the lower VSG, so the kick stays partly on and sinks 0.77 uA from the gate line | P0 to P3 keep L=14 and the W/L of the detector copy | scratch psrr copies at fast_hot, vdd 1.98, -40 C |
+| 31 | With the tilt trimmed by P3's width, P1 to P3 were not identical, and one 0.2 um step was about a third of an R2 unit (a half unit moves tc_ppm by 8 to 10 ppm/C) | The tilt steps were too coarse and the trim unbalanced the P1 to P3 drains | The tilt is trimmed by R2 in twelfths of a unit, made of whole units in parallel | `JOBS=2 tools/ncorr_sweep.sh` |
