@@ -48,6 +48,22 @@ compose settle_ends  values 48e-6 80e-6
 source $ROOT/benches/measure/settle.ctl
 let t_start_us = settle_times[0]*1e6
 let t_release_us = settle_times[1]*1e6
+
+* ----------------------------------------------------------------------------
+* Peak of the ramp start, vref and vbg
+* ----------------------------------------------------------------------------
+let excursion_from  = 0
+let excursion_to    = 48u
+let excursion_in    = v(vref)
+let excursion_final = vref_ramp
+source $ROOT/benches/measure/excursion.ctl
+let vref_ramp_peak_v   = excursion_peak
+let ramp_overshoot_pct = excursion_over
+let excursion_in    = v(xdut.vbg)
+let excursion_final = vbg_ramp
+source $ROOT/benches/measure/excursion.ctl
+let vbg_ramp_peak_v = excursion_peak
+
 let idd_ua = -idd*1e6
 let core_ua = i1_ramp*1e6
 echo "vref_v = $&vref_ramp"
@@ -58,5 +74,8 @@ echo "core_ua = $&core_ua"
 echo "idd_ua = $&idd_ua"
 echo "t_start_us = $&t_start_us"
 echo "t_release_us = $&t_release_us"
+echo "vref_ramp_peak_v = $&vref_ramp_peak_v"
+echo "vbg_ramp_peak_v = $&vbg_ramp_peak_v"
+echo "ramp_overshoot_pct = $&ramp_overshoot_pct"
 .endc
 .end
