@@ -17,23 +17,39 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------------
 # Sizes and counts, as in spice/sokvar_core.spice
 # ----------------------------------------------------------------------------
-# PMOS fingers: count and width of each, all at PMOS_L. P3 trims the tilt.
+# PMOS fingers: count and width of each, all at PMOS_L
 PMOS_L       = 14.0
-PMOS_FINGERS = {"P0": (2, 7.5), "P1": (4, 7.5), "P2": (4, 7.5), "P3": (4, 7.4)}
+PMOS_FINGERS = {"P0": (2, 7.5), "P1": (4, 7.5), "P2": (4, 7.5), "P3": (4, 7.5)}
 PMOS_DRAIN   = {"P0": "gl", "P1": "d1", "P2": "d2", "P3": "vbg"}
 
-# res_high_po unit and the series strings, each from its first net to its last
+# res_high_po unit and the strings, each from its first net to its last in
+# steps of (slots in series, units in parallel in each slot)
 RES_W   = 1.0
 RES_L   = 10.0
 STRINGS = {
-    "R1":  (5,  "vb",  "ve2"),
-    "R2":  (50, "vbg", "vbe"),
-    "Rd1": (50, "d1",  "va"),
-    "Rd2": (50, "d2",  "vb"),
+    "R1":  ("vb",  "ve2", [(5, 1)]),
+    "R2":  ("vbg", "vbe", [(49, 1), (1, 4)]),
+    "Rd1": ("d1",  "va",  [(49, 1), (1, 3), (1, 4)]),
+    "Rd2": ("d2",  "vb",  [(49, 1), (1, 3), (1, 4)]),
 }
 
+# Both halves of the row repeat HALF_PERIOD from their outer end inwards.
+# What a string has beyond its share of the halves (its tail: the last
+# series unit and the parallel slots) sits in the centre with R1, in CENTRE
+# order; blocks from R1 rightwards run right to left. Each string starts at
+# the outer end of FIRST_HALF and jumps to the other half's outer end on a
+# lane above the row.
+HALF_PERIOD = ["R2", "Rd1", "Rd2", "Rd2", "Rd1", "R2"]
+CENTRE      = ["R2", "Rd1", "R1", "Rd2"]
+FIRST_HALF  = {"R2": "right", "Rd1": "right", "Rd2": "left"}
+JUMP_LANE   = {"R2": ("met3", 3.0), "Rd1": ("met3", 1.5), "Rd2": ("met2", 1.5)}
+
+# Long junctions of these strings run on met2 over the heads between, so
+# the other strings' heads on that side carry no via1.
+PAD_STRAPPED = {"R2"}
+
 # Ncorr, a stack of equal nfet_01v8 from ve2 to vss, gates on va
-NCORR_W     = 0.5
+NCORR_W     = 0.48
 NCORR_L     = 20.0
 NCORR_STACK = 2
 
@@ -41,7 +57,7 @@ NCORR_STACK = 2
 PNP_ROLES = [
     "D  D  D  D  D",
     "D  Q2 Q2 Q2 D",
-    "D  Q2 Q1 Q2 Q3",
+    "Q3 Q2 Q1 Q2 D",
     "D  Q2 Q2 Q2 D",
     "D  D  D  D  D",
 ]
@@ -59,20 +75,28 @@ MET1, VIA1       = (68, 20), (68, 44)
 MET2, VIA2       = (69, 20), (69, 44)
 MET3             = (70, 20)
 LABEL            = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+METAL            = {"met1": MET1, "met2": MET2, "met3": MET3}
 
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 RES_X0      = 3.0      # left edge of the left dummy resistor
 RES_PITCH   = 1.4
-HEAD        = 2.1      # poly head beyond the POLYRES body
-PAD         = 2.2      # head pad on li and met1, 0.1 over the body
+# Two slots along each head, as Magic cuts a head contact longer than one
+# slot, give 36 mcons a pad. With the 18 of a one-slot head the mcons alone
+# would put 51 ohm in series with R2.
+SLOT_L      = 2.0      # licon slot of a head, the kit's fixed length
+SLOT_GAP    = 0.35
+HEAD_SLOTS  = 2
+HEAD        = 0.1 + HEAD_SLOTS * SLOT_L + (HEAD_SLOTS - 1) * SLOT_GAP
+PAD         = HEAD + 0.1   # head pad on li and met1, 0.1 over the body
 TRACK_W     = 1.0
+TRACK_GAP   = 0.3
 TRACK_PITCH = 1.3
+LANE_GAP    = 0.5
 PNP_PITCH   = 7.0
 PNP_SIZE    = 6.7
-PNP_TOP     = -8.0
-PMOS_GATE_Y = 24.1
+PMOS_RISE   = 2.4      # gl track to the PMOS gates
 PMOS_GAP    = 0.6
 PMOS_END    = 1.2
 SD          = 0.5      # source and drain strip of a MOS
@@ -82,6 +106,10 @@ GRID = 0.005
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def other_side(side):
+    return "bottom" if side == "top" else "top"
 
 
 class Core:
@@ -105,7 +133,7 @@ class Core:
     def label(self, layer, text, x, y):
         self.shapes(LABEL[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def cuts(self, layer, x0, y0, x1, y1, size, space):
+    def cuts(self, layer, x0, y0, x1, y1, size, space, draw=True):
         """Fills a box with an array of cuts, centred; returns the count."""
         columns = int((x1 - x0 + space + 1e-9) // (size + space))
         rows = int((y1 - y0 + space + 1e-9) // (size + space))
@@ -116,6 +144,8 @@ class Core:
         slack_y = y1 - y0 - rows * size - (rows - 1) * space
         left = snap(x0) + int(slack_x / 2 / GRID + 1e-6) * GRID
         bottom = snap(y0) + int(slack_y / 2 / GRID + 1e-6) * GRID
+        if not draw:
+            return columns * rows
         for column in range(columns):
             for row in range(rows):
                 x = snap(left + column * (size + space))
@@ -127,11 +157,11 @@ class Core:
     def mcons(self, x0, y0, x1, y1):
         return self.cuts(MCON, x0 + 0.03, y0 + 0.06, x1 - 0.03, y1 - 0.06, 0.17, 0.19)
 
-    def via1s(self, x0, y0, x1, y1):
-        return self.cuts(VIA1, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.15, 0.17)
+    def via1s(self, x0, y0, x1, y1, draw=True):
+        return self.cuts(VIA1, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.15, 0.17, draw)
 
-    def via2s(self, x0, y0, x1, y1):
-        return self.cuts(VIA2, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.2, 0.2)
+    def via2s(self, x0, y0, x1, y1, draw=True):
+        return self.cuts(VIA2, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.2, 0.2, draw)
 
     def licons(self, x0, y0, x1, y1):
         return self.cuts(LICON, x0, y0, x1, y1, 0.17, 0.17)
@@ -144,27 +174,96 @@ class Core:
         return self.via1s(x0, y0, x1, y1), self.via2s(x0, y0, x1, y1)
 
     # ------------------------------------------------------------------------
-    # Resistor array
+    # Resistor row: order and chains
     # ------------------------------------------------------------------------
-    def resistor_order(self):
-        """Strings interleaved left of R1 and mirrored right of it."""
-        others = [name for name in STRINGS if name != "R1"]
+    def plan_row(self):
+        """Places every unit and lays each string out as a chain of slots."""
+        slots = {}
+        for name, (_, _, steps) in STRINGS.items():
+            slots[name] = [units for count, units in steps for _ in range(count)]
+        halved = [name for name in STRINGS if name in HALF_PERIOD]
+        periods = None
+        for name in halved:
+            share = HALF_PERIOD.count(name)
+            series = len([units for units in slots[name] if units == 1])
+            count = series // 2 // share
+            if periods is not None and count != periods:
+                raise ValueError("the halved strings need the same number of series units")
+            periods = count
+        left = HALF_PERIOD * periods
+        half = len(left)
 
-        def interleave(counts):
-            order = []
-            while any(counts.values()):
-                for name in others:
-                    if counts[name]:
-                        order.append(name)
-                        counts[name] -= 1
-            return order
+        order = ["dummy"] + left
+        blocks = {}
+        for index, name in enumerate(CENTRE):
+            shared = 2 * periods * HALF_PERIOD.count(name) if name in halved else 0
+            tail = slots[name][shared:]
+            mirrored = index >= CENTRE.index("R1")
+            start = len(order)
+            order += [name] * sum(tail)
+            blocks[name] = (tail, list(range(start, len(order))), mirrored)
+        centre_end = len(order)
+        order += left[::-1] + ["dummy"]
+        self.order = order
 
-        left = interleave({name: (STRINGS[name][0] + 1) // 2 for name in others})
-        right = interleave({name: STRINGS[name][0] // 2 for name in others})[::-1]
-        return ["dummy"] + left + ["R1"] * STRINGS["R1"][0] + right + ["dummy"]
+        # chains of slots, each slot a list of positions
+        self.chains = {}
+        self.jump_after = {}
+        for name in STRINGS:
+            chain = []
+            if name in halved:
+                in_left = [p for p in range(1, 1 + half) if order[p] == name]
+                in_right = [p for p in range(centre_end, centre_end + half) if order[p] == name][::-1]
+                parts = [in_left, in_right] if FIRST_HALF[name] == "left" else [in_right, in_left]
+                chain += [[p] for p in parts[0]]
+                self.jump_after[name] = len(chain) - 1
+                chain += [[p] for p in parts[1]]
+            tail, positions, mirrored = blocks[name]
+            if mirrored:
+                positions = positions[::-1]
+            for units in tail:
+                chain.append(sorted(positions[:units]))
+                positions = positions[units:]
+            self.chains[name] = chain
 
+        # nets of the heads; a chain starts on the top heads unless its
+        # first net already sits beside it
+        self.net_of = {}
+        self.nodes = {}
+        self.ends = {}
+        for name in sorted(STRINGS, key=lambda n: n == "R1"):
+            first, last, _ = STRINGS[name]
+            chain = self.chains[name]
+            side = "top"
+            for candidate in ("top", "bottom"):
+                beside = [self.net_of.get((p + d, candidate)) for p in chain[0] for d in (-1, 1)]
+                if first in beside:
+                    side = candidate
+            start_side = side
+            nets = [first] + [f"{name.lower()}_{k}" for k in range(1, len(chain))] + [last]
+            for k, slot in enumerate(chain):
+                for position in slot:
+                    self.place_net(position, side, nets[k])
+                    self.place_net(position, other_side(side), nets[k + 1])
+                if k + 1 < len(chain):
+                    self.nodes[nets[k + 1]] = (name, other_side(side), slot, chain[k + 1])
+                side = other_side(side)
+            self.ends[name] = ((chain[0], start_side), (chain[-1], side))
+
+    def place_net(self, position, side, net):
+        key = (position, side)
+        if self.net_of.get(key, net) != net:
+            raise ValueError(f"head {key} is both {self.net_of[key]} and {net}")
+        self.net_of[key] = net
+
+    # ------------------------------------------------------------------------
+    # Resistor row: drawing
+    # ------------------------------------------------------------------------
     def unit_x(self, position):
         return RES_X0 + position * RES_PITCH
+
+    def centre_x(self, positions):
+        return sum(self.unit_x(p) for p in positions) / len(positions) + RES_W / 2
 
     def pad_y(self, side):
         if side == "top":
@@ -176,16 +275,17 @@ class Core:
         self.box(POLY, x, -HEAD, x + RES_W, RES_L + HEAD)
         self.box(POLYRES, x, 0, x + RES_W, RES_L)
 
-        # two 0.19 x 2.0 slots a head, 0.52 apart
-        for slot in (0.05, RES_W - 0.24):
-            self.box(LICON, x + slot, -HEAD + 0.08, x + slot + 0.19, -0.02)
-            self.box(LICON, x + slot, RES_L + 0.02, x + slot + 0.19, RES_L + HEAD - 0.08)
+        # 0.19 x 2.0 slots, two across and HEAD_SLOTS along each head
+        for column in (0.05, RES_W - 0.24):
+            for row in range(HEAD_SLOTS):
+                rise = 0.02 + row * (SLOT_L + SLOT_GAP)
+                self.box(LICON, x + column, RES_L + rise, x + column + 0.19, RES_L + rise + SLOT_L)
+                self.box(LICON, x + column, -rise - SLOT_L, x + column + 0.19, -rise)
 
         for side in ("bottom", "top"):
             y0, y1 = self.pad_y(side)
             self.box(LI, x, y0, x + RES_W, y1)
             if not dummy:
-                self.box(MET1, x, y0, x + RES_W, y1)
                 self.pad_mcons = self.mcons(x, y0, x + RES_W, y1)
 
     def resistor_tap(self, x_tap, x_pad):
@@ -198,21 +298,33 @@ class Core:
             y0, y1 = self.pad_y(side)
             self.box(LI, min(x_tap, x_pad), y0, max(x_tap + 0.5, x_pad + RES_W), y1)
 
-    def track_y(self, side, index):
+    def track_y(self, side, level):
+        offset = TRACK_GAP + (level - 1) * (TRACK_W + TRACK_GAP)
         if side == "top":
-            y0 = RES_L + HEAD + 0.5 + index * TRACK_PITCH
-        else:
-            y0 = -HEAD - 0.5 - TRACK_W - index * TRACK_PITCH
-        return y0, y0 + TRACK_W
+            y0 = RES_L + HEAD + offset
+            return y0, y0 + TRACK_W
+        y1 = -HEAD - offset
+        return y1 - TRACK_W, y1
+
+    def head_runs(self):
+        """Heads of one net side by side, as (net, side, positions)."""
+        runs = []
+        for side in ("top", "bottom"):
+            run = []
+            for position in range(len(self.order) + 1):
+                net = self.net_of.get((position, side))
+                if run and position == run[-1] + 1 and net == self.net_of[(run[-1], side)]:
+                    run.append(position)
+                    continue
+                if run:
+                    runs.append((self.net_of[(run[-1], side)], side, run))
+                run = [position] if net else []
+        return runs
 
     def resistors(self):
-        order = self.resistor_order()
-        self.res_units = {name: [] for name in STRINGS}
-        for position, name in enumerate(order):
+        last = len(self.order) - 1
+        for position, name in enumerate(self.order):
             self.resistor_unit(position, name == "dummy")
-            if name != "dummy":
-                self.res_units[name].append(position)
-        last = len(order) - 1
         self.resistor_tap(RES_X0 - 2.1, self.unit_x(0))
         self.resistor_tap(self.unit_x(last) + RES_W + 1.6, self.unit_x(last))
         self.res_right = self.unit_x(last) + RES_W + 2.1
@@ -223,48 +335,139 @@ class Core:
         self.box(PSDM, x0 - 0.11, -HEAD - 0.11, x1 + 0.11, RES_L + HEAD + 0.11)
         self.box(NPC, x0 - 0.095, -HEAD - 0.095, x1 + 0.095, RES_L + HEAD + 0.095)
 
-        # series connections; each string starts on the top head
-        tracks = [name for name in STRINGS if name != "R1"]
-        self.junction_ohm = {}
-        self.res_ends = {}
-        for name, positions in self.res_units.items():
-            path = []
-            for k in range(len(positions) - 1):
-                side = "bottom" if k % 2 == 0 else "top"
-                path += self.junction(positions[k], positions[k + 1], side,
-                                      tracks.index(name) if name in tracks else None)
-            self.junction_ohm[name] = path
-            end_side = "top" if len(positions) % 2 == 0 else "bottom"
-            self.res_ends[name] = (positions[0], positions[-1], end_side)
+        # met1 over every run of heads of one net
+        runs_of = {}
+        for net, side, run in self.head_runs():
+            y0, y1 = self.pad_y(side)
+            self.box(MET1, self.unit_x(run[0]), y0, self.unit_x(run[-1]) + RES_W, y1)
+            runs_of.setdefault(net, []).append((side, run))
+        y0, y1 = self.pad_y("top")
+        self.pad_via1 = self.via1s(0, y0, RES_W, y1, draw=False)
 
-    def junction(self, a, b, side, track):
-        """Joins two heads of one string; returns the metal path between them."""
-        xa, xb = self.unit_x(a), self.unit_x(b)
+        # nodes: one run, or two joined on met2 over the heads, on a met1
+        # track beside the heads or across a lane
+        self.node_metal = {}
+        tracks = []
+        for net, (name, side, first, second) in self.nodes.items():
+            runs = runs_of[net]
+            if len(runs) == 1:
+                middle = [("wire", "met1", abs(self.centre_x(second) - self.centre_x(first)), PAD)]
+            elif len(runs) != 2:
+                raise ValueError(f"{net} is in {len(runs)} pieces")
+            elif self.jump_after.get(name) is not None and \
+                    self.chains[name][self.jump_after[name]] == first:
+                self.node_metal[net] = None
+                continue
+            elif name in PAD_STRAPPED:
+                middle = self.pad_strap(side, first, second)
+            else:
+                tracks.append((net, side, first[-1], second[0]))
+                continue
+            self.node_metal[net] = self.node_cuts(first, middle, second)
+        self.tracks(tracks)
+
+    def node_cuts(self, first, middle, second):
+        return ([("cut", "mcon", len(first) * self.pad_mcons)] + middle
+                + [("cut", "mcon", len(second) * self.pad_mcons)])
+
+    def pad_strap(self, side, first, second):
         y0, y1 = self.pad_y(side)
-        mcon = ("cut", "mcon", self.pad_mcons)
-        if b - a == 1:
-            self.box(MET1, xa, y0, xb + RES_W, y1)
-            return [mcon, ("wire", "met1", xb - xa, PAD), mcon]
-        if track is None:
-            raise ValueError("units of R1 must sit side by side")
-        t0, t1 = self.track_y(side, track)
-        stub = abs((t0 + t1) / 2 - (y0 + y1) / 2)
-        path = [mcon]
-        for x in (xa, xb):
-            self.box(MET1, x, min(y0, t0), x + RES_W, max(y1, t1))
-            vias = self.via1s(x, t0, x + RES_W, t1)
-        self.box(MET2, xa, t0, xb + RES_W, t1)
-        path += [("wire", "met1", stub, RES_W), ("cut", "via1", vias),
-                 ("wire", "met2", xb - xa, TRACK_W),
-                 ("cut", "via1", vias), ("wire", "met1", stub, RES_W), mcon]
+        if side != "bottom":
+            raise ValueError("met2 straps over the heads are drawn on the bottom side only")
+        ends = first + second
+        self.box(MET2, self.unit_x(min(ends)), y0, self.unit_x(max(ends)) + RES_W, y1)
+        for position in first + second:
+            x = self.unit_x(position)
+            self.via1s(x, y0, x + RES_W, y1)
+        return [("cut", "via1", len(first) * self.pad_via1),
+                ("wire", "met2", abs(self.centre_x(second) - self.centre_x(first)), PAD),
+                ("cut", "via1", len(second) * self.pad_via1)]
+
+    def tracks(self, tracks):
+        """met1 tracks, each one level above every track nested inside it."""
+        level = {}
+        for net, side, a, b in sorted(tracks, key=lambda t: abs(t[3] - t[2])):
+            inner = [level[n] for n, s, p, q in tracks
+                     if n in level and s == side and min(a, b) < min(p, q) and max(p, q) < max(a, b)]
+            level[net] = 1 + max(inner, default=0)
+        for net, side, a, b in tracks:
+            for other, s, p, q in tracks:
+                if other == net or s != side:
+                    continue
+                lo, hi = min(p, q), max(p, q)
+                if level[other] == level[net] and not (max(a, b) < lo or min(a, b) > hi):
+                    raise ValueError(f"tracks of {net} and {other} overlap")
+                if level[other] < level[net] and any(lo < x < hi for x in (a, b)):
+                    raise ValueError(f"a stub of {net} crosses the track of {other}")
+        self.track_levels = {side: max([level[n] for n, s, _, _ in tracks if s == side], default=0)
+                             for side in ("top", "bottom")}
+
+        for net, side, a, b in tracks:
+            t0, t1 = self.track_y(side, level[net])
+            y0, y1 = self.pad_y(side)
+            xa, xb = sorted((self.unit_x(a), self.unit_x(b)))
+            for x in (xa, xb):
+                self.box(MET1, x, min(y0, t0), x + RES_W, max(y1, t1))
+            self.box(MET1, xa, t0, xb + RES_W, t1)
+            stub = abs((t0 + t1) / 2 - (y0 + y1) / 2)
+            middle = [("wire", "met1", stub, RES_W), ("wire", "met1", xb - xa, TRACK_W),
+                      ("wire", "met1", stub, RES_W)]
+            self.node_metal[net] = self.node_cuts([a], middle, [b])
+
+    def outer_top(self):
+        return RES_L + HEAD + TRACK_GAP + self.track_levels["top"] * (TRACK_W + TRACK_GAP)
+
+    def outer_bottom(self):
+        return -HEAD - TRACK_GAP - self.track_levels["bottom"] * (TRACK_W + TRACK_GAP)
+
+    def head_stack(self, positions, side, top=MET3):
+        """Cuts from the head pads up to met2 or met3; returns their path."""
+        y0, y1 = self.pad_y(side)
+        x0, x1 = self.unit_x(positions[0]), self.unit_x(positions[-1]) + RES_W
+        self.box(MET2, x0, y0, x1, y1)
+        path = [("cut", "mcon", len(positions) * self.pad_mcons)]
+        via1 = sum(self.via1s(self.unit_x(p), y0, self.unit_x(p) + RES_W, y1) for p in positions)
+        path.append(("cut", "via1", via1))
+        if top == MET3:
+            self.box(MET3, x0, y0, x1, y1)
+            via2 = sum(self.via2s(self.unit_x(p), y0, self.unit_x(p) + RES_W, y1) for p in positions)
+            path.append(("cut", "via2", via2))
         return path
 
-    def head_stack(self, position, side):
-        x = self.unit_x(position)
-        y0, y1 = self.pad_y(side)
-        via1, via2 = self.stack(x, y0, x + RES_W, y1)
-        return [("cut", "mcon", self.pad_mcons), ("cut", "via1", via1), ("cut", "via2", via2)]
+    def jumps(self):
+        """Lanes above the row from one half's end to the other's start."""
+        base = self.outer_top() + LANE_GAP
+        lanes = {}
+        height = {"met2": base, "met3": base}
+        for name, (layer, width) in JUMP_LANE.items():
+            first = self.chains[name][self.jump_after[name]][0]
+            second = self.chains[name][self.jump_after[name] + 1][0]
+            y0 = height[layer]
+            height[layer] = y0 + width + LANE_GAP
+            lanes[name] = (layer, y0, y0 + width, sorted((self.unit_x(first), self.unit_x(second))),
+                           first, second)
 
+        for name, (layer, y0, y1, (xa, xb), first, second) in lanes.items():
+            ends = []
+            for position in (first, second):
+                x = self.unit_x(position)
+                below = [other_layer for other, (other_layer, o0, _, (oa, ob), _, _) in lanes.items()
+                         if other != name and o0 < y0 and oa < x < ob + RES_W]
+                riser = "met2" if layer == "met3" and "met3" in below else layer
+                if riser in below:
+                    raise ValueError(f"a riser of the {name} lane crosses another lane")
+                path = self.head_stack([position], "top", MET3 if riser == "met3" else MET2)
+                p0, p1 = self.pad_y("top")
+                self.box(METAL[riser], x, p0, x + RES_W, y1)
+                path.append(("wire", riser, (y0 + y1) / 2 - (p0 + p1) / 2, RES_W))
+                if riser != layer:
+                    self.box(MET3, x, y0, x + RES_W, y1)
+                    path.append(("cut", "via2", self.via2s(x, y0, x + RES_W, y1)))
+                ends.append(path)
+            self.box(METAL[layer], xa, y0, xb + RES_W, y1)
+            net = f"{name.lower()}_{self.jump_after[name] + 1}"
+            self.node_metal[net] = ends[0] + [("wire", layer, xb - xa, y1 - y0)] + ends[1][::-1]
+        return max(height.values())
     # ------------------------------------------------------------------------
     # PMOS row
     # ------------------------------------------------------------------------
@@ -294,10 +497,16 @@ class Core:
         self.box(LI, x0 - 0.04, y0 - 0.08, x1 + 0.04, y1 + 0.08)
         self.licons(x0, y0, x1, y1)
 
-    def pmos(self):
+    def pmos(self, base):
         fingers = self.pmos_order()
         width = max(w for _, w in PMOS_FINGERS.values())
-        g0, g1 = PMOS_GATE_Y, PMOS_GATE_Y + PMOS_L
+        nets = ["vbg", "d2", "d1", "gl"]
+        self.pmos_track = {}
+        for index, net in enumerate(nets):
+            y0 = base + index * TRACK_PITCH
+            self.pmos_track[net] = (y0, y0 + TRACK_W)
+        g0 = base + (len(nets) - 1) * TRACK_PITCH + TRACK_W + PMOS_RISE
+        g1 = g0 + PMOS_L
         left = 2.0
         islands = [("dummy", left, width)]
         x = left + width + PMOS_END
@@ -349,11 +558,6 @@ class Core:
         self.label(MET1, "vdd", (left + right) / 2, tap0 + 0.25)
 
         # drains down to one met2 track a net
-        nets = ["vbg", "d2", "d1", "gl"]
-        self.pmos_track = {}
-        for index, net in enumerate(nets):
-            y0 = RES_L + HEAD + 0.5 + 3 * TRACK_PITCH + 0.3 + index * TRACK_PITCH
-            self.pmos_track[net] = (y0, y0 + TRACK_W)
         drop = {net: [] for net in nets}
         for name, x0, w in islands[1:-1]:
             self.mos_strip(x0, x0 + w, g0 - SD, g0)
@@ -405,10 +609,10 @@ class Core:
                 cell.shapes(layer).erase(shape)
         return cell
 
-    def pnps(self, centre_x):
+    def pnps(self, centre_x, top):
         cell = self.pnp_cell()
         x0 = centre_x - (5 * PNP_PITCH - (PNP_PITCH - PNP_SIZE)) / 2
-        y0 = PNP_TOP - (5 * PNP_PITCH - (PNP_PITCH - PNP_SIZE))
+        y0 = top - (5 * PNP_PITCH - (PNP_PITCH - PNP_SIZE))
         self.pnp_origin = (x0, y0)
         roles = {}
         for row, line in enumerate(reversed(PNP_ROLES)):
@@ -530,59 +734,67 @@ class Core:
     # ------------------------------------------------------------------------
     # Whole core
     # ------------------------------------------------------------------------
-    def build(self):
-        self.resistors()
-        self.pmos()
-        r1 = self.res_units["R1"]
-        centre = (self.unit_x(r1[0]) + self.unit_x(r1[-1]) + RES_W) / 2
-        self.pnps(centre)
+    def string_path(self, name):
+        """Start head, every inner node of the string, in order."""
+        path = [("cut", "mcon", self.pad_mcons)]
+        for k in range(1, len(self.chains[name])):
+            path += self.node_metal[f"{name.lower()}_{k}"]
+        return path
 
-        mcon = ("cut", "mcon", self.pad_mcons)
-        ends = self.res_ends
+    def build(self):
+        self.plan_row()
+        self.resistors()
+        self.pmos(self.jumps() + LANE_GAP)
 
         # starts of R2, Rd1 and Rd2 up to the PMOS tracks
         extra = {}
         for name in ("R2", "Rd1", "Rd2"):
-            position = ends[name][0]
-            net = STRINGS[name][1]
-            x = self.unit_x(position)
+            (slot, side), _ = self.ends[name]
+            if side != "top":
+                raise ValueError(f"{name} must start on a top head")
+            net = STRINGS[name][0]
+            x = self.unit_x(slot[0])
             t0, t1 = self.pmos_track[net]
             self.box(MET1, x, RES_L - 0.1, x + RES_W, t1)
             self.via1s(x, t0, x + RES_W, t1)
             extra[net] = [x + RES_W / 2]
         self.pmos_tracks(extra)
-        vbg_x = self.unit_x(ends["R2"][0]) + RES_W / 2
-        self.label(MET1, "vbg", vbg_x, RES_L + HEAD / 2)
+        (r2_start, _), _ = self.ends["R2"]
+        self.label(MET1, "vbg", self.centre_x(r2_start), RES_L + HEAD / 2)
 
-        # vb: Rd2's end on met3 to the top head of R1
-        r1_start, r1_end, r1_side = ends["R1"]
-        rd2_end = ends["Rd2"][1]
-        y0, y1 = self.pad_y("top")
-        self.head_stack(r1_start, "top")
-        self.head_stack(rd2_end, "top")
-        self.box(MET3, self.unit_x(r1_start), y0, self.unit_x(rd2_end) + RES_W, y1)
-        self.label(MET1, "vb", self.unit_x(r1_start) + RES_W / 2, (y0 + y1) / 2)
-
-        # R1 path: vb pad, its junctions, then down to the ve2 plate
-        r1_path = [mcon] + self.junction_ohm["R1"]
-        r1_path += self.head_stack(r1_end, r1_side)
+        # PNP array under R1, below the va run
+        r1 = [position for slot in self.chains["R1"] for position in slot]
+        r1_x0, r1_x1 = self.unit_x(min(r1)), self.unit_x(max(r1)) + RES_W
+        centre = (r1_x0 + r1_x1) / 2
+        va_y = (self.outer_bottom() - 1.5, self.outer_bottom() - 0.5)
+        self.pnps(centre, va_y[0] - 1.5)
         px0, py0 = self.pnp_origin
+        size = 5 * PNP_PITCH - (PNP_PITCH - PNP_SIZE)
+
+        # vb: R1's first head, in one run with Rd2's last slot
+        (vb_slot, vb_side), _ = self.ends["R1"]
+        y0, y1 = self.pad_y(vb_side)
+        self.label(MET1, "vb", self.centre_x(vb_slot), (y0 + y1) / 2)
+
+        # R1 path: vb head, its nodes, then down on met3 over R1 to the ve2 plate
+        r1_path = self.string_path("R1")
+        _, (ve2_slot, ve2_side) = self.ends["R1"]
+        r1_path += self.head_stack(ve2_slot, ve2_side)
         plate = (px0 + PNP_PITCH + 1.525, py0 + PNP_PITCH + 1.525,
                  px0 + 3 * PNP_PITCH + 5.175, py0 + 3 * PNP_PITCH + 5.175)
         self.box(MET3, *plate)
-        xc = self.unit_x(r1_end) + RES_W / 2
-        pad0, pad1 = self.pad_y(r1_side)
-        self.box(MET3, xc - 1.5, plate[3] - 0.5, xc + 1.5, (pad0 + pad1) / 2)
-        r1_path.append(("wire", "met3", (pad0 + pad1) / 2 - plate[3], 3.0))
+        pad0, pad1 = self.pad_y(ve2_side)
+        self.box(MET3, r1_x0, plate[3] - 0.5, r1_x1, pad1)
+        r1_path.append(("wire", "met3", (pad0 + pad1) / 2 - plate[3], r1_x1 - r1_x0))
         r1_path.append(("wire", "met3", plate[2] - plate[0], plate[3] - plate[1]))
         branches = [self.emitter_stack(row, column)
                     for (row, column), role in sorted(self.pnp_roles.items()) if role == "Q2"]
         r1_path.append(("parallel", branches))
-        self.label(MET3, "ve2", (plate[0] + plate[2]) / 2, plate[3] - 1.0)
+        self.label(MET3, "ve2", (plate[0] + plate[2]) / 2, plate[1] + 1.0)
         self.paths["r1"] = r1_path
 
-        # va: Rd1's end up, right past the row, down on met2 to the gap
-        # row above Q1, then left to the Ncorr gates
+        # va: Rd1's last slot down to a run below the row, right of the
+        # array, down to the gap row above Q1, then left to the Ncorr gates
         q1 = next(key for key, role in self.pnp_roles.items() if role == "Q1")
         q3 = next(key for key, role in self.pnp_roles.items() if role == "Q3")
         self.emitter_stack(*q1, top=MET2)
@@ -591,15 +803,13 @@ class Core:
         gap1 = gap0 + 0.8
         self.box(MET2, (e0 + e2) / 2 - 0.5, e3 - 0.5, (e0 + e2) / 2 + 0.5, gap1)
         self.label(MET2, "va", (e0 + e2) / 2, (e1 + e3) / 2)
-        rd1_end = ends["Rd1"][1]
-        self.head_stack(rd1_end, "top")
-        x = self.unit_x(rd1_end)
-        va_y = (RES_L + HEAD + 0.7, RES_L + HEAD + 1.7)
-        va_x = (self.res_right + 1.0, self.res_right + 2.0)
-        self.box(MET3, x, RES_L - 0.1, x + RES_W, va_y[1])
-        self.box(MET3, x, va_y[0], va_x[1], va_y[1])
-        self.box(MET2, va_x[0], va_y[0], va_x[1], va_y[1])
-        self.via2s(va_x[0], va_y[0], va_x[1], va_y[1])
+        _, (va_slot, va_side) = self.ends["Rd1"]
+        self.head_stack(va_slot, va_side, top=MET2)
+        pad0, pad1 = self.pad_y(va_side)
+        va_x = (px0 + size + 1.0, px0 + size + 2.0)
+        slot_x0 = self.unit_x(va_slot[0])
+        self.box(MET2, slot_x0, va_y[0], self.unit_x(va_slot[-1]) + RES_W, pad1)
+        self.box(MET2, slot_x0, va_y[0], va_x[1], va_y[1])
         self.box(MET2, va_x[0], gap0, va_x[1], va_y[1])
         ncorr_gate_x = px0 - 1.6
         self.box(MET2, ncorr_gate_x - 0.4, gap0, va_x[1], gap1)
@@ -610,22 +820,21 @@ class Core:
         self.gate_contact(ncorr_gate_x, gate_y)
         self.box(MET2, ncorr_gate_x - 0.4, gate_y, ncorr_gate_x + 0.4, gap1)
         self.box(MET3, centre - 1.0, ncorr_y - 0.25, centre + 1.0, plate[1] + 0.5)
-        s0 = self.ncorr_span[0]
-        self.box(MET1, s0, ncorr_y + 0.85, px0 + 1.0, py0 + 0.3)
+        source_x = self.ncorr_span[0]
+        self.box(MET1, source_x, ncorr_y + 0.85, px0 + 1.0, py0 + 0.3)
 
-        # vbe: R2's end on met3 right past the row, down and left to Q3
-        r2_end = ends["R2"][1]
-        r2_path = [mcon] + self.junction_ohm["R2"] + self.head_stack(r2_end, "top")
-        vbe_x = (self.res_right + 3.0, self.res_right + 6.0)
+        # vbe: R2's parallel slot down on met3, left of the plate, to Q3
+        r2_path = self.string_path("R2")
+        _, (vbe_slot, vbe_side) = self.ends["R2"]
+        r2_path += self.head_stack(vbe_slot, vbe_side)
         q0, q1_, q2, q3_ = self.emitter(*q3)
         qy = (q1_ + q3_) / 2
-        x = self.unit_x(r2_end)
-        self.box(MET3, x, y0, vbe_x[1], y1)
-        self.box(MET3, vbe_x[0], qy - 1.5, vbe_x[1], y1)
-        self.box(MET3, q0, qy - 1.5, vbe_x[1], qy + 1.5)
-        r2_path += [("wire", "met3", sum(vbe_x) / 2 - x - RES_W / 2, PAD),
-                    ("wire", "met3", (y0 + y1) / 2 - qy, 3.0),
-                    ("wire", "met3", sum(vbe_x) / 2 - (q0 + q2) / 2, 3.0)]
+        v0, v1 = self.unit_x(vbe_slot[0]), self.unit_x(vbe_slot[-1]) + RES_W
+        pad0, pad1 = self.pad_y(vbe_side)
+        self.box(MET3, v0, qy - 1.5, v1, pad1)
+        self.box(MET3, min(v0, q0), qy - 1.5, max(v1, q2), qy + 1.5)
+        r2_path += [("wire", "met3", (pad0 + pad1) / 2 - qy, v1 - v0),
+                    ("wire", "met3", abs((v0 + v1) / 2 - (q0 + q2) / 2), 3.0)]
         r2_path += self.emitter_stack(*q3)
         self.label(MET3, "vbe", (q0 + q2) / 2, qy)
         self.paths["r2"] = r2_path
@@ -664,7 +873,7 @@ def main():
     r1 = path_ohm(core.paths["r1"])
     r2 = path_ohm(core.paths["r2"])
     if args.figures:
-        drawn = sum(count for count, _, _ in STRINGS.values()) + 2
+        drawn = len(core.order)
         found = resistor_units(args.figures)
         if found != drawn:
             print(f"{args.figures} holds {found} res_high_po units of w={RES_W:g} l={RES_L:g}, "
