@@ -19,7 +19,7 @@ option reltol=1e-5
 * ----------------------------------------------------------------------------
 * Sweep of the gate line, from off to well past the balance point
 * ----------------------------------------------------------------------------
-dc vgl 2.0 0.3 -1m
+dc vgl 2.0 0 -1m
 let balance_va    = v(va)
 let balance_vb    = v(vb)
 let balance_vbg   = v(vbg)

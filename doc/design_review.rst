@@ -96,3 +96,43 @@ The second review read the plan and the specification and raised two more cases.
      - serious
      - Not built yet. The core layout, its configuration of kind analog with DRC, LVS and extraction, and the use of its extracted netlist in the tc and psrr benches (failing when it is missing) belong to the next milestone.
      - signoff/pending (extracted_core, layout_core); every figure above is from the schematic.
+
+3 Findings of the review of the corners, layout and tester plans
+=================================================================
+
+The plans for the corners, the drawn core and the tester procedure were reviewed against the built macro, with short single-corner benches on copies of the schematic. Each case below names its failing figure, the fix and the row or run that covers it. Figures marked CI are from the clean-clone ``signoff run`` named in the README; the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Rd1 and Rd2 split into 55 units of the resistor unit make 195 kohm, because every unit carries a contact head. P1 and P2 then sit 48 mV below P3's VSD at slow_cold, and psrr_1khz falls to 16.7 dB at ff, 125 C and 1.62 V.
+     - serious
+     - P3 is identical to P1 and P2, and Rd1 and Rd2 are strings of the same unit as R2, a third of a unit above it, so the heads cancel and the three drains sit within 3 to 5 mV of each other at every corner. Offsets from a sixth to half a unit keep 53.7 dB or more at the supply and temperature ends.
+     - psrr_1khz at every corner and the project row psrr_1khz_ends (1.62 and 1.98 V, -40 and 125 C at every corner); doc/crossings.md.
+   * - 13
+     - Wake: Cc's plate, held at vdd in power-down, lifted o1 on release and pulled the gate line down before any bias existed (vbg 12.5 % high at fast_hot); the unlatched detector toggled the kick five times at slow_cold.
+     - serious
+     - Cc stays on o1 through Rz, both at vss in power-down; an EA start assist charges Cc from four bias units until the core passes about 6 % of its current; the detector is latched until pd. The buffer's Miller capacitor stays on vref. The overshoot is gone (0.5 % worst), but vbg still falls after release (item 1 of section 4).
+     - wake_overshoot_pct and wake_fall_pct at every corner, the 30-sample wake at slow_cold (wake_mismatch); the no_assist fault.
+   * - 14
+     - Extraction is capacitance only, so metal in the R1 path is not simulated: 180 ohm between R1 and ve2 moves tc_typical by about 6 ppm/C unseen.
+     - serious
+     - The layout script sums the drawn metal and cuts of the R1 and R2 paths from its own wires and the kit's sheet and cut resistances.
+     - the metal bench and the project row metal_r1_path (at most 10 ohm) in signoff/sokvar_core.toml.
+   * - 15
+     - The overshoot row alone misses a collapse: at slow_cold the peak after release was 0.17 % over, yet vref fell from 1.006 to 0.019 V.
+     - moderate
+     - A second figure, the largest fall of vref below its running maximum after release.
+     - wake_fall_pct at every corner; the measurement's known-answer cases in tests/cases/excursion_*.sp.
+   * - 16
+     - Tester temperature: (vbe - ve2)/(kT/q) is 2.129, 2.106 and 2.102 at -40, 27 and 125 C rather than ln 8, because Ncorr draws part of Q2's current, so the textbook constant reads the die 4 to 6 K hot.
+     - moderate
+     - Not built yet: the tester procedure takes its constant and curvature from the simulation.
+     - signoff/pending (tester).

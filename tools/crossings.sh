@@ -18,12 +18,12 @@ crossings=(
   "ff_rc_high_hot   fast_hot_rc_high  -"
   "ff_rc_high_1v98  fast_hot_rc_high  vdd=1.98"
 )
-benches=${BENCHES:-"macro tc psrr wake idd tmux stab_core stab_buffer"}
+benches=${BENCHES:-"core macro tc psrr wake idd tmux stab_core stab_buffer"}
 
 run_one() {
   local name=$1 corner=$2 at=$3 bench=$4
   local folder=$out/$name.$bench
-  local args=(--corner "$corner" --out "$folder")
+  local args=(--corner "$corner" --out "$folder" --samples 0 -j 1)
   if [ "$at" != "-" ]; then
     local setting
     for setting in ${at//,/ }; do
