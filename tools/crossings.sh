@@ -46,4 +46,5 @@ for crossing in "${crossings[@]}"; do
 done | xargs -P "${JOBS:-4}" -L 1 bash -c 'run_one "$@"' _
 
 cat "$out"/*.txt > "$out/summary.txt"
-echo "figures of every crossing in $out/summary.txt"
+python3 tools/crossings_table.py "$out" > "$out/table.md"
+echo "figures of every crossing in $out/summary.txt, table in $out/table.md"

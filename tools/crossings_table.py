@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+# ============================================================================
+# crossings_table.py  Table of the crossing figures for the docs
+# ============================================================================
+import re
+import sys
+from pathlib import Path
+
+CROSSINGS = ["slow_cold", "fast_hot_1v62", "slow_hot_1v98", "ss_rc_low_cold",
+             "ss_rc_low_1v98", "ff_rc_high_hot", "ff_rc_high_1v98"]
+
+# bench, figure, end of a printed range to take (worst for the row)
+COLUMNS = [
+    ("core", "vbg_v", None), ("macro", "vref_v", None), ("tc", "tc_ppm", None),
+    ("psrr", "psrr_db", None), ("wake", "t_wake_us", None),
+    ("wake", "wake_overshoot_pct", None), ("wake", "wake_fall_pct", None),
+    ("macro", "ramp_overshoot_pct", None), ("idd", "idd_ua", None),
+    ("idd", "ipd_na", None), ("tmux", "err_mv", "high"),
+    ("stab_core", "pm_deg", "low"), ("stab_buffer", "pm_deg", "low"),
+]
+
+
+def figure(text, bench, name, end):
+    """First value of name on the bench's own summary line, or 'none'."""
+    for line in text.splitlines():
+        if not line.startswith(bench + " "):
+            continue
+        match = re.search(rf"\b{name}=([^,\s]+)", line)
+        if match:
+            value = match.group(1)
+            if ".." in value:
+                low, high = value.split("..")
+                value = low if end == "low" else high
+            return f"{float(value):.4g}"
+    return "none"
+
+
+def main(folder):
+    print("| Crossing | " + " | ".join(f"{b} {n}" for b, n, _ in COLUMNS) + " |")
+    print("|" + "---|" * (len(COLUMNS) + 1))
+    for crossing in CROSSINGS:
+        cells = []
+        for bench, name, end in COLUMNS:
+            text = (Path(folder) / f"{crossing}.{bench}.txt").read_text()
+            cells.append(figure(text, bench, name, end))
+        print(f"| {crossing} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/crossings")

@@ -1,0 +1,53 @@
+# Sokvar crossings and mismatch
+
+## 1 Crossings
+
+The locked corners join slow transistors with cold and fast with hot, each at its own supply. The ranges also allow the crossings below, which were run once, outside CI, by `make crossings` (tools/crossings.sh). Each block's shortest bench ran at each crossing: the core alone (core), the EA and core loop (psrr, stab_core), the start-up (wake, macro), the buffer (stab_buffer), the test mux and its control (tmux), and the supply currents (idd). The passive crossings use the two corners of crossings/sokvar_crossings.toml, which adds them to the macro's configuration.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold | ss | 1.62 V | -40 C | high |
+| fast_hot_1v62 | ff | 1.62 V | 125 C | low |
+| slow_hot_1v98 | ss | 1.98 V | 125 C | high |
+| ss_rc_low_cold | ss | 1.62 V | -40 C | low |
+| ss_rc_low_1v98 | ss | 1.98 V | -40 C | low |
+| ff_rc_high_hot | ff | 1.62 V | 125 C | high |
+| ff_rc_high_1v98 | ff | 1.98 V | 125 C | high |
+
+The figures below come from `JOBS=5 make crossings` on the schematic of every block (commit 7f2bdcf), except the core column of ss_rc_low_cold, which was rerun on commit 8482697 after the core bench's gate-line sweep was extended to 0 V. The table is written by tools/crossings_table.py from the run's output. psrr is the crossing's own supply and temperature, tmux err_mv is the worst code at 125 C, and the phase margins are the worst of each bench's printed points.
+
+| Crossing | core vbg_v | macro vref_v | tc tc_ppm | psrr psrr_db | wake t_wake_us | wake wake_overshoot_pct | wake wake_fall_pct | macro ramp_overshoot_pct | idd idd_ua | idd ipd_na | tmux err_mv | stab_core pm_deg | stab_buffer pm_deg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 1.246 | 1.246 | 14.84 | 54.01 | 7.345 | 0.0003599 | 3.952 | 19.27 | 20.15 | 3.669 | 0.008 | 69.5 | 66.52 |
+| fast_hot_1v62 | 1.246 | 1.245 | 13.68 | 60.32 | 4.365 | 6.66 | 8.223 | 10.94 | 41.07 | 48.43 | 0.015 | 53.96 | 53.99 |
+| slow_hot_1v98 | 1.247 | 1.247 | 14.27 | 56.94 | 5.43 | 0.1195 | 5.19 | 0.7762 | 31.34 | 5.594 | 0.007 | 63.95 | 66.68 |
+| ss_rc_low_cold | 1.244 | 1.243 | 22.65 | 55.24 | 4.794 | 0.0003451 | 4.129 | 19.33 | 27.58 | 0.9173 | 0.005 | 59.41 | 55.97 |
+| ss_rc_low_1v98 | 1.244 | 1.244 | 21.97 | 58.08 | 5.947 | 0.9675 | 5.644 | 44.6 | 28.71 | 0.727 | 0.006 | 58.07 | 57.21 |
+| ff_rc_high_hot | 1.246 | 1.245 | 21.63 | 55.77 | 4.686 | 2.252 | 4.437 | 10.03 | 29.98 | 48.43 | 0.02 | 64.95 | 64.36 |
+| ff_rc_high_1v98 | 1.246 | 1.246 | 20.74 | 54.21 | 5.378 | 0.3332 | 4.583 | 0.9987 | 30.77 | 52.8 | 0.012 | 64.8 | 64.33 |
+
+Every block works at every crossing: the core balances (vbg 1.244 to 1.247 V), the macro starts from the ramp and from power-down, both loops keep at least 53.9 degrees, the PSRR holds 54.0 dB or more and the pad error is at most 0.02 mV. tc_ppm is at most 22.6 ppm/C against the 40 ppm/C of every corner. It is largest (20.7 to 22.6 ppm/C) where the resistors are skewed against the transistors. The cause was not traced.
+
+The misses are these:
+
+| Crossing | Figure | Limit | Status |
+|---|---|---|---|
+| every crossing | wake_fall_pct 3.95 to 8.2 % | 1 % | missed at the locked corners too, listed in signoff/pending |
+| every crossing but slow_hot_1v98 and ff_rc_high_1v98 | ramp_overshoot_pct 10.0 to 44.6 % | 1 % | missed at the locked corners too, listed in signoff/pending |
+| fast_hot_1v62 | wake_overshoot_pct 6.66 % | 1 % | met at the three locked corners (0.45 % worst), listed in signoff/pending as crossing_wake_fast_1v62 |
+| ff_rc_high_hot | wake_overshoot_pct 2.25 % | 1 % | as above |
+
+At fast_hot with 1.62 V the supply current is 41.1 µA. The supply-current row is specified at typical, 1.8 V and 27 C only (28.4 µA), so this is no miss; it follows the low resistors, which raise both the PTAT current and the bias current.
+
+## 2 Mismatch
+
+`make mismatch-300` (tools/mismatch300.sh) ran the mismatch bench over 300 fixed-seed samples and the tc bench over 30 samples at typical, on commit 8482697 with the extracted core. tools/samples.py summarises the samples.
+
+| Figure | Samples | Mean | Sigma | Lowest | Highest | Outside |
+|---|---|---|---|---|---|---|
+| VREF after start-up | 300, all started | 1248.4 mV | 6.88 mV | 1229.8 mV (sample 196) | 1267.6 mV (sample 232) | 11 above 1260 mV |
+| Die TC, box method | 30, 27 printed | 16.0 ppm/C | 3.1 ppm/C | 11.7 ppm/C (sample 8) | 23.5 ppm/C (sample 3) | 15 of 27 above 15 ppm/C |
+
+Every sample started. VREF's mean sits 11.6 mV below the top of its window, so 11 of 300 samples (3.7 %) settle above 1.26 V. Centring it further costs about 1 ppm/C of nominal TC for every 2 mV (section 1 of doc/design_notes.md), and the nominal TC comes first. Three of the 30 tc samples (10, 15 and 19) leave the VREF window at some temperature, so the bench prints no figure for them. Without trim a die's TC follows its VREF error, and this spread (sigma 3.1 ppm/C about a nominal of 12.9 ppm/C) is what the tester procedure must estimate.
+
+The CI row vref_sigma stays at its 30 fixed samples. The project row wake_mismatch (the wake over 30 samples at slow_cold) gave 6.01 to 8.37 µs, mean 6.63 µs, in `signoff sim signoff/sokvar.toml wake --corner slow_cold --samples 30` on commit 8482697.
