@@ -94,8 +94,8 @@ The second review read the plan and the specification and raised two more cases.
    * - 2
      - The tc and psrr rows are specified on the extracted core, and no configuration checks the layout, so a drawn R1 connection of 180 ohm would pass.
      - serious
-     - Not built yet. The core layout, its configuration of kind analog with DRC, LVS and extraction, and the use of its extracted netlist in the tc and psrr benches (failing when it is missing) belong to the next milestone.
-     - signoff/pending (extracted_core, layout_core); every figure above is from the schematic.
+     - The core is drawn by layout/sokvar_core.py. signoff/sokvar_core.toml checks its DRC, LVS and extraction, and signoff/sokvar.toml gives it its layout key, so every macro bench, the tc and psrr rows among them, simulates the extracted core and fails when the GDS is missing. The drawn metal of the R1 and R2 paths, which extraction leaves out, is summed by the layout script (case 14).
+     - signoff/sokvar_core.toml (core_balance, metal_r1_path, metal_r2_path, the q2_off_ve2 layout fault caught by lvs); tc and psrr rows on the extracted core.
 
 3 Findings of the review of the corners, layout and tester plans
 =================================================================
@@ -136,3 +136,43 @@ The plans for the corners, the drawn core and the tester procedure were reviewed
      - moderate
      - Not built yet: the tester procedure takes its constant and curvature from the simulation.
      - signoff/pending (tester).
+
+4 Repairs to the first built macro
+==================================
+
+The netlists and benches of the first built macro were read, and the wake and mismatch benches were rerun with their nodes written out. Five repairs followed. Each names what failed, its severity, the fix and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Wake: vref peaked at 1.81 V (45 % over) at fast_hot and rang; at slow_cold it rose to 0.98 V, fell to 0.02 V and restarted. Cc's plate and the buffer's Miller plate were held at vdd in power-down and kicked o1 on release.
+     - serious
+     - Both Miller capacitors stay on their nodes in power-down; an EA start assist slews Cc from four bias units; the kick detector is latched until pd. The overshoot after release is 0.45 % at fast_hot and the collapse is gone. Open: vref still dips near 0 V at the start and vbg falls after release (wake_fall_pct 3.8 to 4.8 %), and the assist makes vref overshoot 9 to 21 % on the supply ramp. Three attempts are recorded in doc/design_notes.md.
+     - wake_overshoot_pct (met), wake_fall_pct and ramp_overshoot_pct (missed, in signoff/pending), the no_assist fault.
+   * - R2
+     - Wake margin: 8.8 us at slow_cold against 10 us.
+     - moderate
+     - The assist slews the gate line about 0.5 V/us; bias start (0.65 us), that slew (to about 3.6 us) and the buffer's lag behind vbg (about 1.5 us) limit it. 7.35 us at slow_cold; the 6 us aim was not reached.
+     - wake at every corner; wake_mismatch, 30 samples at slow_cold (6.0 to 8.4 us).
+   * - R3
+     - Rd1 and Rd2 were single 550 um resistors, so the layout would have had two resistor units.
+     - moderate
+     - Rd1 and Rd2 are strings of the W=1 L=10 unit, a third of a unit above R2 (case 12).
+     - lvs of signoff/sokvar_core.toml; psrr_1khz_ends.
+   * - R4
+     - PSRR at the supply ends was a cancellation: 45.3 to 55.5 dB at ff, 125 C, 1.62 V, depending on Rd by single units.
+     - serious
+     - P1 to P3 identical, the tilt trimmed by R2 alone, Rd a third of a unit above R2 (case 12). The EA's input-referred supply term remains the main contribution.
+     - psrr_1khz and psrr_1khz_ends at every corner (54.0 dB worst on the schematic); doc/crossings.md.
+   * - R5
+     - TC stretch and centring: 12.55 ppm/C, and 18 of 300 samples above 1.26 V.
+     - moderate
+     - A finer sweep of Ncorr's W and stack with the tilt in twelfths of an R2 unit (doc/design_notes.md, section 1). The point with the lowest TC was kept (12.87 ppm/C on the extracted core), because tc_typical is binding; VREF moved down 1 mV, and 11 of 300 samples remain above 1.26 V. The 10 ppm/C stretch row is missed.
+     - tc_typical, tc_corners, tc_typical_stretch; make mismatch-300 (doc/crossings.md).
