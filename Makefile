@@ -8,11 +8,11 @@ PYTHON_EXE ?= python3
 .PHONY: sim bench test layout png ncorr-sweep crossings mismatch-300 clean
 
 # Main job: start-up of the whole macro at one corner
-sim:
+sim: layout
 	signoff sim signoff/sokvar.toml macro --corner $(CORNER)
 
 # One bench at one corner, e.g. make bench BENCH=tc CORNER=slow_cold
-bench:
+bench: layout
 	signoff sim signoff/sokvar.toml $(BENCH) --corner $(CORNER)
 
 # Whole sign-off of every configuration; only SIGNOFF PASS is signed off,

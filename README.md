@@ -23,33 +23,19 @@ The signal path runs from the core through the output buffer to vref, and the te
 
 ## 2 Results
 
-The table gives every locked row with its worst figure over the corners, from `signoff run signoff/sokvar.toml` on the schematic (run of commit 5a102ed on 2026-12-25, 72 s on 8 cores). Rows marked pending are listed, with their reasons, in signoff/pending.
+The table gives every row with its worst figure over the three corners, from `signoff run` of both configurations in the clean-clone run of commit RUNCOMMIT (RUNTIME on 8 cores). The core is drawn, so every macro figure comes from the extracted core with the EA, start-up, buffer, mux and control on their schematics; the core_balance and metal rows come from the core alone. Rows marked pending are listed, with their reasons, in signoff/pending.
 
-| Row | Limit | Figure | Corner of the figure | Status |
-|---|---|---|---|---|
-| function_typical | 1.14 to 1.26 V | 1.249 V | typical | met |
-| function_corners | 1.14 to 1.26 V | 1.2464 to 1.249 V | all three | met |
-| tc_typical | at most 15 ppm/C | 12.6 ppm/C | typical | met (schematic) |
-| tc_corners | at most 40 ppm/C | 14.9 ppm/C | slow_cold | met (schematic) |
-| tc_typical_stretch | at most 10 ppm/C | 12.6 ppm/C | typical | missed (stretch) |
-| vref_sigma | at most 10 mV | 6.3 mV | typical, 30 samples | met |
-| psrr_1khz | at least 50 dB | 53.4 dB | slow_cold | met (schematic) |
-| wake | at most 10 us | 8.8 us | slow_cold | met |
-| supply_current | at most 40 uA | 27.7 uA | typical | met |
-| powerdown_current_stretch | at most 200 nA | 68 nA | fast_hot | met (stretch) |
-| pad_error | at most 0.5 mV | 0.010 mV | fast_hot, 125 C | met |
-| pm_core | at least 45 deg | 54.0 deg | fast_hot | met |
-| pm_buffer | at least 45 deg | 53.3 deg | fast_hot | met |
-| model_vref | at most 2 mV | | | pending, no model yet |
-| logic_bench | 0 failures | | | pending, no RTL yet |
-| logic_reset | 0 unknowns | | | pending, no RTL yet |
-| flow_setup_slack | at least 0 ns | | | pending, no flow run yet |
-| flow_hold_slack | at least 0 ns | | | pending, no flow run yet |
-| flow_violations | 0 | | | pending, no flow run yet |
+RESULTS
 
-The tc and psrr rows are specified on the extracted core. The core is not drawn yet, so these figures come from the schematic with estimated wire loads. Both planted faults were caught in the same run: without the start-up kick the wake at slow_cold is 15.2 us, and without Cx the PSRR at slow_cold is 35.0 dB.
+Every planted fault was caught in the same run: without the start assist's switch the wake at typical is over 10 µs, without Cx the PSRR at slow_cold falls to about 35 dB, and a Q2 unit left off ve2 in the layout fails LVS. Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
 
-## 3 Ports
+## 3 Layout of the core
+
+The core is drawn by layout/sokvar_core.py, a klayout.db script, which writes build/layout/sokvar_core.gds (`make layout`). The PNP array is a 5 x 5 common centroid with Q1 in the centre, the eight Q2 units around it and Q3 with dummies in the outer ring. R1, R2, Rd1 and Rd2 are one interdigitated row of 170 equal res_high_po units with a dummy at each end, and P0 to P3 are interleaved with dummies. The core measures 23,268 µm² (0.023 mm²). Extraction holds no wiring resistance, so the script sums the drawn metal of the R1 path (3.3 ohm) and the R2 path (40.4 ohm), and the metal rows of signoff/sokvar_core.toml hold them. The picture is made by layout/render.py (`make png`).
+
+![Layout of the bandgap core](doc/sokvar_core_layout.png)
+
+## 4 Ports
 
 The macro is the subcircuit `sokvar` in spice/sokvar.spice, with its ports in this order.
 
@@ -65,7 +51,7 @@ The macro is the subcircuit `sokvar` in spice/sokvar.spice, with its ports in th
 
 `sokvar_open` in the same file is the macro with both loops open and the core and bias nodes brought out, for the operating-point and stability benches.
 
-## 4 Test mux channels
+## 5 Test mux channels
 
 The mux reads only nodes that the pad's 10 pF cannot turn off. Voltages are at 27 C, typical.
 
@@ -76,28 +62,30 @@ The mux reads only nodes that the pad's 10 pF cannot turn off. Voltages are at 2
 | 2 | ve2 | 0.65 V | vbe - ve2 is the PTAT term |
 | 3 | vss | 0 V | zero of the pad path |
 
-## 5 Commands
+## 6 Commands
 
 Two commands do all of the set-up and checking on a fresh machine.
 
 ```
-make sim      # start-up of the whole macro at typical: VREF, supply and core current
-.ci/run       # installs what it needs, then make test: measurement tests, then signoff run
+make sim      # draws the core, then the start-up of the whole macro at typical
+.ci/run       # installs what it needs, then make test: layout, measurement tests, signoff run of both configurations
 ```
 
-`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner, and `make ncorr-sweep` repeats the correction sweep of doc/design_notes.md.
+`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. Three targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md).
 
 The project needs `signoff`, its sign-off command. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is listed in signoff/pending, which `make test` prints after the run.
 
-## 6 Files
+## 7 Files
 
 | Folder | Content |
 |---|---|
 | spice/ | one block a file, and sokvar.spice |
+| layout/ | the core's klayout.db script, its metal sum and its picture script |
 | benches/ | one ngspice deck a bench, and the transient start (start.inc, start.ctl) of the operating-point benches |
 | benches/measure/ | measurement fragments shared by the benches and their tests |
-| signoff/ | sokvar.toml, the locked limits, the pending list |
-| tests/cases/ | known-answer cases of the measurement fragments |
+| signoff/ | sokvar.toml (the macro), sokvar_core.toml (the drawn core), the locked limits, the pending list |
+| crossings/ | the configuration that adds the passive crossing corners, for make crossings |
+| tests/cases/ | known-answer cases of the measurements |
 | tests/faults/ | planted faults |
-| tools/ | the Ncorr sweep |
-| doc/ | design review table and design notes |
+| tools/ | the Ncorr sweep, the crossing and 300-sample runs and their summaries |
+| doc/ | design review table, design notes, crossings, layout picture |
