@@ -71,3 +71,11 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 29 | PSRR 48.5 dB at ff, 125 C, 1.62 V with Rd split into 50 units and P3 at 29.6 um (45.3 dB with 49 units, 50.4 dB with P3 = P1 and Rd = R2) | The EA's input-referred supply term (0.22 mV/V, flat from 10 Hz to 1 kHz) reaches vbg about 11 times larger, and the buffer adds 0.8 mV/V. The single Rd had cancelled it with a 2.4 mV VSD offset and P3's narrower width, where the gds/I of P1 to P3 (7 %/V at 0.37 V VSD) moves about 0.1 %/V per mV | P3 = P1, and Rd1 and Rd2 = R2 + 1/3 unit (drains 3 to 5 mV above vbg). Offsets from 1/6 to 1/2 unit keep 53.7 dB or more at all 12 supply and temperature ends | scratch psrr copies with ripple prints at fast_hot, vdd 1.62; `sim psrr` at the three corners with `--at vdd=1.62,1.98 --at temp=-40,125` on copies with offsets from 0 to 1 unit |
 | 30 | PSRR 21.5 dB at ff, -40 C, 1.98 V with P1 to P3 at the same area and W=42 L=10 (W=60 L=7 and W=84 L=5 collapsed at ff, 125 C, 1.62 V) | The start-up detector's copy of P1 (W=20 L=14) falls below its 1 uA unit at the lower VSG, so the kick stays partly on and sinks 0.77 uA from the gate line | P0 to P3 keep L=14 and the W/L of the detector copy | scratch psrr copies at fast_hot, vdd 1.98, -40 C |
 | 31 | With the tilt trimmed by P3's width, P1 to P3 were not identical, and one 0.2 um step was about a third of an R2 unit (a half unit moves tc_ppm by 8 to 10 ppm/C) | The tilt steps were too coarse and the trim unbalanced the P1 to P3 drains | The tilt is trimmed by R2 in twelfths of a unit, made of whole units in parallel | `JOBS=2 tools/ncorr_sweep.sh` |
+| 32 | vbg falls to -0.28 V after release (fall 23.2 % at typical, 19.6 % at slow_cold, 24.2 % at fast_hot) | The kit's models give 40 % of P3's channel charge to its drain while the gate line slews through threshold, and vbg has no path to vss near 0 V | Open. Holding vbg at vss until the assist ends gave 1.19 % at slow_cold in a scratch deck | `sim wake typical`; scratch wake decks with P3's current and with the model's xpart = 1 |
+| 33 | vbg falls from 1.16 to 0.93 V after the assist ends (typical) | vb is left 0.16 V above va by the zero-current state, so the EA pulls o1 down 0.27 V when the assist stops | Open. Injecting 30 nA into va raised vbg's overshoot to 12.9 % | scratch wake deck, typical |
+| 34 | vref +33 mV and -23 mV near 0 V at the start (wake_fall_pct 4.8 % at typical) | Charge from the eight output sinks as nbias rises, then through XCC as the buffer's o1 falls before the output conducts | Open. A filter on the sink gates cut the first glitch to 19 mV but made fast_hot overshoot 12.5 % | scratch wake decks, typical and fast_hot |
+| 35 | vref 19 to 21 % above its settled value during the supply-ramp start (slow_cold, typical) | The assist runs while vdd is too low for the core and drives the gate line to 0.15 V | Open. The macro bench prints the ramp peak and the row ramp_overshoot_pct holds it | `sim macro` at three corners; commit 36497ff in a scratch deck |
+| 36 | The no_kick fault was caught by no row | The assist starts the core, so the kick is redundant in every bench | The start-up fault is the assist's switch left out (no_assist), wake 14.1 µs at typical | `signoff sim signoff/sokvar.toml wake --corner typical --samples 0` on a patched scratch copy |
+| 37 | LVS: 21 resistors and 40 nets in the layout against 9 and 16 in the schematic | The met2 strap over the heads ran from the chain's first unit to its second, and in the right half the chain runs right to left, so the strap stopped short of both end pads | The strap spans the lowest to the highest position of both ends | `signoff extract signoff/sokvar_core.toml` |
+| 38 | The core bench found no balance point at ss, -40 C, 1.62 V with the resistors low | The gate-line sweep stopped at 0.3 V, and there the core needs a VSG above 1.32 V | The sweep runs down to 0 V | `make crossings` (ss_rc_low_cold), `signoff sim crossings/sokvar_crossings.toml core --corner slow_cold_rc_low` |
+| 39 | The wake at fast_hot overshoots 7.8 % and falls 9.2 % with the extracted core, against 0.45 % and 4.6 % on the schematic | Not traced | Open, listed in signoff/pending | clean-clone `.ci/run` of commit b0d5f52 |
