@@ -57,7 +57,7 @@ The mux reads only nodes that the pad's 10 pF cannot turn off. Voltages are at 2
 
 | Code | Node | Level | Use |
 |---|---|---|---|
-| 0 | vref | 1.249 V | output |
+| 0 | vref | 1.248 V | output |
 | 1 | vbe | 0.71 V | VBE of Q3 |
 | 2 | ve2 | 0.65 V | vbe - ve2 is the PTAT term |
 | 3 | vss | 0 V | zero of the pad path |
