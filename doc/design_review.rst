@@ -119,7 +119,7 @@ The plans for the corners, the drawn core and the tester procedure were reviewed
    * - 13
      - Wake: Cc's plate, held at vdd in power-down, lifted o1 on release and pulled the gate line down before any bias existed (vbg 12.5 % high at fast_hot); the unlatched detector toggled the kick five times at slow_cold.
      - serious
-     - Cc stays on o1 through Rz, both at vss in power-down; an EA start assist charges Cc from four bias units until the core passes about 6 % of its current; the detector is latched until pd. The buffer's Miller capacitor stays on vref. The overshoot is gone (0.5 % worst), but vbg still falls after release (item 1 of section 4).
+     - Cc stays on o1 through Rz, both at vss in power-down; an EA start assist charges Cc from four bias units until the core passes about 6 % of its current; the detector is latched until pd. The buffer's Miller capacitor stays on vref. The 45 % overshoot is gone, but 7.8 % remains at fast_hot with the extracted core and vbg still falls after release (item R1 of section 4).
      - wake_overshoot_pct and wake_fall_pct at every corner, the 30-sample wake at slow_cold (wake_mismatch); the no_assist fault.
    * - 14
      - Extraction is capacitance only, so metal in the R1 path is not simulated: 180 ohm between R1 and ve2 moves tc_typical by about 6 ppm/C unseen.
@@ -154,8 +154,8 @@ The netlists and benches of the first built macro were read, and the wake and mi
    * - R1
      - Wake: vref peaked at 1.81 V (45 % over) at fast_hot and rang; at slow_cold it rose to 0.98 V, fell to 0.02 V and restarted. Cc's plate and the buffer's Miller plate were held at vdd in power-down and kicked o1 on release.
      - serious
-     - Both Miller capacitors stay on their nodes in power-down; an EA start assist slews Cc from four bias units; the kick detector is latched until pd. The overshoot after release is 0.45 % at fast_hot and the collapse is gone. Open: vref still dips near 0 V at the start and vbg falls after release (wake_fall_pct 3.8 to 4.8 %), and the assist makes vref overshoot 9 to 21 % on the supply ramp. Three attempts are recorded in doc/design_notes.md.
-     - wake_overshoot_pct (met), wake_fall_pct and ramp_overshoot_pct (missed, in signoff/pending), the no_assist fault.
+     - Both Miller capacitors stay on their nodes in power-down; an EA start assist slews Cc from four bias units; the kick detector is latched until pd. The collapse is gone and the overshoot after release is 0.45 % at fast_hot with the schematic core, but 7.8 % with the extracted core (not traced). Open: vref still dips near 0 V at the start and vbg falls after release (wake_fall_pct 3.8 to 4.8 %), and the assist makes vref overshoot 9 to 21 % on the supply ramp. Three attempts are recorded in doc/design_notes.md.
+     - wake_overshoot_pct, wake_fall_pct and ramp_overshoot_pct (missed, in signoff/pending), the no_assist fault.
    * - R2
      - Wake margin: 8.8 us at slow_cold against 10 us.
      - moderate
