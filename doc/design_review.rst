@@ -154,7 +154,7 @@ The netlists and benches of the first built macro were read, and the wake and mi
    * - R1
      - Wake: vref peaked at 1.81 V (45 % over) at fast_hot and rang; at slow_cold it rose to 0.98 V, fell to 0.02 V and restarted. Cc's plate and the buffer's Miller plate were held at vdd in power-down and kicked o1 on release.
      - serious
-     - Both Miller capacitors stay on their nodes in power-down; an EA start assist slews Cc from four bias units; the kick detector is latched until pd. The collapse is gone and the overshoot after release is 0.45 % at fast_hot with the schematic core, but 7.8 % with the extracted core (not traced). Open: vref still dips near 0 V at the start and vbg falls after release (wake_fall_pct 3.8 to 4.8 %), and the assist makes vref overshoot 9 to 21 % on the supply ramp. Three attempts are recorded in doc/design_notes.md.
+     - Both Miller capacitors stay on their nodes in power-down; an EA start assist slews Cc from four bias units; the kick detector is latched until pd. The collapse is gone and the overshoot after release is 0.45 % at fast_hot with the schematic core, but 7.8 % with the extracted core, where the assist stops only once the gate line is 31 mV past its running level. Open: vref still dips near 0 V at the start and vbg falls after release (wake_fall_pct 3.8 to 4.8 %), and the assist makes vref overshoot 9 to 21 % on the supply ramp. Three attempts are recorded in doc/design_notes.md.
      - wake_overshoot_pct, wake_fall_pct and ramp_overshoot_pct (missed, in signoff/pending), the no_assist fault.
    * - R2
      - Wake margin: 8.8 us at slow_cold against 10 us.

@@ -78,6 +78,6 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 36 | The no_kick fault was caught by no row | The assist starts the core, so the kick is redundant in every bench | The start-up fault is the assist's switch left out (no_assist), wake 14.1 µs at typical | `signoff sim signoff/sokvar.toml wake --corner typical --samples 0` on a patched scratch copy |
 | 37 | LVS: 21 resistors and 40 nets in the layout against 9 and 16 in the schematic | The met2 strap over the heads ran from the chain's first unit to its second, and in the right half the chain runs right to left, so the strap stopped short of both end pads | The strap spans the lowest to the highest position of both ends | `signoff extract signoff/sokvar_core.toml` |
 | 38 | The core bench found no balance point at ss, -40 C, 1.62 V with the resistors low | The gate-line sweep stopped at 0.3 V, and there the core needs a VSG above 1.32 V | The sweep runs down to 0 V | `make crossings` (ss_rc_low_cold), `signoff sim crossings/sokvar_crossings.toml core --corner slow_cold_rc_low` |
-| 39 | The wake at fast_hot overshoots 7.8 % and falls 9.2 % with the extracted core, against 0.45 % and 4.6 % on the schematic | Not traced | Open, listed in signoff/pending | clean-clone `.ci/run` of commit b0d5f52 |
+| 39 | The wake at fast_hot overshoots 7.8 % and falls 9.2 % with the extracted core, against 0.45 % and 4.6 % on the schematic | The assist's run node falls only 1.5 µs after release, when the gate line is at 0.797 V against its running 0.828 V, so vbg peaks at 1.41 V (13 %) and vref at 1.34 V. The gate line also jumps to 2.19 V, above vdd, at 0.4 µs as the bias starts | Open, listed in signoff/pending | clean-clone `.ci/run` of commit b0d5f52; `signoff sim signoff/sokvar.toml wake --corner fast_hot --samples 0` on commit 64007b1 with the gate line, o1, the buffer's o1 and run written out |
 | 40 | Third attempt at the wake rows: a hold of vref at vss while the assist runs (W=1 L=0.5 NMOS on the EA's run node) and an assist of three bias units in place of four gave wake_fall_pct 2.21 / 3.04 / 3.27 % and ramp_overshoot_pct 18.3 / 18.4 / 11.2 % at slow_cold / typical / fast_hot, but the wake at slow_cold rose from 6.47 to 8.88 µs and the 30-sample wake reached 10.9 µs (2 of 30 samples over 10 µs) | Three assist units slew Cc a quarter slower | Not taken into the design, because wake_mismatch is missed with it. The hold alone with four units gave 2.26 % fall at slow_cold but 7.4 % overshoot and 9.0 % fall at fast_hot | `signoff sim signoff/sokvar.toml wake macro --corner typical,slow_cold,fast_hot --samples 0` and `wake --corner slow_cold --samples 30` on scratch branches of commit 8482697 |
 | 41 | Gate-line current limit during the assist (a copy against 1.5 or 2 bias units lifting the gate line) | It fought XN2, which sinks tens of µA with o1 high; the 1.5-unit version oscillated after the wake (typical did not settle, vref 1.08 V), the 2-unit version cut the ramp overshoot only to 18.7 % | Dropped | scratch wake and macro runs, typical |
