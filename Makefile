@@ -5,7 +5,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= typical
 PYTHON_EXE ?= python3
 
-.PHONY: sim bench test layout png ncorr-sweep crossings mismatch-300 clean
+.PHONY: sim bench test layout png plots ncorr-sweep crossings mismatch-300 clean
 
 # Main job: start-up of the whole macro at one corner
 sim: layout
@@ -22,6 +22,7 @@ test: layout
 	@python3 tests/run_measure_tests.py
 	@python3 tests/run_metal_tests.py
 	@python3 -m unittest -q tests/test_samples.py
+	@python3 -m unittest -q tests/test_datasheet_table.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -42,6 +43,17 @@ layout:
 # PNG of the drawn core for the datasheet, doc/sokvar_core_layout.png
 png: layout
 	$(PYTHON_EXE) layout/render.py
+
+# Datasheet curves from the last signoff run of the macro; matplotlib is
+# installed into a virtual environment under build/ on first use
+RUN_SPEC ?= build/signoff/sokvar/spec
+plots: build/plotenv/bin/python
+	build/plotenv/bin/python tools/datasheet_plots.py $(RUN_SPEC) doc
+	python3 tools/datasheet_table.py $(RUN_SPEC)/values.csv
+
+build/plotenv/bin/python:
+	python3 -m venv build/plotenv
+	build/plotenv/bin/python -m pip install -q matplotlib
 
 # Ncorr length and gate sweep at typical, for the design notes
 ncorr-sweep:

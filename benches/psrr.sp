@@ -47,7 +47,11 @@ set tail_vsd_v = $&tail_vsd
 ac dec 20 10 10meg
 let psrr = db(v(vdd)/v(vref))
 let gate = mag(v(gl)/v(vdd))
+wrdata psrr_curve.txt psrr
 meas ac psrr_1k find psrr at=1k
+meas ac psrr_10k find psrr at=10k
+meas ac psrr_100k find psrr at=100k
+meas ac psrr_1meg find psrr at=1meg
 meas ac gate_1k find gate at=1k
 
 * ----------------------------------------------------------------------------
@@ -65,6 +69,9 @@ echo "ripple at 1 kHz: vbg $&vbg_1k, vb - va $&input_1k, vref - vbg $&buffer_1k 
 
 if $op_ok = 1
   echo "psrr_db = $&psrr_1k"
+  echo "psrr_10k_db = $&psrr_10k"
+  echo "psrr_100k_db = $&psrr_100k"
+  echo "psrr_1m_db = $&psrr_1meg"
   echo "vref_op_v = $vref_op_v"
   echo "gate_ripple = $&gate_1k"
   echo "tail_vsd_v = $tail_vsd_v"

@@ -34,6 +34,7 @@ option reltol=1e-5
 * Sweep, with the operating point checked at every temperature
 * ----------------------------------------------------------------------------
 dc temp -40 125 5
+wrdata tc_curve.txt vref
 let window_vbg  = vbg
 let window_vref = vref
 let window_core = (vb - ve2)/18.2e3

@@ -22,6 +22,7 @@ Cpad  atest 0 10p
 .control
 save v(vref) v(xdut.vbg) v(xdut.vb) v(xdut.ve2)
 tran 10n 100u 0 10n
+wrdata wake_wave.txt v(vref) v(xdut.vbg)
 
 * ----------------------------------------------------------------------------
 * Last excursion beyond 0.5 % of the settled value
