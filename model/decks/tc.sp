@@ -1,0 +1,44 @@
+* ============================================================================
+* tc.sp  Macro VREF over temperature
+* ============================================================================
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/sokvar.spice
+.include @ROOT@/benches/start.inc
+
+* ----------------------------------------------------------------------------
+* Supply, pins and loads
+* ----------------------------------------------------------------------------
+Vsup  sup  0 dc {vdd} pwl(0 0 20u {vdd})
+Rsup  sup  vdd 1
+Rpd   pd        0 1k
+Rten  tmux_en   0 1k
+Rts1  tmux_sel1 0 1k
+Rts0  tmux_sel0 0 1k
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl vref
++     va vb vbg ve2 nbias pbias sokvar_open
+Cload vref 0 2p
+Rpad  atest 0 1g
+Cpad  atest 0 10p
+
+.control
+source @ROOT@/benches/start.ctl
+option reltol=1e-5
+
+* ----------------------------------------------------------------------------
+* Sweep, with the operating point checked at every temperature
+* ----------------------------------------------------------------------------
+dc temp -40 125 5
+let window_vbg  = vbg
+let window_vref = vref
+let window_core = (vb - ve2)/18.2e3
+source @ROOT@/benches/measure/window.ctl
+if window_ok = 1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tc.txt vref vbg
+else
+  echo "Error: tc.sp: operating point outside its window at some temperature"
+end
+.endc
+.end

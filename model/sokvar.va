@@ -1,0 +1,84 @@
+// ============================================================================
+// sokvar.va  Behavioural model of the Sokvar reference macro
+// ============================================================================
+`include "constants.vams"
+`include "disciplines.vams"
+
+// atest is left high impedance: the model has no test mux, and the pins
+// tmux_en, tmux_sel1 and tmux_sel0 only load their drivers. The model holds
+// VREF at any supply, so it does not show a supply-ramp start or the loss of
+// regulation below 1.62 V.
+module sokvar(vdd, vss, pd, tmux_en, tmux_sel1, tmux_sel0, vref, atest);
+inout vdd, vss, pd, tmux_en, tmux_sel1, tmux_sel0, vref, atest;
+electrical vdd, vss, pd, tmux_en, tmux_sel1, tmux_sel0, vref, atest;
+electrical ripple, wake;
+
+// ----------------------------------------------------------------------------
+// Parameters, typical corner
+// ----------------------------------------------------------------------------
+// VREF(T) is fitted to the core alone, balanced at each temperature.
+parameter real vref0    = 1.24851     from (0:inf);   // V at tref
+parameter real tref     = 27;                         // C
+parameter real tc1      = 1.1747e-5;                  // V/K
+parameter real tc2      = -3.7994e-7;                 // V/K^2
+parameter real tc3      = 4.5881e-11;                 // V/K^3
+
+// Supply ripple to vref, around vdd_nom
+parameter real vdd_nom  = 1.8         from (0:inf);   // V
+parameter real gain0    = 9.8954e-4;                  // V/V below the zero
+parameter real f_zero   = 1141.5      from (0:inf);   // Hz
+parameter real f_pole   = 3.2333e6    from (0:inf);   // Hz
+
+// Wake and power-down
+parameter real tau_wake = 0.91835e-6  from (0:inf);   // s
+parameter real tau_pd   = 20e-9       from (0:inf);   // s
+parameter real v_smooth = 0.05        from (0:inf);   // V, width of the pd threshold
+
+// Output and pins
+parameter real r_out    = 100         from (0:inf);   // ohm
+parameter real c_in     = 5e-15       from [0:inf);   // F on each control pin
+
+real dtemp, vref_t, supply, on, tau_now;
+
+analog begin
+
+    // ------------------------------------------------------------------------
+    // VREF(T)
+    // ------------------------------------------------------------------------
+    dtemp  = $temperature - `P_CELSIUS0 - tref;
+    vref_t = vref0 + tc1*dtemp + tc2*dtemp*dtemp + tc3*dtemp*dtemp*dtemp;
+
+    // ------------------------------------------------------------------------
+    // Supply path, one pole and one zero
+    // ------------------------------------------------------------------------
+    // V(ripple) is the supply step seen through the pole; the zero acts on it.
+    supply = V(vdd, vss) - vdd_nom;
+    I(ripple) <+ V(ripple) - supply;
+    I(ripple) <+ ddt(V(ripple)) / (`M_TWO_PI*f_pole);
+
+    // ------------------------------------------------------------------------
+    // Wake, first order
+    // ------------------------------------------------------------------------
+    // on is 1 with pd low and 0 with pd high, crossing at vdd/2. V(wake)
+    // follows it with tau_wake on release and tau_pd on entry to power-down.
+    on      = 0.5*(1 - tanh((V(pd, vss) - 0.5*V(vdd, vss)) / v_smooth));
+    tau_now = on*tau_wake + (1 - on)*tau_pd;
+    I(wake) <+ V(wake) - on;
+    I(wake) <+ tau_now*ddt(V(wake));
+
+    // ------------------------------------------------------------------------
+    // Output
+    // ------------------------------------------------------------------------
+    I(vref, vss) <+ (V(vref, vss) - V(wake)*(vref_t
+                     + gain0*(V(ripple) + ddt(V(ripple))/(`M_TWO_PI*f_zero)))) / r_out;
+
+    // ------------------------------------------------------------------------
+    // Control pins, gate load only
+    // ------------------------------------------------------------------------
+    I(pd, vss)        <+ c_in*ddt(V(pd, vss));
+    I(tmux_en, vss)   <+ c_in*ddt(V(tmux_en, vss));
+    I(tmux_sel1, vss) <+ c_in*ddt(V(tmux_sel1, vss));
+    I(tmux_sel0, vss) <+ c_in*ddt(V(tmux_sel0, vss));
+
+end
+endmodule
