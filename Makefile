@@ -5,7 +5,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= typical
 PYTHON_EXE ?= python3
 
-.PHONY: sim bench test layout png plots ncorr-sweep crossings mismatch-300 clean
+.PHONY: sim bench test layout png plots model ncorr-sweep crossings mismatch-300 clean
 
 # Main job: start-up of the whole macro at one corner
 sim: layout
@@ -23,6 +23,7 @@ test: layout
 	@python3 tests/run_metal_tests.py
 	@python3 -m unittest -q tests/test_samples.py
 	@python3 -m unittest -q tests/test_datasheet_table.py
+	@python3 -m unittest -q tests/test_model_fit.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -54,6 +55,11 @@ plots: build/plotenv/bin/python
 build/plotenv/bin/python:
 	python3 -m venv build/plotenv
 	build/plotenv/bin/python -m pip install -q matplotlib
+
+# Verilog-A model for ngspice, build/model/sokvar.osdi
+model:
+	@mkdir -p build/model
+	openvaf model/sokvar.va -o build/model/sokvar.osdi
 
 # Ncorr length and gate sweep at typical, for the design notes
 ncorr-sweep:
