@@ -5,7 +5,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= typical
 PYTHON_EXE ?= python3
 
-.PHONY: sim bench test layout png ncorr-sweep crossings mismatch-300 clean
+.PHONY: sim bench test layout png rtl flow ncorr-sweep crossings mismatch-300 clean
 
 # Main job: start-up of the whole macro at one corner
 sim: layout
@@ -22,6 +22,7 @@ test: layout
 	@python3 tests/run_measure_tests.py
 	@python3 tests/run_metal_tests.py
 	@python3 -m unittest -q tests/test_samples.py
+	@python3 -m unittest -q tests/test_logic_flow.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -42,6 +43,15 @@ layout:
 # PNG of the drawn core for the datasheet, doc/sokvar_core_layout.png
 png: layout
 	$(PYTHON_EXE) layout/render.py
+
+# Icarus testbench and reset test of the control
+rtl:
+	python3 rtl/run_bench.py build/logic
+
+# Stock OpenROAD flow of the control, then its netlist written back to
+# spice/sokvar_ctrl.spice
+flow:
+	python3 flow/run_flow.py --write-spice build/flow
 
 # Ncorr length and gate sweep at typical, for the design notes
 ncorr-sweep:

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+# ============================================================================
+# test_logic_flow.py  Known-answer tests of the logic and flow benches
+# ============================================================================
+import contextlib
+import io
+import os
+import sys
+import unittest
+from pathlib import Path
+from unittest import mock
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "rtl"))
+sys.path.insert(0, str(ROOT / "flow"))
+import run_bench  # noqa: E402
+import run_flow  # noqa: E402
+import write_spice  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FLOW = CASES / "flow"
+LOGIC = CASES / "logic"
+
+
+# ============================================================================
+# Logic bench
+# ============================================================================
+class LogicCounts(unittest.TestCase):
+    def test_known(self):
+        text = (LOGIC / "known.log").read_text()
+        self.assertEqual(run_bench.read_counts(text), (2, 7))
+
+    def test_bad_outputs_fail(self):
+        for case in ("no_unknowns", "garbled", "short", "twice"):
+            with self.subTest(case=case):
+                with self.assertRaises(run_bench.BenchError):
+                    run_bench.read_counts((LOGIC / f"{case}.log").read_text())
+
+    def test_no_iverilog_fails_without_figures(self):
+        output = io.StringIO()
+        with mock.patch.dict(os.environ, {"PATH": "/nonexistent"}), \
+                contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
+            status = run_bench.main([str(ROOT / "build" / "logic_tests")])
+        self.assertEqual(status, 1)
+        self.assertIn("iverilog is not on PATH", output.getvalue())
+        self.assertNotIn("failures =", output.getvalue())
+
+
+# ============================================================================
+# Flow reports
+# ============================================================================
+class FlowSlack(unittest.TestCase):
+    def test_known(self):
+        slack = run_flow.read_slack((FLOW / "slack_known.log").read_text())
+        self.assertAlmostEqual(slack["setup", "slow"], 3.3446343, places=6)
+        self.assertAlmostEqual(slack["hold", "fast"], 0.1119882, places=6)
+        values = run_flow.figures(slack, {"route_drc": 0})
+        self.assertAlmostEqual(values["setup_slack_ns"], 3.3446343, places=6)
+        self.assertAlmostEqual(values["hold_slack_ns"], 0.1119882, places=6)
+        self.assertEqual(values["violations"], 0)
+
+    def test_worst_in_both_orders(self):
+        slack = run_flow.read_slack((FLOW / "slack_swapped.log").read_text())
+        values = run_flow.figures(slack, {})
+        self.assertAlmostEqual(values["setup_slack_ns"], 2.0, places=9)
+        self.assertAlmostEqual(values["hold_slack_ns"], 0.1, places=9)
+
+    def test_negative_kept(self):
+        slack = run_flow.read_slack((FLOW / "slack_negative.log").read_text())
+        values = run_flow.figures(slack, {})
+        self.assertAlmostEqual(values["setup_slack_ns"], -0.5, places=9)
+        self.assertAlmostEqual(values["hold_slack_ns"], -0.03, places=9)
+
+    def test_bad_reports_fail(self):
+        for case in ("missing", "garbled", "unconstrained", "twice"):
+            with self.subTest(case=case):
+                with self.assertRaises(run_flow.FlowError):
+                    run_flow.read_slack((FLOW / f"slack_{case}.log").read_text())
+
+
+class FlowViolations(unittest.TestCase):
+    def test_known(self):
+        folder = FLOW / "known"
+        counts = run_flow.violations(folder / "logs", folder / "reports")
+        self.assertEqual(counts, {"route_drc": 2, "antenna_nets": 1, "antenna_pins": 1,
+                                  "max_slew": 3, "max_cap": 0, "max_fanout": 0,
+                                  "klayout_drc": 4})
+        self.assertEqual(run_flow.figures({(check, corner): 1.0 for check in ("setup", "hold")
+                                           for corner in run_flow.CORNERS},
+                                          counts)["violations"], 11)
+
+    def test_empty_reports_count_zero(self):
+        self.assertEqual(run_flow.count_route_drc(""), 0)
+        self.assertEqual(run_flow.count_lyrdb((FLOW / "lyrdb_empty.lyrdb").read_text()), 0)
+
+    def test_bad_reports_fail(self):
+        with self.assertRaises(run_flow.FlowError):
+            run_flow.count_lyrdb((FLOW / "lyrdb_garbled.lyrdb").read_text())
+        for case in ("disagree", "missing"):
+            with self.subTest(case=case):
+                with self.assertRaises(run_flow.FlowError):
+                    run_flow.violations(FLOW / case / "logs", FLOW / case / "reports")
+
+    def test_metric_not_a_count(self):
+        for value in (None, -1, 1.5, "0", True):
+            with self.subTest(value=value):
+                with self.assertRaises(run_flow.FlowError):
+                    run_flow.read_metric({"count": value}, "count")
+        with self.assertRaises(run_flow.FlowError):
+            run_flow.read_metric({}, "count")
+
+
+# ============================================================================
+# Netlist written back
+# ============================================================================
+class WriteSpice(unittest.TestCase):
+    def setUp(self):
+        self.kit = FLOW / "netlist" / "cells.spice"
+        self.folder = FLOW / "netlist"
+
+    def write(self, netlist):
+        return write_spice.write_spice(self.folder / netlist, self.folder / "final.def",
+                                       self.folder / "final.spef", self.kit)
+
+    def test_known(self):
+        text, logic, physical = self.write("final.v")
+        self.assertEqual((logic, physical), (2, 1))
+        lines = text.splitlines()
+        self.assertIn(".subckt sokvar_ctrl vdd vss pd tmux_en tmux_sel1 tmux_sel0 pd_b tg0 "
+                      "tg1 tg2 tg3", lines)
+        self.assertIn("X_0_ pd vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_1", lines)
+        self.assertIn("X_1_ pd tmux_sel1 tmux_sel0 tmux_en vss vss vdd vdd tg3 "
+                      "sky130_fd_sc_hd__and4b_1", lines)
+        self.assertIn("XDECAP_1 vss vss vdd vdd sky130_fd_sc_hd__decap_3", lines)
+        self.assertFalse(any("TAP_1" in line or "FILLER" in line for line in lines))
+        self.assertIn(["Cw_tg3", "tg3", "vss", "2.50f"], [line.split() for line in lines])
+        self.assertIn(["Cw_pd", "pd", "vss", "7.00f"], [line.split() for line in lines])
+
+    def test_bad_netlists_fail(self):
+        for netlist in ("final_port.v", "final_cell.v", "final_open.v"):
+            with self.subTest(netlist=netlist):
+                with self.assertRaises(write_spice.NetlistError):
+                    self.write(netlist)
+
+
+if __name__ == "__main__":
+    unittest.main()
