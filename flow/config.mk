@@ -25,8 +25,9 @@ export FAST_LIB_FILES = $(SOKVAR_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The platform's met4 and met5 straps sit 13.57 and 13.6 um apart, so the
-# core must be about 28 um on each side to get both a VDD and a VSS strap.
+# The platform's grid puts the first met4 and met5 straps 13.6 um into the
+# core and the other net's 13.6 um further, so the core must be about 28 um
+# on each side. A 30 um die stops pdngen with PDN-0185.
 export DIE_AREA  = 0 0 34.5 34.5
 export CORE_AREA = 2.3 2.72 32.2 32.64
 

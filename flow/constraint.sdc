@@ -24,7 +24,8 @@ set_output_delay -clock vclk -min 0.0                        $outputs
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $inputs
 
-# Gate loads outside the block, with the wires to them
+# Gate loads outside the block, with the wires to them. Each tgb drives the
+# 24 um PMOS of a transmission gate, each tg its 6 um NMOS.
 set_load 0.110 [get_ports {tgb[*]}]
 set_load 0.035 [get_ports {tg[*]}]
 set_load 0.050 [get_ports pd_b]

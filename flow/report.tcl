@@ -9,7 +9,7 @@ read_sdc $::env(SOKVAR_SDC)
 read_spef -corner slow $::env(RESULTS_DIR)/6_final.spef
 read_spef -corner fast $::env(RESULTS_DIR)/6_final.spef
 
-# Unconstrained paths would leave the slack infinite
+# unconstrained endpoints, listed in the log
 check_setup -verbose -unconstrained_endpoints
 
 foreach corner {slow fast} {

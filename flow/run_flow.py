@@ -183,7 +183,7 @@ def run_flow(work, write_back=False):
         text, _, _ = write_spice.write_spice(
             results / "6_final.v", results / "6_final.def", results / "6_final.spef",
             Path(env["PDK_ROOT"]) / write_spice.KIT_SPICE)
-    except write_spice.NetlistError as error:
+    except (write_spice.NetlistError, OSError) as error:
         raise FlowError(f"netlist not written back: {error}")
     spice = ROOT / "spice" / "sokvar_ctrl.spice"
     if write_back:

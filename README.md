@@ -18,7 +18,7 @@ The signal path runs from the core through the output buffer to vref, and the te
                |       ve2   vbe                   |                |
                |   Q2 x8 Ncorr Q3                  |                |
                +-> ea: lvt PMOS pair (va, vb), 2-stage Miller, sinks from P0
-   pd, tmux_en, tmux_sel1, tmux_sel0 --> ctrl (10 kit cells) --> pd_b, tg[3:0], tgb[3:0], idle
+   pd, tmux_en, tmux_sel1, tmux_sel0 --> ctrl (14 kit cells) --> pd_b, tg[3:0], tgb[3:0], idle
 ```
 
 ## 2 Results
@@ -101,7 +101,7 @@ make sim      # draws the core, then the start-up of the whole macro at typical
 .ci/run       # installs what it needs, then make test: layout, measurement tests, signoff run of both configurations
 ```
 
-`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. Three targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md).
+`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. `make rtl` runs the control's testbench in Icarus, and `make flow` takes the control through the stock OpenROAD flow and writes its netlist back to spice/sokvar_ctrl.spice. Three targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md).
 
 The project needs `signoff`, its sign-off command. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is listed in signoff/pending, which `make test` prints after the run.
 
@@ -111,6 +111,8 @@ The project needs `signoff`, its sign-off command. Only its last line decides, a
 |---|---|
 | spice/ | one block a file, and sokvar.spice |
 | layout/ | the core's klayout.db script, its metal sum and its picture script |
+| rtl/ | the control in SystemVerilog, its testbench and the script that runs it in Icarus |
+| flow/ | the control's flow settings, constraints, slack report and the netlist write-back |
 | benches/ | one ngspice deck a bench, and the transient start (start.inc, start.ctl) of the operating-point benches |
 | benches/measure/ | measurement fragments shared by the benches and their tests |
 | signoff/ | sokvar.toml (the macro), sokvar_core.toml (the drawn core), the locked limits, the pending list |
