@@ -5,7 +5,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= typical
 PYTHON_EXE ?= python3
 
-.PHONY: sim bench test layout png plots model ncorr-sweep crossings mismatch-300 clean
+.PHONY: sim bench test layout png plots model rtl flow ncorr-sweep crossings mismatch-300 clean
 
 # Main job: start-up of the whole macro at one corner
 sim: layout
@@ -24,6 +24,7 @@ test: layout
 	@python3 -m unittest -q tests/test_samples.py
 	@python3 -m unittest -q tests/test_datasheet_table.py
 	@python3 -m unittest -q tests/test_model_fit.py
+	@python3 -m unittest -q tests/test_logic_flow.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -60,6 +61,15 @@ build/plotenv/bin/python:
 model:
 	@mkdir -p build/model
 	openvaf model/sokvar.va -o build/model/sokvar.osdi
+
+# Icarus testbench and reset test of the control
+rtl:
+	python3 rtl/run_bench.py build/logic
+
+# Stock OpenROAD flow of the control, then its netlist written back to
+# spice/sokvar_ctrl.spice
+flow:
+	python3 flow/run_flow.py --write-spice build/flow
 
 # Ncorr length and gate sweep at typical, for the design notes
 ncorr-sweep:
