@@ -58,7 +58,26 @@ XMPU o1   pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 * it on release. L=1 for low off leakage at fast_hot.
 XMPG vbg  pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1
 
+* ----------------------------------------------------------------------------
+* Output hold on wake
+* ----------------------------------------------------------------------------
+* After pd falls, XMH holds vref at vss until the output stage conducts: its
+* replica XMR passes more than the 1 uA of XNR once o1 has fallen to about its
+* running level. Released earlier, vref saw the bias start (+33 mV), the fall
+* of vbg through P3's channel charge, and o1's first step through XCC (-22 mV).
+* XPl latches ready once set, so the hold acts once a wake (and once on the
+* supply ramp) and never sinks vref in normal operation.
+XMR  rd   o1    vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=3.6 L=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 nf=1   $ copy of one output device
+XNR  rd   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ 1 uA, half the replica's running current
+XNRP rd   pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XPl0 rl   pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1   $ opens in pd so the reset draws nothing
+XPl1 rd   hold  rl   vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1
+XIP  hold rd    vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XIN  hold rd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMH  vref hold  vss  vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ holds the bias-start glitch under 4 mV
+
 Ccw_o1   o1   vss 5f   $ estimate, Miller and gate routing
 Ccw_vref vref vss 10f  $ estimate, output strap to the macro pin
+Ccw_rd   rd   vss 3f   $ estimate, replica and latch
 
 .ends sokvar_buffer

@@ -63,19 +63,25 @@ XNpd o1 pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps
 * vss through Cc and the core falls back once the kick ends.
 * copy of P0 at 1/3, 0.5 uA when running
 XPsc nc  gl    vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=14 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XNsd nc  nc    vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XNss run nc    vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* 3 % of a bias unit, so run falls once the copy passes 30 nA
-XPsr run pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
+* Small so that nc and run move within tens of ns at the threshold current.
+* With W=2 L=4 the copy took about 1 us to charge nc, the gate line ran past
+* its level meanwhile, and vbg peaked 13 % high at fast_hot.
+XNsd nc  nc    vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XNss run nc    vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* 12 % of a bias unit, so run falls once the copy passes 120 nA (a quarter
+* of its running current)
+XPsr run pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 * four bias units into cc, off with no current once run is low
 XPk0 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XPk1 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XPk2 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XPk3 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XNks kx  run   cc  vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNks kx  run   cc  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * Rz shorted while the assist runs. The assist current through Rz would hold
 * o1 above cc and drive the gate line past its level when the assist ends.
-XNby o1  run   cc  vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* W=5 keeps o1 within a few mV of cc at fast_hot, where W=2 left vbg ringing
+* 1 % over and under its level after the assist.
+XNby o1  run   cc  vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated until drawn

@@ -81,3 +81,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 39 | The wake at fast_hot overshoots 7.8 % and falls 9.2 % with the extracted core, against 0.45 % and 4.6 % on the schematic | The assist's run node falls only 1.5 µs after release, when the gate line is at 0.797 V against its running 0.828 V, so vbg peaks at 1.41 V (13 %) and vref at 1.34 V. The gate line also jumps to 2.19 V, above vdd, at 0.4 µs as the bias starts | Open, listed in signoff/pending | clean-clone `.ci/run` of commit b0d5f52; `signoff sim signoff/sokvar.toml wake --corner fast_hot --samples 0` on commit 64007b1 with the gate line, o1, the buffer's o1 and run written out |
 | 40 | Third attempt at the wake rows: a hold of vref at vss while the assist runs (W=1 L=0.5 NMOS on the EA's run node) and an assist of three bias units in place of four gave wake_fall_pct 2.21 / 3.04 / 3.27 % and ramp_overshoot_pct 18.3 / 18.4 / 11.2 % at slow_cold / typical / fast_hot, but the wake at slow_cold rose from 6.47 to 8.88 µs and the 30-sample wake reached 10.9 µs (2 of 30 samples over 10 µs) | Three assist units slew Cc a quarter slower | Not taken into the design, because wake_mismatch is missed with it. The hold alone with four units gave 2.26 % fall at slow_cold but 7.4 % overshoot and 9.0 % fall at fast_hot | `signoff sim signoff/sokvar.toml wake macro --corner typical,slow_cold,fast_hot --samples 0` and `wake --corner slow_cold --samples 30` on scratch branches of commit 8482697 |
 | 41 | Gate-line current limit during the assist (a copy against 1.5 or 2 bias units lifting the gate line) | It fought XN2, which sinks tens of µA with o1 high; the 1.5-unit version oscillated after the wake (typical did not settle, vref 1.08 V), the 2-unit version cut the ramp overshoot only to 18.7 % | Dropped | scratch wake and macro runs, typical |
+| 42 | Row 39 traced further: the assist ended late because its detector was slow | The 30 nA copy had to charge nc (XNsd and XNss, W=2 L=4, about 0.1 pF) by 0.4 V, about 1 µs, and the run node swung 2 V on tens of nA through the gates of XNks and XNby, so the gate line ran 31 mV past its level | XNsd and XNss W=0.5 L=1, XNks W=0.42, threshold 120 nA (XPsr W=2.4), XNby W=5 so that o1 stays on cc while the assist runs: vref overshoot at fast_hot 8.1 to 0.0 %, vbg peak 13 to 2.6 % | scratch copies of the wake bench's run deck with the extracted core, three corners; `signoff sim signoff/sokvar.toml wake` at each corner |
+| 43 | wake_fall_pct 4.8 % at typical with the assist repaired | vref saw +12 to +45 mV as the bias started (charge from the output sinks) and -22 mV when the buffer's o1 first fell through XCC while nothing drove vref | XMH holds vref at vss after release until XMR, a replica of one output device, passes the 1 µA of XNR; XPl0 and XPl1 latch it once a wake. wake_fall_pct 0.46 / 0.30 / 0.47 % at typical / slow_cold / fast_hot | same scratch decks; `signoff sim signoff/sokvar.toml wake` at each corner |
+| 44 | Holds released by the kick, or by the kick through an RC of 85 to 170 ns, left the -17 to -22 mV dip, and an RC hung on det raised vbg's overshoot at fast_hot to 6.9 % | o1's first fall through XCC lasts about 0.4 µs after vbg passes the pair's threshold, and det is a weak node whose delay kept the kick on | Release taken from the replica of the output device, so vref is driven when the hold lets go | scratch wake decks, three corners |
+| 45 | The wake at slow_cold rose from 6.47 to 7.34 µs, and over 30 samples from 8.37 to 9.18 µs (limit 10) | The buffer now slews vref from vss after the core has started, 1.7 µs at slow_cold (tail 4 units into XCC) | Taken, since the overshoot and fall rows are met. The assist (3 µs) and the buffer's slew limit the wake at slow_cold | `signoff sim signoff/sokvar.toml wake --corner slow_cold --samples 30` |
