@@ -5,7 +5,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= typical
 PYTHON_EXE ?= python3
 
-.PHONY: sim bench test layout png ncorr-sweep crossings mismatch-300 clean
+.PHONY: sim bench test layout png ncorr-sweep crossings mismatch-300 tester-check clean
 
 # Main job: start-up of the whole macro at one corner
 sim: layout
@@ -22,6 +22,7 @@ test: layout
 	@python3 tests/run_measure_tests.py
 	@python3 tests/run_metal_tests.py
 	@python3 -m unittest -q tests/test_samples.py
+	@python3 -m unittest -q tests/test_tester.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -54,6 +55,11 @@ crossings:
 # VREF over 300 mismatch samples and die TC over 30, outside CI
 mismatch-300:
 	tools/mismatch300.sh
+
+# Tester procedure on the macro's own pad readings at -40 and 125 C, three
+# corners and 30 samples, against the tc bench (about 20 minutes on 2 cores)
+tester-check: layout
+	tools/tester_check.sh
 
 clean:
 	rm -rf build

@@ -1,0 +1,69 @@
+# ============================================================================
+# __init__.py  Tester procedure of the Sokvar macro
+# ============================================================================
+"""Die TC of the Sokvar macro from pad readings at two tester temperatures.
+
+Usage: python3 -m tester COLD_READINGS HOT_READINGS (in either order)
+
+Readings
+--------
+One plain text file an insertion holds the four pad readings in volts, one
+"name = value" line each, read at the end of a 16 us dwell of the test mux
+(tmux_en high) with the pad loaded by 1 Gohm and 10 pF:
+
+    name   code   node
+    vref   0      vref
+    vbe    1      vbe, the VBE of Q3
+    ve2    2      ve2, the emitter node of the eight Q2 units
+    vss    3      vss, the zero of the pad path
+
+An optional "die = NAME" line names the die; where both files name one, the
+names must agree. Blank lines and text after "#" are ignored. Every reading
+must be given exactly once as a finite number, and a reading that is missing,
+repeated, unknown or not a number is an error.
+
+Method
+------
+The die temperature of each insertion is taken from its own PTAT term,
+vbe - ve2, as the T that solves vbe - ve2 = r(T) kT/q. The ratio r(T) is
+not ln 8 (2.079): Ncorr draws its current from ve2, which raises r to 2.141
+at -40 C, 2.119 at 27 C and 2.115 at 125 C. The tester's chuck temperature
+is not used. vss is taken off vref before use, and cancels in vbe - ve2.
+
+The two insertions give VREF at two die temperatures, which fix a level and a
+tilt. The shape of VREF(T) beyond a line, the residual bow that two points
+cannot see, is taken from the simulated typical die: the estimate is the
+typical VREF(T) plus the line that carries it through both readings,
+evaluated on the 5 C grid from -40 to 125 C. Its box TC,
+(max - min)/(mean * 165 C), is held against 15 ppm/C (the specification's
+limit at typical) and 40 ppm/C (its limit at every corner).
+
+r(T) and the typical VREF(T) are in typical.csv beside this file, written by
+tools/tester_constants.py from the sweep bench of tester/sokvar_tester.toml
+at typical. The file names its run.
+
+The insertions are taken at -40 and 125 C, the ends of the box. Only the bow
+between them then comes from simulation, and a reading error reaches the
+estimate without gain. An insertion at 25 C would have to extrapolate the
+cold end over 65 C and, in the analysis of the 27 in-window mismatch samples
+at typical, gave up to 2.7 ppm/C of error against 1.6 ppm/C at -40 C.
+
+Assumptions and residuals
+-------------------------
+- The die's PTAT ratio is the typical r(T). At slow_cold the die reads
+  0.40 K cold at -40 C and 0.16 K cold at 125 C, at fast_hot 0.31 and 0.27 K
+  hot. Mismatch of the Q2 and Q3 areas and of the P2 and P3 currents shifts
+  r by a constant and read the 30 samples at typical within about 2.3 K.
+  With ln 8 in place of r(T) every die reads about 7 K hot and the estimate
+  rises by 1.7 to 1.9 ppm/C.
+- The die's bow is the typical bow. At slow_cold and fast_hot the shape
+  beyond a line differs from the typical one by 94 and 147 uV, which moves
+  the estimate by -0.45 and +0.64 ppm/C. With both residuals the estimate at
+  the corners is within 0.55 ppm/C of the swept box TC.
+- Mismatch moves the bow of single dies (mostly through Ncorr) by up to
+  about 0.3 mV at typical, which no reading at two temperatures can see.
+- The readings are settled. Entering vbe from idle drags it and vbg down
+  for about 8 us at slow_cold, so the 16 us dwells of the tmux bench are kept.
+
+Exit status: 0 both limits met, 1 a limit failed, 2 error (no verdict).
+"""

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# ============================================================================
+# test_tester.py  Known-answer tests of the tester procedure
+# ============================================================================
+import contextlib
+import csv
+import io
+import math
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tester import procedure  # noqa: E402
+from tester.__main__ import main  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "tester"
+TYPICAL = CASES / "typical.csv"
+
+
+def expected_cases():
+    lines = [line for line in (CASES / "expected.csv").read_text().splitlines()
+             if line and not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def run(*names, typical=TYPICAL):
+    """Exit status, stdout and stderr of the command line."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        try:
+            status = main([str(CASES / name) for name in names] + ["--typical", str(typical)])
+        except SystemExit as exit:
+            status = exit.code
+    return status, out.getvalue(), err.getvalue()
+
+
+def estimate(cold, hot):
+    typical = procedure.Typical.load(TYPICAL)
+    return procedure.estimate(procedure.read_insertion(CASES / cold),
+                              procedure.read_insertion(CASES / hot), typical)
+
+
+class KnownAnswers(unittest.TestCase):
+    def test_cases_cover_both_verdicts(self):
+        answers = sorted(float(case["tc_ppm"]) for case in expected_cases())
+        self.assertLess(answers[0], 15)
+        self.assertGreater(answers[-1], 40)
+
+    def test_estimate(self):
+        for case in expected_cases():
+            with self.subTest(case=case["case"]):
+                result = estimate(case["cold_file"], case["hot_file"])
+                self.assertAlmostEqual(result.tc_ppm, float(case["tc_ppm"]), delta=0.15)
+                self.assertAlmostEqual(result.insertions[0].temp_c, float(case["cold_c"]), delta=0.05)
+                self.assertAlmostEqual(result.insertions[1].temp_c, float(case["hot_c"]), delta=0.05)
+                self.assertAlmostEqual(result.curve[0], float(case["vref_cold_end_v"]), delta=30e-6)
+                self.assertAlmostEqual(result.curve[-1], float(case["vref_hot_end_v"]), delta=30e-6)
+                self.assertEqual((result.temps[0], result.temps[-1]), (-40, 125))
+
+    def test_tilts_of_both_signs(self):
+        up = estimate("tilt_up_cold.txt", "tilt_up_hot.txt")
+        down = estimate("tilt_down_cold.txt", "tilt_down_hot.txt")
+        self.assertGreater(up.curve[-1] - up.curve[0], 3e-3)
+        self.assertLess(down.curve[-1] - down.curve[0], -3e-3)
+
+    def test_hot_insertion_first(self):
+        for case in expected_cases():
+            with self.subTest(case=case["case"]):
+                forward = estimate(case["cold_file"], case["hot_file"])
+                backward = estimate(case["hot_file"], case["cold_file"])
+                self.assertEqual(forward.tc_ppm, backward.tc_ppm)
+                self.assertTrue(backward.insertions[0].source.endswith(case["cold_file"]))
+
+    def test_zero_of_the_pad_path(self):
+        # tilt_up reads vss +0.3 mV cold and -0.2 mV hot, which moves the
+        # box by about 2.4 ppm/C where it is not taken off
+        result = estimate("tilt_up_cold.txt", "tilt_up_hot.txt")
+        self.assertAlmostEqual(result.insertions[0].vss, 0.0003, places=9)
+        self.assertAlmostEqual(result.insertions[1].vss, -0.0002, places=9)
+        self.assertAlmostEqual(result.tc_ppm, 20.1457, delta=0.15)
+
+
+class CommandLine(unittest.TestCase):
+    def test_verdicts_and_status(self):
+        for case, status, verdicts in (("nominal", 0, ["PASS", "PASS"]),
+                                       ("tilt_up", 1, ["FAIL", "PASS"]),
+                                       ("steep", 1, ["FAIL", "FAIL"])):
+            with self.subTest(case=case):
+                code, out, _ = run(f"{case}_hot.txt", f"{case}_cold.txt")
+                self.assertEqual(code, status)
+                lines = [line.split() for line in out.splitlines() if line.startswith("limit")]
+                self.assertEqual([line[1] for line in lines], ["15", "40"])
+                self.assertEqual([line[-1] for line in lines], verdicts)
+
+    def test_bad_readings_give_no_verdict(self):
+        pairs = [
+            ("missing_vref.txt", "nominal_hot.txt"),
+            ("garbled_vbe.txt", "nominal_hot.txt"),
+            ("nan_ve2.txt", "nominal_hot.txt"),
+            ("twice_vss.txt", "nominal_hot.txt"),
+            ("unknown_name.txt", "nominal_hot.txt"),
+            ("swapped_codes.txt", "nominal_hot.txt"),
+            ("empty.txt", "nominal_hot.txt"),
+            ("close_cold.txt", "close_hot.txt"),
+            ("tilt_up_cold.txt", "other_die.txt"),
+            ("nominal_cold.txt", "no_such_file.txt"),
+            ("nominal_cold.txt",),
+            ("nominal_cold.txt", "nominal_hot.txt", "steep_hot.txt"),
+        ]
+        for names in pairs:
+            with self.subTest(names=names):
+                code, out, err = run(*names)
+                self.assertEqual(code, 2)
+                self.assertNotRegex(out + err, "PASS|FAIL")
+                self.assertIn("no verdict", err)
+
+    def test_errors_name_the_reading(self):
+        for name, words in (("missing_vref.txt", "missing: vref"),
+                            ("garbled_vbe.txt", "not a number"),
+                            ("nan_ve2.txt", "not finite"),
+                            ("swapped_codes.txt", "not positive")):
+            with self.subTest(name=name):
+                _, _, err = run(name, "nominal_hot.txt")
+                self.assertIn(words, err)
+                self.assertIn(name, err)
+
+    def test_module_runs(self):
+        result = subprocess.run(
+            [sys.executable, "-m", "tester", "--typical", str(TYPICAL),
+             str(CASES / "nominal_hot.txt"), str(CASES / "nominal_cold.txt")],
+            cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("tc estimate        10.29 ppm/C", result.stdout)
+
+
+class GeneratedTypical(unittest.TestCase):
+    """The committed data of the simulated typical die."""
+
+    def setUp(self):
+        self.path = ROOT / "tester" / "typical.csv"
+        self.typical = procedure.Typical.load(self.path)
+
+    def test_header_names_its_run(self):
+        text = self.path.read_text()
+        self.assertIn("Generated by tools/tester_constants.py", text)
+        self.assertIn("signoff sim tester/sokvar_tester.toml sweep --corner typical", text)
+
+    def test_range_and_ratio(self):
+        self.assertEqual((self.typical.temps[0], self.typical.temps[-1]), (-40, 125))
+        for ratio in self.typical.ratios:
+            self.assertTrue(math.log(8) < ratio < 2.2, ratio)
+
+    def test_own_curve_reads_back(self):
+        insertions = []
+        for index in (0, -1):
+            temp = self.typical.temps[index]
+            ptat = procedure.BOLTZMANN_OVER_Q * (temp + procedure.KELVIN) * self.typical.ratios[index]
+            insertions.append(procedure.Insertion("own", 0.7, 0.7 - ptat, 0.0,
+                                                  self.typical.vrefs[index]))
+        result = procedure.estimate(*insertions, self.typical)
+        vrefs = self.typical.vrefs
+        box = (max(vrefs) - min(vrefs)) / (sum(vrefs) / len(vrefs) * 165) * 1e6
+        self.assertAlmostEqual(result.insertions[0].temp_c, -40, delta=1e-6)
+        self.assertAlmostEqual(result.tc_ppm, box, delta=1e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()
