@@ -22,7 +22,7 @@ test: layout
 	@python3 tests/run_measure_tests.py
 	@python3 tests/run_metal_tests.py
 	@python3 -m unittest -q tests/test_samples.py
-	@python3 -m unittest -q tests/test_tester.py
+	@python3 -m unittest -q tests/test_tester.py tests/test_tester_check.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
