@@ -27,17 +27,18 @@ save v(vref) v(atest) v(xdut.vbg) v(xdut.vb) v(xdut.ve2)
 tran 10n 120u 0 10n
 
 * ----------------------------------------------------------------------------
-* Operating point with the mux off
+* Core running with the mux off
 * ----------------------------------------------------------------------------
-meas tran vref_off avg v(vref) from=40u to=50u
+* A die outside the VREF window is read too, since its TC is what the tester
+* estimates, so this is the mismatch bench's start-up test, not the window.
 meas tran vbg_off avg v(xdut.vbg) from=40u to=50u
 let core = (v(xdut.vb) - v(xdut.ve2))/18.2e3
 meas tran core_off avg core from=40u to=50u
-let window_vbg  = vbg_off
-let window_vref = vref_off
-let window_core = core_off
-source $ROOT/benches/measure/window.ctl
-set op_ok = $&window_ok
+if (vbg_off ge 0.9) & (core_off ge 1.5e-6) & (core_off le 4.5e-6)
+  set op_ok = 1
+else
+  set op_ok = 0
+end
 
 * ----------------------------------------------------------------------------
 * Pad at the end of each dwell
@@ -55,7 +56,7 @@ if $op_ok = 1
   let vref = pad_vref
   print vbe ve2 vss vref
 else
-  echo "operating point outside its window: no figure printed"
+  echo "core not running: no figure printed"
 end
 .endc
 .end

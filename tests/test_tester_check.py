@@ -46,9 +46,15 @@ class Readings(unittest.TestCase):
 
     def test_sweep_point(self):
         log = CASES / "sweep" / "run.log"
-        self.assertEqual(tester_check.sweep_vref(log, -40), 1.245826433)
-        self.assertEqual(tester_check.sweep_vref(log, 125), 1.24571)
-        self.assertIsNone(tester_check.sweep_vref(log, 27))
+        self.assertEqual(tester_check.sweep_point(log, -40), (1.245826433, 0.822218, 0.779195))
+        self.assertEqual(tester_check.sweep_point(log, 125), (1.24571, 0.5311, 0.45852))
+        self.assertIsNone(tester_check.sweep_point(log, 27))
+
+    def test_sweep_box(self):
+        vrefs = (1.245826433, 1.24612, 1.24571)
+        box = (max(vrefs) - min(vrefs)) / (sum(vrefs) / 3 * 165) * 1e6
+        self.assertAlmostEqual(tester_check.sweep_box(CASES / "sweep" / "run.log"), box, places=9)
+        self.assertIsNone(tester_check.sweep_box(CASES / "readings" / "run.log"))
 
 
 class Comparison(unittest.TestCase):
@@ -75,10 +81,10 @@ class Comparison(unittest.TestCase):
         self.assertFalse(tester_check.verdict(good[:2] + [("c", 1, 5, -4, "off")], samples)[0])
 
     def test_same_die(self):
-        own, other = tester_check.same_die({1: (1.0, 1.00001), 2: (1.01, 1.01002)})
+        pairs = {1: ((1.0, 0.8), (1.00001, 0.80002)), 2: ((1.01, 0.7), (1.01002, 0.7))}
+        own, other = tester_check.same_die(pairs)
         self.assertAlmostEqual(own, 2e-5, places=12)
-        self.assertAlmostEqual(other, 0.00999, places=12)
-
+        self.assertAlmostEqual(other, 0.1, places=12)
 
 if __name__ == "__main__":
     unittest.main()

@@ -22,7 +22,8 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 SAMPLES = 30
 TOLERANCE_PPM = 2.0
 SAMPLES_NEEDED = 27
-SWEEP_LINE = re.compile(r"^\s*(temp_c|vref_v)\s*=\s*(\S+)\s*$")
+SWEEP_LINE = re.compile(r"^\s*(temp_c|vref_v|vbe_v|ve2_v)\s*=\s*(\S+)\s*$")
+SAME_DIE = ("vref", "vbe", "ve2")
 
 
 # ----------------------------------------------------------------------------
@@ -47,16 +48,27 @@ def write_readings(log, path, die):
     return path
 
 
-def sweep_vref(log, temp_c):
-    """VREF of a sweep run at one temperature, or None."""
-    temps, vrefs = [], []
+def sweep_point(log, temp_c):
+    """vref, vbe and ve2 of a sweep run at one temperature, or None."""
+    columns = {"temp_c": [], "vref_v": [], "vbe_v": [], "ve2_v": []}
     for line in log.read_text(errors="replace").splitlines():
         match = SWEEP_LINE.match(line)
         if match:
-            (temps if match.group(1) == "temp_c" else vrefs).append(float(match.group(2)))
-    if len(temps) != len(vrefs) or temp_c not in temps:
+            columns[match.group(1)].append(float(match.group(2)))
+    temps = columns["temp_c"]
+    if any(len(column) != len(temps) for column in columns.values()) or temp_c not in temps:
         return None
-    return vrefs[temps.index(temp_c)]
+    index = temps.index(temp_c)
+    return tuple(columns[f"{name}_v"][index] for name in SAME_DIE)
+
+
+def sweep_box(log):
+    """Box TC of a sweep run's whole curve, printed or not."""
+    vrefs = [float(match.group(2)) for match in map(SWEEP_LINE.match, log.read_text(errors="replace").splitlines())
+             if match and match.group(1) == "vref_v"]
+    if len(vrefs) < 2:
+        return None
+    return (max(vrefs) - min(vrefs)) / (sum(vrefs) / len(vrefs) * 165) * 1e6
 
 
 # ----------------------------------------------------------------------------
@@ -80,10 +92,13 @@ def verdict(corner_rows, sample_rows, needed=SAMPLES_NEEDED):
 
 
 def same_die(pairs):
-    """Largest gap between readings and sweep of one sample, and smallest
-    gap between different samples, from {sample: (reading, sweep)}."""
-    own = max(abs(reading - sweep) for reading, sweep in pairs.values())
-    other = min(abs(pairs[a][0] - pairs[b][1]) for a in pairs for b in pairs if a != b)
+    """Largest gap between the readings and the sweep of one sample, and the
+    smallest between different samples, from {sample: (readings, sweep)}
+    with equal tuples of figures."""
+    def gap(first, second):
+        return max(abs(a - b) for a, b in zip(first, second))
+    own = max(gap(reading, sweep) for reading, sweep in pairs.values())
+    other = min(gap(pairs[a][0], pairs[b][1]) for a in pairs for b in pairs if a != b)
     return own, other
 
 
@@ -140,16 +155,25 @@ def main(argv=None):
             tc, temps = tester_estimate(files, typical, notes)
             box = read_figure(run_log(out / "tc_samples/spec/tc", f"typical_sample_{sample}"), "tc_ppm")
             sweep_log = run_log(out / "sweep_samples/spec/sweep", f"typical_sample_{sample}")
-            sweep_box = read_figure(sweep_log, "tc_ppm")
+            printed_box = read_figure(sweep_log, "tc_ppm")
             row = compare(f"sample {sample}", tc, box) + (temps,)
-            if box is not None and sweep_box is not None and abs(box - sweep_box) > 0.01:
-                row = row[:4] + (f"tc bench {box:.3f} and sweep {sweep_box:.3f} ppm/C disagree", temps)
+            if box is not None and printed_box is not None and abs(box - printed_box) > 0.01:
+                row = row[:4] + (f"tc bench {box:.3f} and sweep {printed_box:.3f} ppm/C disagree", temps)
             sample_rows.append(row)
-            reading = read_figure(run_log(out / f"readings_samples_{cold}/spec/readings",
-                                          f"typical_temp_{cold:.1f}_sample_{sample}"), "vref")
-            swept = sweep_vref(sweep_log, cold)
-            if reading is not None and swept is not None:
-                pairs[sample] = (reading, swept)
+            readings, swept = [], []
+            for temp in TESTER_C:
+                log = run_log(out / f"readings_samples_{temp}/spec/readings",
+                              f"typical_temp_{temp:.1f}_sample_{sample}")
+                readings += [read_figure(log, name) for name in SAME_DIE]
+                swept += list(sweep_point(sweep_log, temp) or [None] * len(SAME_DIE))
+            if None not in readings and None not in swept:
+                pairs[sample] = (tuple(readings), tuple(swept))
+            if box is None and tc is not None:
+                whole = sweep_box(sweep_log)
+                if whole is not None:
+                    notes.append(f"sample {sample}: the tc bench printed no box TC (VREF leaves its window); "
+                                 f"the sweep bench's whole curve gives {whole:.2f} ppm/C, "
+                                 f"{tc - whole:+.2f} ppm/C from the estimate")
     except (SampleError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
@@ -165,8 +189,8 @@ def main(argv=None):
     print()
     if len(pairs) >= 2:
         own, other = same_die(pairs)
-        print(f"Same die at both benches: vref read at {cold} C against the sweep of the same sample "
-              f"differs by at most {own*1e6:.1f} uV, against any other sample by at least {other*1e6:.1f} uV.")
+        print(f"Same die: vref, vbe and ve2 read at {cold} and {hot} C differ from the sweep of the same "
+              f"sample by at most {own*1e6:.1f} uV, from that of any other sample by at least {other*1e6:.1f} uV.")
     else:
         print("Same-die check: fewer than two samples printed vref in both benches.")
         notes.append("same-die check could not run")

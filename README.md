@@ -101,7 +101,7 @@ make sim      # draws the core, then the start-up of the whole macro at typical
 .ci/run       # installs what it needs, then make test: layout, measurement tests, signoff run of both configurations
 ```
 
-`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. Three targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md).
+`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. Three targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md). `make tester-check` runs the tester procedure on the macro's own pad readings at -40 and 125 C, at the three corners and over 30 samples, and compares each estimate with the box TC of the same die.
 
 The project needs `signoff`, its sign-off command. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is listed in signoff/pending, which `make test` prints after the run.
 
@@ -115,7 +115,8 @@ The project needs `signoff`, its sign-off command. Only its last line decides, a
 | benches/measure/ | measurement fragments shared by the benches and their tests |
 | signoff/ | sokvar.toml (the macro), sokvar_core.toml (the drawn core), the locked limits, the pending list |
 | crossings/ | the configuration that adds the passive crossing corners, for make crossings |
+| tester/ | the tester procedure (`python3 -m tester`), its typical die data and the configuration of its benches |
 | tests/cases/ | known-answer cases of the measurements |
 | tests/faults/ | planted faults |
-| tools/ | the Ncorr sweep, the crossing and 300-sample runs and their summaries |
+| tools/ | the Ncorr sweep, the crossing, 300-sample and tester runs, their summaries and the tester's data and cases |
 | doc/ | design review table, design notes, crossings, layout picture |
