@@ -129,11 +129,11 @@ def main(argv=None):
     out = Path(args.folder)
     dies = out / "dies"
     dies.mkdir(exist_ok=True)
-    typical = Typical.load()
     notes = []
     cold, hot = TESTER_C
 
     try:
+        typical = Typical.load()
         corner_rows = []
         for corner in CORNERS:
             files = []
@@ -174,7 +174,7 @@ def main(argv=None):
                     notes.append(f"sample {sample}: the tc bench printed no box TC (VREF leaves its window); "
                                  f"the sweep bench's whole curve gives {whole:.2f} ppm/C, "
                                  f"{tc - whole:+.2f} ppm/C from the estimate")
-    except (SampleError, OSError) as error:
+    except (SampleError, TesterError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
