@@ -44,26 +44,33 @@ at typical. The file names its run.
 
 The insertions are taken at -40 and 125 C, the ends of the box. Only the bow
 between them then comes from simulation, and a reading error reaches the
-estimate without gain. An insertion at 25 C would have to extrapolate the
-cold end over 65 C and, in the analysis of the 27 in-window mismatch samples
-at typical, gave up to 2.7 ppm/C of error against 1.6 ppm/C at -40 C.
+estimate without gain. An insertion at 25 C in place of -40 C would have to
+extrapolate the cold end over 65 C: applied to the swept curves of the 27
+in-window samples of the sweep bench at typical, it gave errors of -0.7 to
++2.7 ppm/C, against -1.6 to +1.5 ppm/C for -40 and 125 C.
 
 Assumptions and residuals
 -------------------------
+The figures below come from tools/tester_constants.py (the sweep bench at
+the three corners, commit b55dc48) and from make tester-check (commit
+56f3a3c), both on the extracted core.
+
 - The die's PTAT ratio is the typical r(T). At slow_cold the die reads
   0.40 K cold at -40 C and 0.16 K cold at 125 C, at fast_hot 0.31 and 0.27 K
-  hot. Mismatch of the Q2 and Q3 areas and of the P2 and P3 currents shifts
-  r by a constant and read the 30 samples at typical within about 2.3 K.
-  With ln 8 in place of r(T) every die reads about 7 K hot and the estimate
-  rises by 1.7 to 1.9 ppm/C.
-- The die's bow is the typical bow. At slow_cold and fast_hot the shape
-  beyond a line differs from the typical one by 94 and 147 uV, which moves
-  the estimate by -0.45 and +0.64 ppm/C. With both residuals the estimate at
-  the corners is within 0.55 ppm/C of the swept box TC.
-- Mismatch moves the bow of single dies (mostly through Ncorr) by up to
-  about 0.3 mV at typical, which no reading at two temperatures can see.
-- The readings are settled. Entering vbe from idle drags it and vbg down
-  for about 8 us at slow_cold, so the 16 us dwells of the tmux bench are kept.
+  hot. Mismatch of the PNPs and of the P2 and P3 currents shifts r by
+  a near constant, and the 30 samples at typical read -42.3 to -38.5 C at
+  -40 C and 123.4 to 126.3 C at 125 C. With ln 8 in place of r(T) every die
+  reads about 7 K hot and the estimate rises by 1.7 to 1.9 ppm/C.
+- The die's bow is the typical bow. At slow_cold and fast_hot the shape of
+  VREF(T) beyond a line differs from the typical one by up to 94 and 147 uV,
+  which moves the estimate by -0.45 and +0.64 ppm/C. With both residuals the
+  estimates at the corners are within 0.58 ppm/C of the tc bench.
+- Mismatch changes the bow of single dies by up to about 0.3 mV, which no
+  pair of readings can see. Over the 27 samples at typical with a box TC
+  from the tc bench, the estimate is within -1.62 to +1.45 ppm/C of it
+  (0.68 ppm/C rms).
+- The readings are settled. Entering code 1 from idle drags vbe, vbg and
+  vref down for up to 8 us at slow_cold, so every code dwells 16 us.
 
 Exit status: 0 both limits met, 1 a limit failed, 2 error (no verdict).
 """
