@@ -85,3 +85,15 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 43 | wake_fall_pct 4.8 % at typical with the assist repaired | vref saw +12 to +45 mV as the bias started (charge from the output sinks) and -22 mV when the buffer's o1 first fell through XCC while nothing drove vref | XMH holds vref at vss after release until XMR, a replica of one output device, passes the 1 µA of XNR; XPl0 and XPl1 latch it once a wake. wake_fall_pct 0.46 / 0.30 / 0.47 % at typical / slow_cold / fast_hot | same scratch decks; `signoff sim signoff/sokvar.toml wake` at each corner |
 | 44 | Holds released by the kick, or by the kick through an RC of 85 to 170 ns, left the -17 to -22 mV dip, and an RC hung on det raised vbg's overshoot at fast_hot to 6.9 % | o1's first fall through XCC lasts about 0.4 µs after vbg passes the pair's threshold, and det is a weak node whose delay kept the kick on | Release taken from the replica of the output device, so vref is driven when the hold lets go | scratch wake decks, three corners |
 | 45 | The wake at slow_cold rose from 6.47 to 7.34 µs, and over 30 samples from 8.37 to 9.18 µs (limit 10) | The buffer now slews vref from vss after the core has started, 1.7 µs at slow_cold (tail 4 units into XCC) | Taken, since the overshoot and fall rows are met. The assist (3 µs) and the buffer's slew limit the wake at slow_cold | `signoff sim signoff/sokvar.toml wake --corner slow_cold --samples 30` |
+| 46 | A least-squares fit of one pole and one zero to the macro's ripple from 10 Hz to 10 kHz put the pole in the right half plane (-22 kHz at typical) | Above 1 kHz the ripple rises faster than one zero allows (111 deg of phase at 10 kHz), and no stable pole matches that | The model's gain comes from the lowest frequency, its pole from where it meets the curve's highest value, its zero through the 1 kHz point | scratch psrr deck and fit script, typical |
+| 47 | A 1 mV gate-line sweep of the core alone at 34 temperatures took 68 s for half the gate range | 901 points at each temperature | 10 mV steps from vdd to 0 V with interpolation, within 0.02 mV of the 1 mV sweep (12 s) | scratch core decks, typical |
+| 48 | The buffer fault meant for model_vref also fails tc_typical (20.4 ppm/C) | An input-pair width error gives an offset that grows with temperature (4.7 mV at -40 C to 7.3 mV at 125 C), so vref tilts | None. The fault names model_vref, and its header states the tc_typical figure | `signoff sim signoff/sokvar.toml tc --corner typical` on a patched scratch copy |
+| 49 | The platform's power grid stopped with PDN-0185 on a 30 x 30 µm die | The stock grid puts its first met4 and met5 straps 13.6 µm into the core and the other net's 13.6 µm further, so a core of 25.3 µm has no room for the second strap | Die 34.5 x 34.5 µm, core 29.9 µm square, both nets strapped on met4 and met5 | the flow on a scratch copy of flow/config.mk with DIE_AREA 0 0 30 30 |
+| 50 | Power-down current 74.1 nA at fast_hot with the flow's first netlist, against 52.9 nA with the hand-written one | repair_design fixed the capacitance and slew of the tgb drivers (about 0.11 pF, where a nand4bb_1 allows 0.06 pF at ss, -40 C, 1.6 V) with clkbuf_16 on three tgb nets rather than by upsizing the drivers | buf_6 to buf_16, clkbuf_8 and clkbuf_16 left out of the flow: buf_4 on three tgb nets and buf_2 on tg0, 61.4 nA | `signoff sim signoff/sokvar.toml idd --corner fast_hot` with each netlist written back |
+| 51 | The resizer still buffered rather than upsized with GPL_TIMING_DRIVEN=0, EARLY_SIZING_CAP_RATIO 10 and 20, ABC_AREA=1, or every buffer left out (it then used clkdlybuf4s18_2 and clkinv) | The resizer repairs a load violation by buffering before it upsizes the driver | Not taken. ABC_AREA with small buffers gave 21 cells and 57.1 nA; default synthesis kept, 14 cells and 61.4 nA | scratch flow runs of flow/config.mk copies; `idd --corner fast_hot` |
+| 52 | The testbench did not compile in Debian's Icarus 12 (return from a task, unpacked array literal) | .ci/run installs Debian's iverilog where none is on PATH | if/else and a level function in their place; passes in Icarus 12 and 13 | rtl/run_bench.py with /usr/bin first on PATH |
+| 53 | The slack script crashed OpenROAD (CheckFanouts) | sta::max_fanout_violation_count with no fanout limit set | Slew, capacitance and fanout counts are read from the flow's own finish metrics; the crash had made the bench exit non-zero with no figure | `python3 flow/run_flow.py` |
+| 54 | The tester's sweep bench stopped with `RHS "temp-sweep" invalid` | ngspice reads the DC temperature scale's name as an expression (temp minus sweep) | The grid is built from the point index (-40 + 5 k) and checked for 34 points | `signoff sim tester/sokvar_tester.toml sweep --corner typical`, first version |
+| 55 | Sweep figures came out with 6 significant digits (10 µV on vref) | `echo $&` formats with 6 digits | Figures printed with `print`, which follows numdgt=10 | same bench, typical |
+| 56 | The readings bench printed nothing for sample 15 at 125 C (vbg 1.2607 V), so a running die got no estimate | Its figures were gated on the VREF window of the operating-point benches | Gated on the mismatch bench's start-up test (vbg at least 0.9 V, core current 1.5 to 4.5 µA) | `make tester-check`, sample 15 |
+| 57 | The tester check cannot compare samples 10, 15 and 19 | The tc bench prints no box TC where VREF leaves 1.14 to 1.26 V at some temperature | Open, listed as misses. Against the sweep bench's whole curve the estimates are within -1.13 to +0.23 ppm/C | `make tester-check` on commit 56f3a3c |
