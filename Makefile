@@ -47,11 +47,14 @@ layout:
 png: layout
 	$(PYTHON_EXE) layout/render.py
 
-# Datasheet curves from the last signoff run of the macro; matplotlib is
-# installed into a virtual environment under build/ on first use
+# Datasheet curves from the last signoff run of the macro and a run of the
+# noise bench; matplotlib is installed into a virtual environment under
+# build/ on first use
 RUN_SPEC ?= build/signoff/sokvar/spec
 plots: build/plotenv/bin/python
-	build/plotenv/bin/python tools/datasheet_plots.py $(RUN_SPEC) doc
+	signoff sim signoff/sokvar.toml noise --corner typical,slow_cold,fast_hot \
+	  --samples 0 -j 3 --out build/noise
+	build/plotenv/bin/python tools/datasheet_plots.py $(RUN_SPEC) build/noise/spec doc
 	python3 tools/datasheet_table.py $(RUN_SPEC)/values.csv
 
 build/plotenv/bin/python:

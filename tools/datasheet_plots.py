@@ -4,9 +4,11 @@
 # ============================================================================
 """Draw the datasheet's curves from the bench output of a signoff run.
 
-    python3 tools/datasheet_plots.py build/signoff/sokvar/spec doc
+    python3 tools/datasheet_plots.py build/signoff/sokvar/spec build/noise/spec doc
 
-The benches write their curves with wrdata into their run folders
+signoff run leaves out the noise bench, which holds no row, so its curve
+comes from a separate `signoff sim` of that bench at the three corners. The
+benches write their curves with wrdata into their run folders
 (tc_curve.txt, psrr_curve.txt, noise_density.txt, wake_wave.txt). A missing
 or unreadable file stops the script with an error and no picture.
 """
@@ -58,6 +60,7 @@ def finish(figure, axes, out, title):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", type=pathlib.Path, help="spec folder of the run")
+    parser.add_argument("noise", type=pathlib.Path, help="spec folder of the noise run")
     parser.add_argument("out", type=pathlib.Path, help="folder of the PNGs")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
@@ -83,7 +86,7 @@ def main():
     # noise density
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        freq, density = curve(args.spec, "noise", corner, "noise_density.txt")
+        freq, density = curve(args.noise, "noise", corner, "noise_density.txt")
         axes.loglog(freq, [d * 1e9 for d in density], color=COLOURS[corner], label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise (nV/rtHz)")
