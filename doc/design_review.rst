@@ -44,8 +44,8 @@ The plan was reviewed for faults in ordinary operation, at limits and mode chang
    * - 6
      - Power-down entry restarts the core or fights the pull-up through the kick; logic leakage of 25 cells.
      - serious
-     - The kick sink needs nbias and is gated off by pd, the detector is preset armed, the beta multiplier and its start device stop; 10 kit cells.
-     - macro bench with pd pulses of 0.2, 1 and 3 us during start-up (met); wake; powerdown_current_stretch (68 nA at fast_hot).
+     - The kick sink needs nbias and is gated off by pd, the detector is preset armed, the beta multiplier and its start device stop. The control is 14 kit cells from the stock flow (10 when hand-written), whose resizer buffers the tgb nets rather than upsizing their drivers.
+     - macro bench with pd pulses of 0.2, 1 and 3 us during start-up (met); wake; powerdown_current_stretch (72 nA at fast_hot, CI run of commit 7891600).
    * - 7
      - Entering va from an idle pad drops the core and only the kick restarts it; reading the bias gate stops every bias.
      - serious
@@ -119,8 +119,8 @@ The plans for the corners, the drawn core and the tester procedure were reviewed
    * - 13
      - Wake: Cc's plate, held at vdd in power-down, lifted o1 on release and pulled the gate line down before any bias existed (vbg 12.5 % high at fast_hot); the unlatched detector toggled the kick five times at slow_cold.
      - serious
-     - Cc stays on o1 through Rz, both at vss in power-down; an EA start assist charges Cc from four bias units until the core passes about 6 % of its current; the detector is latched until pd. The buffer's Miller capacitor stays on vref. The 45 % overshoot is gone, but 7.8 % remains at fast_hot with the extracted core and vbg still falls after release (item R1 of section 4).
-     - wake_overshoot_pct and wake_fall_pct at every corner, the 30-sample wake at slow_cold (wake_mismatch); the no_assist fault.
+     - Cc stays on o1 through Rz, both at vss in power-down; an EA start assist charges Cc from four bias units until the core passes about a quarter of its current, with a fast detector; the detector is latched until pd. The buffer's Miller capacitor stays on vref, and the buffer holds vref at vss until a replica of its output device conducts. Overshoot 0.07 % and fall 0.46 % at worst (item R1 of section 4).
+     - wake_overshoot_pct and wake_fall_pct at every corner (met, CI run of commit 7891600), the 30-sample wake at slow_cold (wake_mismatch, 28 of 30 dies at most 8.29 us, two dies above the VREF window, pending); the no_assist fault.
    * - 14
      - Extraction is capacitance only, so metal in the R1 path is not simulated: 180 ohm between R1 and ve2 moves tc_typical by about 6 ppm/C unseen.
      - serious
@@ -134,8 +134,8 @@ The plans for the corners, the drawn core and the tester procedure were reviewed
    * - 16
      - Tester temperature: (vbe - ve2)/(kT/q) is 2.129, 2.106 and 2.102 at -40, 27 and 125 C rather than ln 8, because Ncorr draws part of Q2's current, so the textbook constant reads the die 4 to 6 K hot.
      - moderate
-     - Not built yet: the tester procedure takes its constant and curvature from the simulation.
-     - signoff/pending (tester).
+     - The tester procedure (tester/) takes r(T), 2.141 at -40 C to 2.115 at 125 C, and the typical VREF(T) from the simulated typical die, and states their residuals at the corners (0.55 ppm/C at most).
+     - tests/test_tester.py (known answers with the Ncorr term, swapped insertions, missing and garbled readings) in make test; make tester-check (three corners within 0.58 ppm/C, 27 of 30 samples within 2 ppm/C, three samples without a box TC listed).
 
 4 Repairs to the first built macro
 ==================================
@@ -154,13 +154,13 @@ The netlists and benches of the first built macro were read, and the wake and mi
    * - R1
      - Wake: vref peaked at 1.81 V (45 % over) at fast_hot and rang; at slow_cold it rose to 0.98 V, fell to 0.02 V and restarted. Cc's plate and the buffer's Miller plate were held at vdd in power-down and kicked o1 on release.
      - serious
-     - Both Miller capacitors stay on their nodes in power-down; an EA start assist slews Cc from four bias units; the kick detector is latched until pd. The collapse is gone and the overshoot after release is 0.45 % at fast_hot with the schematic core, but 7.8 % with the extracted core, where the assist stops only once the gate line is 31 mV past its running level. Open: vref still dips near 0 V at the start and vbg falls after release (wake_fall_pct 3.8 to 4.8 %), and the assist makes vref overshoot 9 to 21 % on the supply ramp. Three attempts are recorded in doc/design_notes.md.
-     - wake_overshoot_pct, wake_fall_pct and ramp_overshoot_pct (missed, in signoff/pending), the no_assist fault.
+     - Both Miller capacitors stay on their nodes in power-down; an EA start assist slews Cc from four bias units; the kick detector is latched until pd. The assist's detector was made fast (small nc and run nodes), so the assist stops at about a quarter of the core current before the gate line runs past its level, and the buffer holds vref at vss until a replica of its output device conducts, latched once a wake. With the extracted core the overshoot after release is at most 0.07 % and the fall at most 0.46 % (doc/design_notes.md, rows 42 to 45). Open: vref overshoots 3.8 to 11.6 % on the supply ramp, and at ff, 125 C and 1.62 V the wake overshoots 4.1 %.
+     - wake_overshoot_pct and wake_fall_pct (met), ramp_overshoot_pct (missed, in signoff/pending), the no_assist fault.
    * - R2
      - Wake margin: 8.8 us at slow_cold against 10 us.
      - moderate
-     - The assist slews the gate line about 0.5 V/us; bias start (0.65 us), that slew (to about 3.6 us) and the buffer's lag behind vbg (about 1.5 us) limit it. 7.35 us at slow_cold; the 6 us aim was not reached.
-     - wake at every corner; wake_mismatch, 30 samples at slow_cold (6.0 to 8.4 us).
+     - The assist slews the gate line about 0.5 V/us; bias start (0.65 us), that slew (to about 3.6 us) and the buffer's slew from vss after the output hold (about 1.7 us) limit it. 7.32 us at slow_cold; the 6 us aim was not reached.
+     - wake at every corner; wake_mismatch, 30 samples at slow_cold (6.37 to 8.29 us in 28 dies, two dies above the VREF window, pending).
    * - R3
      - Rd1 and Rd2 were single 550 um resistors, so the layout would have had two resistor units.
      - moderate
