@@ -37,6 +37,8 @@ The misses are these:
 | fast_hot_1v62 | wake_overshoot_pct 6.66 % | 1 % | met at the three locked corners (0.45 % worst), listed in signoff/pending as crossing_wake_fast_1v62 |
 | ff_rc_high_hot | wake_overshoot_pct 2.25 % | 1 % | as above |
 
+After the wake repair of rows 42 to 45 of doc/design_notes.md, the wake bench was rerun at fast_hot with 1.62 V (`signoff sim signoff/sokvar.toml wake --corner fast_hot --at vdd=1.62`, circuit of commit 1ebf468 with the hand-written control): the overshoot fell from 6.66 to 4.08 % and the fall from 8.22 to 5.41 %, still above 1 %. The other crossings were not rerun.
+
 At fast_hot with 1.62 V the supply current is 41.1 µA. The supply-current row is specified at typical, 1.8 V and 27 C only (28.4 µA), so this is no miss; it follows the low resistors, which raise both the PTAT current and the bias current.
 
 ## 2 Mismatch
