@@ -47,14 +47,48 @@ def curve(spec, bench, corner, name, x_column=0, y_column=1):
     return [row[x_column] for row in rows], [row[y_column] for row in rows]
 
 
-def finish(figure, axes, out, title):
+def wake_window(time, vref):
+    """Wake after the pd release at 60 us, in us from the release."""
+    points = [(t, v) for t, v in zip(time, vref) if 58e-6 <= t <= 75e-6]
+    return [(t - 60e-6) * 1e6 for t, _ in points], [v for _, v in points]
+
+
+# picture, bench, curve file, axes, x label, y label, title, conversion
+PLOTS = [
+    ("sokvar_vref_tc.png", "tc", "tc_curve.txt", "linear",
+     "temperature (C)", "VREF (mV)", "VREF over temperature",
+     lambda x, y: (x, [v * 1e3 for v in y])),
+    ("sokvar_psrr.png", "psrr", "psrr_curve.txt", "semilogx",
+     "frequency (Hz)", "PSRR (dB)", "Supply rejection at vref",
+     lambda x, y: (x, y)),
+    ("sokvar_noise.png", "noise", "noise_density.txt", "loglog",
+     "frequency (Hz)", "noise (nV/rtHz)", "Output noise density of vref",
+     lambda x, y: (x, [v * 1e9 for v in y])),
+    ("sokvar_wake.png", "wake", "wake_wave.txt", "linear",
+     "time after pd release (us)", "vref (V)", "Wake from power-down into 2 pF",
+     wake_window),
+]
+
+
+def draw(spec, out, plot):
+    name, bench, curve_file, scale, x_label, y_label, title, convert = plot
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        x, y = convert(*curve(spec, bench, corner, curve_file))
+        axes.plot(x, y, color=COLOURS[corner], label=corner)
+    if scale in ("semilogx", "loglog"):
+        axes.set_xscale("log")
+    if scale == "loglog":
+        axes.set_yscale("log")
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    figure.savefig(out / name, dpi=90)
     plt.close(figure)
-    print(f"wrote {out}")
+    print(f"wrote {out / name}")
 
 
 def main():
@@ -64,44 +98,8 @@ def main():
     parser.add_argument("out", type=pathlib.Path, help="folder of the PNGs")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-
-    # VREF over temperature
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        temp, vref = curve(args.spec, "tc", corner, "tc_curve.txt")
-        axes.plot(temp, [v * 1e3 for v in vref], color=COLOURS[corner], label=corner)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VREF (mV)")
-    finish(figure, axes, args.out / "sokvar_vref_tc.png", "VREF over temperature")
-
-    # PSRR against frequency
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        freq, psrr = curve(args.spec, "psrr", corner, "psrr_curve.txt")
-        axes.semilogx(freq, psrr, color=COLOURS[corner], label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    finish(figure, axes, args.out / "sokvar_psrr.png", "Supply rejection at vref")
-
-    # noise density
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        freq, density = curve(args.noise, "noise", corner, "noise_density.txt")
-        axes.loglog(freq, [d * 1e9 for d in density], color=COLOURS[corner], label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("noise (nV/rtHz)")
-    finish(figure, axes, args.out / "sokvar_noise.png", "Output noise density of vref")
-
-    # wake after pd release at 60 us
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        time, vref = curve(args.spec, "wake", corner, "wake_wave.txt")
-        points = [(t, v) for t, v in zip(time, vref) if 58e-6 <= t <= 75e-6]
-        axes.plot([(t - 60e-6) * 1e6 for t, _ in points], [v for _, v in points],
-                  color=COLOURS[corner], label=corner)
-    axes.set_xlabel("time after pd release (us)")
-    axes.set_ylabel("vref (V)")
-    finish(figure, axes, args.out / "sokvar_wake.png", "Wake from power-down into 2 pF")
+    for plot in PLOTS:
+        draw(args.noise if plot[1] == "noise" else args.spec, args.out, plot)
     return 0
 
 
