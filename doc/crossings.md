@@ -53,3 +53,14 @@ At fast_hot with 1.62 V the supply current is 41.1 µA. The supply-current row i
 Every sample started. VREF's mean sits 11.6 mV below the top of its window, so 11 of 300 samples (3.7 %) settle above 1.26 V. Centring it further costs about 1 ppm/C of nominal TC for every 2 mV (section 1 of doc/design_notes.md), and the nominal TC comes first. Three of the 30 tc samples (10, 15 and 19) leave the VREF window at some temperature, so the bench prints no figure for them. Without trim a die's TC follows its VREF error, and this spread (sigma 3.1 ppm/C about a nominal of 12.9 ppm/C) is what the tester procedure must estimate.
 
 The CI row vref_sigma stays at its 30 fixed samples. The project row wake_mismatch (the wake over 30 samples at slow_cold) gave 6.01 to 8.37 µs, mean 6.63 µs, in `signoff sim signoff/sokvar.toml wake --corner slow_cold --samples 30` on commit 8482697.
+
+### 2.1 Rerun after the third milestone
+
+The start-up, buffer and control changed after that run: the wake repair added devices to the EA and the buffer, and the control became the flow's routed netlist. The nominal VREF does not move, but the order of the devices does, and so the dies that the fixed seeds draw. `JOBS=7 make mismatch-300` was run again on commit 92be7f9, whose circuits are those of commit 7891600 (4 min 51 s on 8 cores).
+
+| Figure | Samples | Mean | Sigma | Lowest | Highest | Outside |
+|---|---|---|---|---|---|---|
+| VREF after start-up | 300, all started | 1248.7 mV | 6.83 mV | 1228.1 mV (sample 86) | 1267.1 mV (sample 143) | 13 above 1260 mV |
+| Die TC, box method | 30, 28 printed | 17.4 ppm/C | 4.0 ppm/C | 13.1 ppm/C (sample 26) | 30.4 ppm/C (sample 18) | 20 of 28 above 15 ppm/C |
+
+Samples 19 and 30 leave the VREF window at some temperature, so the tc bench prints no figure for them. The two die-TC runs draw different dies. Every die with a figure stays under the 40 ppm/C of the corners, and most miss 15 ppm/C, so the die TC must be measured at test.

@@ -98,12 +98,12 @@ PSRR above 1 kHz is set by the core loop (UGF 170 to 310 kHz) and the buffer. Th
 | 100 kHz | 6.0 dB | 1.9 dB | 10.2 dB |
 | 1 MHz | 1.6 dB | 5.8 dB | -1.1 dB |
 
-Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` (doc/crossings.md, commit 8482697, extracted core), before the later changes to the start-up, buffer and control. None of these moves the nominal VREF, but they change the order of the devices and so the dies that the fixed seeds draw.
+Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` on commit 92be7f9, whose circuits are those of the CI run (doc/crossings.md, section 2.1, extracted core).
 
 | Spread before trim | Samples | Mean | Sigma | Range |
 |---|---|---|---|---|
-| VREF at typical | 300 | 1248.4 mV | 6.88 mV | 1229.8 to 1267.6 mV, 11 above 1260 mV |
-| Die TC, box method, typical | 30, 27 with a figure | 16.0 ppm/C | 3.1 ppm/C | 11.7 to 23.5 ppm/C, 15 of 27 above 15 ppm/C |
+| VREF at typical | 300 | 1248.7 mV | 6.83 mV | 1228.1 to 1267.1 mV, 13 above 1260 mV |
+| Die TC, box method, typical | 30, 28 with a figure | 17.4 ppm/C | 4.0 ppm/C | 13.1 to 30.4 ppm/C, 20 of 28 above 15 ppm/C |
 
 More than half of the dies miss 15 ppm/C, so the die TC must be measured at test (section 8). A trim DAC driven by the tester's estimate is the planned next step.
 
@@ -226,4 +226,4 @@ The following are missed or not yet built, and are listed in signoff/pending:
 - Two of 30 mismatch dies at slow_cold outside the VREF window, so the wake bench gives them no wake time (row wake_mismatch, section 6).
 - The wake at ff, 125 C and 1.62 V, a crossing (4.1 % overshoot, 5.4 % fall).
 
-The 10 ppm/C stretch row is missed. VREF is not trimmed, and 11 of 300 samples at typical settle above 1.26 V.
+The 10 ppm/C stretch row is missed. VREF is not trimmed, and 13 of 300 samples at typical settle above 1.26 V.
