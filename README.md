@@ -55,7 +55,7 @@ The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below give
 | flow_hold_slack | at least 0 ns | 0.112 ns | ff, -40 C, 1.95 V | routed netlist | met |
 | flow_violations | 0 | 0 | stock flow | routed netlist | met |
 
-signoff/sokvar_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout's and Magic's decks, LVS match). signoff/sokvar.toml ended SIGNOFF FAIL in that run on the row wake_mismatch, which was met before: the routed control netlist and the buffer's output hold added devices, which changed the dies that the fixed seeds draw, and two of the new dies at slow_cold settle 0.8 and 1.7 mV above the 1.26 V window, where the wake bench prints no wake time. The row now stands in signoff/pending with its figures (doc/design_notes.md, rows 58 and 59), so the configuration ends SIGNOFF OPEN. Every other locked and project row that is built is met except ramp_overshoot_pct, which is pending.
+signoff/sokvar_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout's and Magic's decks, LVS match). signoff/sokvar.toml ended SIGNOFF FAIL in that run on the row wake_mismatch, which was met before: the routed control netlist and the buffer's output hold added devices, which changed the dies that the fixed seeds draw, and two of the new dies at slow_cold settle 0.8 and 1.7 mV above the 1.26 V window, where the wake bench prints no wake time. The row now stands in signoff/pending with its figures (doc/design_notes.md, rows 58 and 59). The clean-clone CI run of commit e967df5 (6 min 58 s on 8 cores, empty HOME) gave the same figures and ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, with every planted fault caught. Every other locked and project row that is built is met except ramp_overshoot_pct, which is pending.
 
 Every planted fault was caught in the same run: without the start assist's switch the wake takes over 10 µs at typical and slow_cold (23.9 µs at slow_cold), without Cx the PSRR falls to 35.0 to 41.0 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro by 7.4 to 7.9 mV, with two select bits swapped in the decode of channel 2 the logic testbench fails, and a Q2 unit left off ve2 in the layout fails LVS. Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
 

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-Sokvar is a 1.25 V bandgap reference macro for the SKY130 process. It is the shared reference of the ADC, DAC and LDOs of a mixed-signal SoC that powers its analog blocks down between bursts, so it wakes from power-down in a few microseconds, and a production tester can read its internal nodes at one pad through an analog test mux.
+Sokvar is a curvature-corrected bandgap reference macro for the SKY130 process, with an output of 1.248 V at typical. It is the shared reference of the ADC, DAC and LDOs of a mixed-signal SoC that powers its analog blocks down between bursts, so it wakes from power-down in a few microseconds, and a production tester can read its internal nodes at one pad through an analog test mux.
 
 The core is an op-amp bandgap. Three matched PMOS sources (P1 to P3) feed Q1 (one PNP unit), R1 with Q2 (eight units) and R2 with Q3 (one unit). The error amplifier holds va equal to vb, so the core current is the PTAT current VT ln(8 I / I_Q2) / R1, and the output is vbg = VBE3 + R2 I. The curvature of VBE is corrected by negative feedback: a long-channel NMOS (Ncorr, gate on va) inside the loop draws a nonlinear current from the emitter node of Q2 (ve2), which raises the PTAT term most at the cold end and cancels most of the PNP's bow. The amplifier's second stage sinks its current from a diode-connected copy of P1 to P3 (P0), so the gate line follows vdd and supply ripple reaches the core only through the output conductance of P1 to P3.
 
