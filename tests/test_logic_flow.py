@@ -6,6 +6,7 @@ import contextlib
 import io
 import os
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -113,17 +114,67 @@ class FlowViolations(unittest.TestCase):
 # ============================================================================
 # Netlist written back
 # ============================================================================
+# Wire capacitance of three nets, as the flow's extraction lists them. The
+# test writes it and the DEF below at run time, so that no layout or
+# extraction output is committed.
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "sokvar_ctrl"
+*C_UNIT 1 PF
+
+*NAME_MAP
+*1 pd
+*2 pd_b
+*3 tg[3]
+
+*PORTS
+pd I
+pd_b O
+tg[3] O
+
+*D_NET *1 0.007
+*D_NET *2 0.0012
+*D_NET *3 0.0025
+"""
+
+# Placed components, as the flow's DEF lists them
+DEF = """VERSION 5.8 ;
+DESIGN sokvar_ctrl ;
+UNITS DISTANCE MICRONS 1000 ;
+COMPONENTS 5 ;
+    - DECAP_1 sky130_fd_sc_hd__decap_3 + SOURCE DIST + PLACED ( 2300 2720 ) N ;
+    - FILLER_1 sky130_fd_sc_hd__fill_1 + SOURCE DIST + PLACED ( 3680 2720 ) N ;
+    - TAP_1 sky130_fd_sc_hd__tapvpwrvgnd_1 + SOURCE DIST + PLACED ( 4140 2720 ) N ;
+    - _0_ sky130_fd_sc_hd__inv_1 + PLACED ( 4600 2720 ) N ;
+    - _1_ sky130_fd_sc_hd__and4b_1 + PLACED ( 6440 2720 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+# final.v with one slip each: an unknown cell, an open pin, a missing port
+BAD_NETLISTS = {
+    "cell": [("sky130_fd_sc_hd__inv_1 _0_", "sky130_fd_sc_hd__inv_7 _0_")],
+    "open": [(".A(pd),\n    .Y(pd_b)", ".A(),\n    .Y(pd_b)")],
+    "port": [("module sokvar_ctrl (idle,", "module sokvar_ctrl ("), (" output idle;\n", "\n")],
+}
+
+
 class WriteSpice(unittest.TestCase):
     def setUp(self):
         self.kit = FLOW / "netlist" / "cells.spice"
         self.folder = FLOW / "netlist"
+        self.scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(self.scratch.cleanup)
+        self.spef = Path(self.scratch.name) / "final.spef"
+        self.spef.write_text(SPEF)
+        self.def_file = Path(self.scratch.name) / "final.def"
+        self.def_file.write_text(DEF)
 
-    def write(self, netlist):
-        return write_spice.write_spice(self.folder / netlist, self.folder / "final.def",
-                                       self.folder / "final.spef", self.kit)
+    def write(self, netlist, spef=None):
+        return write_spice.write_spice(netlist, self.def_file,
+                                       spef or self.spef, self.kit)
 
     def test_known(self):
-        text, logic, physical = self.write("final.v")
+        text, logic, physical = self.write(self.folder / "final.v")
         self.assertEqual((logic, physical), (2, 1))
         lines = text.splitlines()
         self.assertIn(".subckt sokvar_ctrl vdd vss pd tmux_en tmux_sel1 tmux_sel0 pd_b tg0 "
@@ -137,10 +188,23 @@ class WriteSpice(unittest.TestCase):
         self.assertIn(["Cw_pd", "pd", "vss", "7.00f"], [line.split() for line in lines])
 
     def test_bad_netlists_fail(self):
-        for netlist in ("final_port.v", "final_cell.v", "final_open.v"):
-            with self.subTest(netlist=netlist):
+        good = (self.folder / "final.v").read_text()
+        for case, slips in BAD_NETLISTS.items():
+            with self.subTest(case=case):
+                text = good
+                for old, new in slips:
+                    self.assertIn(old, text)
+                    text = text.replace(old, new, 1)
+                netlist = Path(self.scratch.name) / f"final_{case}.v"
+                netlist.write_text(text)
                 with self.assertRaises(write_spice.NetlistError):
                     self.write(netlist)
+
+    def test_spef_without_unit_fails(self):
+        spef = Path(self.scratch.name) / "no_unit.spef"
+        spef.write_text(SPEF.replace("*C_UNIT 1 PF\n", ""))
+        with self.assertRaises(write_spice.NetlistError):
+            self.write(self.folder / "final.v", spef)
 
 
 if __name__ == "__main__":
