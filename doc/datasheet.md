@@ -156,7 +156,7 @@ The mux connects one node at a time to atest through a transmission gate, a 1 ko
 | 2 | ve2 | 0.65 V | emitter node of Q2; vbe - ve2 is the PTAT term |
 | 3 | vss | 0 V | zero of the pad path |
 
-Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.010 mV at 125 C (pad_error). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.8 to 7.8 us to recover to within 0.5 % (tmux bench, CI run). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). A converter must not use vref while the mux switches.
+Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.010 mV at 125 C (pad_error). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.8 to 7.8 us to recover to within 0.5 % (tmux bench, CI run). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). Entering code 2 from idle or from code 3 pulls ve2 down, which raises the core current, and vbg and vref rise to about 1.52 V before they recover; entering code 0 from idle or code 3 drags vref to 0.37 V for a moment (waveforms of a scratch copy of the tmux bench, slow_cold process and supply at 125 C, commit 1234e53). The buffer's output hold is set once after release and does not act again during these steps. A converter must not use vref while the mux switches.
 
 ## 8 Production test of the temperature coefficient
 
