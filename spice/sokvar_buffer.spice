@@ -69,11 +69,11 @@ XMPG vbg  pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps
 * supply ramp) and never sinks vref in normal operation.
 XMR  rd   o1    vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=3.6 L=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 nf=1   $ copy of one output device
 XNR  rd   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ 1 uA, half the replica's running current
-XNRP rd   pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XNRP rd   pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ clears ready in pd, L=0.5 for low leakage
 XPl0 rl   pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1   $ opens in pd so the reset draws nothing
-XPl1 rd   hold  rl   vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1
-XIP  hold rd    vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XIN  hold rd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XPl1 rd   hold  rl   vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1   $ latch, outdrives XNR's 1 uA
+XIP  hold rd    vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ small inverter, drives XMH and XPl1 only
+XIN  hold rd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ as XIP
 XMH  vref hold  vss  vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ holds the bias-start glitch under 4 mV
 
 Ccw_o1   o1   vss 5f   $ estimate, Miller and gate routing

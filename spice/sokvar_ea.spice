@@ -76,7 +76,7 @@ XPk0 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps
 XPk1 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XPk2 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XPk3 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XNks kx  run   cc  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XNks kx  run   cc  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ light gate on run, passes the 4 uA with a few mV
 * Rz shorted while the assist runs. The assist current through Rz would hold
 * o1 above cc and drive the gate line past its level when the assist ends.
 * W=5 keeps o1 within a few mV of cc at fast_hot, where W=2 left vbg ringing

@@ -99,3 +99,4 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 57 | The tester check cannot compare samples 10, 15 and 19 | The tc bench prints no box TC where VREF leaves 1.14 to 1.26 V at some temperature | Open, listed as misses. Against the sweep bench's whole curve the estimates are within -1.13 to +0.23 ppm/C | `make tester-check` on commit 56f3a3c |
 | 58 | wake_mismatch gave no wake time for samples 19 and 30 at slow_cold in the clean-clone CI run of commit 7891600 (the other 28: 6.37 to 8.29 µs) | Both dies settle above 1.26 V (1.2608 and 1.2617 V), and the wake bench prints no figure outside the VREF window. The routed control netlist and the buffer's hold added devices, which changed the order of the mismatch draws: sample 30 moved from 1.2480 to 1.2617 V, and sample 19 had settled only 0.06 mV inside the window before. With a sigma of about 7 mV and a nominal of 1.2457 V at slow_cold, about 1 % of dies settle above 1.26 V | Open, listed in signoff/pending. Read with a scratch script, the two waveforms settle within 0.5 % in 7.2 and 7.3 µs. Lowering VREF by the 3 to 4 mV needed costs about 2 ppm/C of tc_typical along the Ncorr sweep (section 1), which 12.99 ppm/C cannot afford | `bash .ci/run` on a clean clone of commit 7891600; `signoff sim signoff/sokvar.toml wake --corner slow_cold --samples 30` on commit 1ebf468 for the earlier dies |
 | 59 | Attempt at row 58: the EA's input pair doubled (W=400 L=5) to cut its offset, which dominates VREF's spread | The pair's offset scales with the root of its area, and the fixed seeds keep each device's draw | All 30 dies then woke (samples 19 and 30 at 1.2595 V, 7.68 µs worst) and vref_sigma fell to 6.59 mV, but the pair's capacitance cut pm_core to 45.2 deg at fast_hot and the wake overshot 15.3 % at fast_hot and 2.0 % at typical. Not taken | `signoff sim signoff/sokvar.toml` wake (slow_cold, 30 samples, and each corner), stab_core (each corner), mismatch (typical, 30 samples) on a scratch clone |
+| 60 | The first noise bench printed no figure: `meas` refused the noise analysis, and `&r_chk` was not found after the first noise run | ngspice's meas works on tran, dc, sp and ac plots only, and each noise run makes a new current plot, which hides vectors of the op plot | Densities from single-frequency noise runs and band noise from the integral that ngspice itself writes for each band; values kept in control variables between runs | `signoff sim signoff/sokvar.toml noise --corner typical`, first versions |
