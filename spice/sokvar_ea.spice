@@ -20,7 +20,7 @@ XPb o1 vb cs cs sky130_fd_pr__pfet_01v8_lvt W=200 L=5 nf=10 ad=29 as=29 pd=220 p
 * ----------------------------------------------------------------------------
 * NMOS mirror
 * ----------------------------------------------------------------------------
-* W*L = 64 um2 for the offset, W/L = 1 keeps the d1 pole near 1 MHz
+* W/L = 5 keeps d1 in weak inversion, below the pair's drains at fast_hot
 XNm0 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XNm1 o1 d1 vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
@@ -71,12 +71,18 @@ XNss run nc    vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.15 as=0.15 pd=1.6 
 * 12 % of a bias unit, so run falls once the copy passes 120 nA (a quarter
 * of its running current)
 XPsr run pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-* four bias units into cc, off with no current once run is low
+* Four bias units into cc, clamped at the gate voltage of XNrp, a copy of
+* XN2 at 1/6 carrying the four units. o1 then stops where XN2 sinks 24 uA.
+* Unclamped, o1 rose 70 mV above its running level while the supply ramp
+* held the core off, the gate line ran 64 mV past its level, and vref rose
+* 11.6 % above its final value at slow_cold.
 XPk0 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XPk1 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XPk2 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XPk3 kx  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XNks kx  run   cc  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ light gate on run, passes the 4 uA with a few mV
+XNrs kx  run   rp  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ no replica current once run is low
+XNrp rp  rp    vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ L of XN2, W/6
+XNks rp  run   cc  vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6     $ W=0.42 dropped 50 mV at slow_cold
 * Rz shorted while the assist runs. The assist current through Rz would hold
 * o1 above cc and drive the gate line past its level when the assist ends.
 * W=5 keeps o1 within a few mV of cc at fast_hot, where W=2 left vbg ringing

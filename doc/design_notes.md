@@ -100,3 +100,10 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 58 | wake_mismatch gave no wake time for samples 19 and 30 at slow_cold in the clean-clone CI run of commit 7891600 (the other 28: 6.37 to 8.29 µs) | Both dies settle above 1.26 V (1.2608 and 1.2617 V), and the wake bench prints no figure outside the VREF window. The routed control netlist and the buffer's hold added devices, which changed the order of the mismatch draws: sample 30 moved from 1.2480 to 1.2617 V, and sample 19 had settled only 0.06 mV inside the window before. With a sigma of about 7 mV and a nominal of 1.2457 V at slow_cold, about 1 % of dies settle above 1.26 V | Open, listed in signoff/pending. Read with a scratch script, the two waveforms settle within 0.5 % in 7.2 and 7.3 µs. Lowering VREF by the 3 to 4 mV needed costs about 2 ppm/C of tc_typical along the Ncorr sweep (section 1), which 12.99 ppm/C cannot afford | `bash .ci/run` on a clean clone of commit 7891600; `signoff sim signoff/sokvar.toml wake --corner slow_cold --samples 30` on commit 1ebf468 for the earlier dies |
 | 59 | Attempt at row 58: the EA's input pair doubled (W=400 L=5) to cut its offset, which dominates VREF's spread | The pair's offset scales with the root of its area, and the fixed seeds keep each device's draw | All 30 dies then woke (samples 19 and 30 at 1.2595 V, 7.68 µs worst) and vref_sigma fell to 6.59 mV, but the pair's capacitance cut pm_core to 45.2 deg at fast_hot and the wake overshot 15.3 % at fast_hot and 2.0 % at typical. Not taken | `signoff sim signoff/sokvar.toml` wake (slow_cold, 30 samples, and each corner), stab_core (each corner), mismatch (typical, 30 samples) on a scratch clone |
 | 60 | The first noise bench printed no figure: `meas` refused the noise analysis, and `&r_chk` was not found after the first noise run | ngspice's meas works on tran, dc, sp and ac plots only, and each noise run makes a new current plot, which hides vectors of the op plot | Densities from single-frequency noise runs and band noise from the integral that ngspice itself writes for each band; values kept in control variables between runs | `signoff sim signoff/sokvar.toml noise --corner typical`, first versions |
+| 61 | Second attempt at row 58: the EA pair at W=200 L=10 and its mirror at W=40 L=16 (XN2 at L=16 to keep its 1.5 ratio), Cc and Cx at W=48 (4.6 pF) to restore the phase margin | Scaling each group's area while the fixed seeds keep each device's draw splits VREF's 7.26 mV sigma at slow_cold into the pair (4.85 mV), the mirror (4.43 mV) and the rest (3.1 mV). The pair's gate capacitance sits on va and vb, whose source resistance is 8.6 and 19 kohm at the running current and far more while the core starts | Sigma 5.59 mV and every die below 1.26 V (highest 1.2590 V), pm_core 52.9 deg at fast_hot, but the wake overshot 30 % and fell 35 % at fast_hot and took 9.4 µs at slow_cold. Not taken | `signoff sim signoff/sokvar.toml` mismatch (slow_cold, 30 samples), stab_core and wake (each corner) on scratch clones |
+| 62 | Third attempt at row 58: the pair at W=200 L=10 alone, Cc and Cx at W=44 (3.9 pF) | As row 61. The detector's copy XPsc (W=5 L=14) also gives its channel charge to nc as the gate line slews, so nc falls to -0.38 V and the assist ends late, and the gate line then runs 84 mV past its level at fast_hot | Sigma 6.40 mV, highest die 1.2599 V, pm_core 54.5 deg and 6.17 µs at slow_cold, but 16.9 % overshoot at fast_hot. A copy of W=1 L=2.8 cut it to 6.0 to 6.7 %, and with the clamp of row 65 it was 6.8 % (3.2 % with XNrp at W=20 and an 11.7 % ramp overshoot): a ring after the assist, with the pair's capacitance on va and vb at low core current, remains. Not taken, so wake_mismatch stays pending after three attempts | scratch clones, `signoff sim signoff/sokvar.toml` wake (each corner), stab_core (fast_hot), mismatch (slow_cold, 30 samples) |
+| 63 | ramp_overshoot_pct, a current limit of eight bias units in series with XN2's source | The ramp overshoot is windup: while vdd is too low for the core, the assist and the EA drive o1 to 0.65 V (0.07 V above its running level at slow_cold), XN2 pulls the gate line 64 mV past its level, and the core overshoots when vdd arrives | Ramp overshoot 0.72 / 0.003 / 0.64 % at typical / slow_cold / fast_hot, but the wake fell 2.26 % at typical: the limit slows the gate line while the assist still charges Cc at 4 µA, so o1 ends 54 mV above its level and the detector re-enters after the assist. Six, ten and twelve units gave falls of 1.07, 3.7 and 4.55 %; three or two assist units, or another detector threshold, gave up to 30 % at typical. Not taken | scratch clones, `signoff sim signoff/sokvar.toml` macro and wake at each corner |
+| 64 | The assist's end latched (run preset high in pd, an inverter and an NMOS hold it low once it falls) | The channel charge on nc at release trips the latch before pbias is up, so the assist never runs | Wake 15.7 / 24.1 / 7.4 µs. Dropped | scratch clones, `signoff sim signoff/sokvar.toml` wake at each corner |
+| 65 | ramp_overshoot_pct, the assist's compliance clamped: the four bias units feed cc through XNks from rp, the gate of XNrp, a copy of XN2 at a sixth of its width that carries them, so o1 stops where XN2 sinks about 24 µA | Windup, as row 63, but bounded at the source of the assist rather than in XN2, so the gate line still slews at full rate | Taken. Ramp overshoot 3.8 / 11.6 / 5.2 % fell to 1.7 / 0.003 / 2.0 %, the wake at ff, 125 C and 1.62 V from 4.1 / 5.4 % (overshoot / fall) to 1.7 / 2.8 %, and the wake rows stay met (overshoot at most 0.08 %, fall at most 0.47 %). The wake at slow_cold rose from 7.34 to 8.52 µs, because at ss and -40 C o1 ends only about 40 mV above its running level, and over 28 dies from 8.29 to 9.57 µs. XNrp at W=5 and 7 gave 7.99 and 8.24 µs at slow_cold but ramp overshoots of 4.0 and 3.5 % at fast_hot; W=15 to 30 was slower (8.96 to 10.08 µs). XNks at W=0.42 dropped 50 mV at slow_cold (10.04 µs). The remaining ramp overshoot at fast_hot and typical follows the macro bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps at 0.1 V/µs | scratch clones (RS5 to RS30) with `signoff sim signoff/sokvar.toml` macro and wake at each corner, wake at fast_hot with `--at vdd=1.62`, and wake at slow_cold over 30 samples; the same runs on this commit |
+| 66 | Cc and Cx at W=44 with the clamp of row 65 | More phase margin (pm_core 60.2 deg at fast_hot against 51.4) leaves more of Cc to charge on every wake | Wake overshoot 0.8 to 1.4 % at fast_hot, 2.6 to 3.6 % at 1.62 V, and 9.4 to 10.0 µs at slow_cold. Not taken | scratch clones, `signoff sim signoff/sokvar.toml` wake, macro and stab_core at each corner |
+| 67 | The tmux bench's vref code read 0.026 mV (0.009 mV before row 65) | With the assist off, rp decays from 0.09 to 0.013 V over about 100 µs at 125 C, and the off-state current of XNks from cc follows it. vref settles 20 µV lower than its mean over 40 to 50 µs, against which the bench reads the pad | Accepted: 20 µV at 125 C, against 0.5 mV for pad_error | `signoff sim signoff/sokvar.toml tmux --corner typical` on this commit, with vref and rp written out |
