@@ -21,7 +21,7 @@ test: layout
 	@mkdir -p build
 	@python3 tests/run_measure_tests.py
 	@python3 tests/run_metal_tests.py
-	@python3 -m unittest -q tests/test_samples.py
+	@python3 -m unittest -q tests/test_samples.py tests/test_crossings_table.py
 	@python3 -m unittest -q tests/test_datasheet_table.py
 	@python3 -m unittest -q tests/test_model_fit.py
 	@python3 -m unittest -q tests/test_logic_flow.py

@@ -119,8 +119,8 @@ The plans for the corners, the drawn core and the tester procedure were reviewed
    * - 13
      - Wake: Cc's plate, held at vdd in power-down, lifted o1 on release and pulled the gate line down before any bias existed (vbg 12.5 % high at fast_hot); the unlatched detector toggled the kick five times at slow_cold.
      - serious
-     - Cc stays on o1 through Rz, both at vss in power-down; an EA start assist charges Cc from four bias units until the core passes about a quarter of its current, with a fast detector; the detector is latched until pd. The buffer's Miller capacitor stays on vref, and the buffer holds vref at vss until a replica of its output device conducts. Overshoot 0.07 % and fall 0.46 % at worst (item R1 of section 4).
-     - wake_overshoot_pct and wake_fall_pct at every corner (met, CI run of commit 7891600), the 30-sample wake at slow_cold (wake_mismatch, 28 of 30 dies at most 8.29 us, two dies above the VREF window, pending); the no_assist fault.
+     - Cc stays on o1 through Rz, both at vss in power-down; an EA start assist charges Cc from four bias units until the core passes about a quarter of its current, with a fast detector; the detector is latched until pd. The buffer's Miller capacitor stays on vref, and the buffer holds vref at vss until a replica of its output device conducts. The assist's output is clamped at the gate voltage of a copy of the second stage. Overshoot 0.08 % and fall 0.47 % at worst (item R1 of section 4).
+     - wake_overshoot_pct and wake_fall_pct at every corner (met, CI run of commit 9e99d3c), the 30-sample wake at slow_cold (wake_mismatch, 28 of 30 dies at most 9.57 us, two dies above the VREF window, pending); the no_assist fault.
    * - 14
      - Extraction is capacitance only, so metal in the R1 path is not simulated: 180 ohm between R1 and ve2 moves tc_typical by about 6 ppm/C unseen.
      - serious
@@ -154,13 +154,13 @@ The netlists and benches of the first built macro were read, and the wake and mi
    * - R1
      - Wake: vref peaked at 1.81 V (45 % over) at fast_hot and rang; at slow_cold it rose to 0.98 V, fell to 0.02 V and restarted. Cc's plate and the buffer's Miller plate were held at vdd in power-down and kicked o1 on release.
      - serious
-     - Both Miller capacitors stay on their nodes in power-down; an EA start assist slews Cc from four bias units; the kick detector is latched until pd. The assist's detector was made fast (small nc and run nodes), so the assist stops at about a quarter of the core current before the gate line runs past its level, and the buffer holds vref at vss until a replica of its output device conducts, latched once a wake. With the extracted core the overshoot after release is at most 0.07 % and the fall at most 0.46 % (doc/design_notes.md, rows 42 to 45). Open: vref overshoots 3.8 to 11.6 % on the supply ramp, and at ff, 125 C and 1.62 V the wake overshoots 4.1 %.
+     - Both Miller capacitors stay on their nodes in power-down; an EA start assist slews Cc from four bias units; the kick detector is latched until pd. The assist's detector was made fast (small nc and run nodes), so the assist stops at about a quarter of the core current before the gate line runs past its level, and the buffer holds vref at vss until a replica of its output device conducts, latched once a wake. The assist's output is clamped at the gate voltage of a copy of the second stage that carries its four units, which bounds the amplifier's windup on a slow supply ramp. With the extracted core the overshoot after release is at most 0.08 % and the fall at most 0.47 % (doc/design_notes.md, rows 42 to 45 and 65). Open: vref overshoots up to 2.5 % on the supply ramp (11.6 % before the clamp), and at ff, 125 C and 1.62 V the wake overshoots 1.7 % and falls 2.9 %.
      - wake_overshoot_pct and wake_fall_pct (met), ramp_overshoot_pct (missed, in signoff/pending), the no_assist fault.
    * - R2
      - Wake margin: 8.8 us at slow_cold against 10 us.
      - moderate
-     - The assist slews the gate line about 0.5 V/us; bias start (0.65 us), that slew (to about 3.6 us) and the buffer's slew from vss after the output hold (about 1.7 us) limit it. 7.32 us at slow_cold; the 6 us aim was not reached.
-     - wake at every corner; wake_mismatch, 30 samples at slow_cold (6.37 to 8.29 us in 28 dies, two dies above the VREF window, pending).
+     - The assist slews the gate line about 0.4 V/us; bias start (0.65 us), that slew (to about 4.7 us) and the buffer's slew from vss after the output hold (about 1.7 us) limit it. 8.52 us at slow_cold with the assist's clamp (7.32 us before it); the 6 us aim was not reached.
+     - wake at every corner; wake_mismatch, 30 samples at slow_cold (7.44 to 9.57 us in 28 dies, two dies above the VREF window, pending).
    * - R3
      - Rd1 and Rd2 were single 550 um resistors, so the layout would have had two resistor units.
      - moderate

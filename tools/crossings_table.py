@@ -9,7 +9,8 @@ from pathlib import Path
 CROSSINGS = ["slow_cold", "fast_hot_1v62", "slow_hot_1v98", "ss_rc_low_cold",
              "ss_rc_low_1v98", "ff_rc_high_hot", "ff_rc_high_1v98"]
 
-# bench, figure, end of a printed range to take (worst for the row)
+# bench, figure, end of a printed range to take (worst for the row); the
+# highest value is taken unless the end is "low"
 COLUMNS = [
     ("core", "vbg_v", None), ("macro", "vref_v", None), ("tc", "tc_ppm", None),
     ("psrr", "psrr_db", None), ("wake", "t_wake_us", None),
@@ -27,20 +28,24 @@ def figure(text, bench, name, end):
             continue
         match = re.search(rf"\b{name}=([^,\s]+)", line)
         if match:
-            value = match.group(1)
-            if ".." in value:
-                low, high = value.split("..")
-                value = low if end == "low" else high
-            return f"{float(value):.4g}"
+            values = [float(part) for part in match.group(1).split("..")]
+            return f"{min(values) if end == 'low' else max(values):.4g}"
     return "none"
 
 
 def main(folder):
-    print("| Crossing | " + " | ".join(f"{b} {n}" for b, n, _ in COLUMNS) + " |")
-    print("|" + "---|" * (len(COLUMNS) + 1))
+    # Columns of the benches that ran; BENCHES can run a subset, but a bench
+    # that ran must have run at every crossing
+    ran = {path.name.split(".")[1] for path in Path(folder).glob("*.*.txt")}
+    columns = [column for column in COLUMNS if column[0] in ran]
+    if not columns:
+        sys.exit(f"no crossing output in {folder}")
+
+    print("| Crossing | " + " | ".join(f"{b} {n}" for b, n, _ in columns) + " |")
+    print("|" + "---|" * (len(columns) + 1))
     for crossing in CROSSINGS:
         cells = []
-        for bench, name, end in COLUMNS:
+        for bench, name, end in columns:
             text = (Path(folder) / f"{crossing}.{bench}.txt").read_text()
             cells.append(figure(text, bench, name, end))
         print(f"| {crossing} | " + " | ".join(cells) + " |")

@@ -23,39 +23,39 @@ The signal path runs from the core through the output buffer to vref, and the te
 
 ## 2 Results
 
-The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the three corners, from `signoff run` of both configurations in the clean-clone CI run of commit 7891600 on 2026-12-25 (6 min 27 s on 8 cores, with an empty HOME). The core is drawn, so every macro figure comes from the extracted core with the EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
+The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the three corners, from `signoff run` of both configurations in the clean-clone CI run of commit 9e99d3c on 2026-12-25 (6 min 8 s on 8 cores, with an empty HOME). The core is drawn, so every macro figure comes from the extracted core with the EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | 1.14 to 1.26 V | 1.248 V | typical | extracted core | met |
 | function_corners | 1.14 to 1.26 V | 1.246 to 1.248 V | all three | extracted core | met |
-| tc_typical | at most 15 ppm/C | 13.0 ppm/C | typical | extracted core | met |
+| tc_typical | at most 15 ppm/C | 13.1 ppm/C | typical | extracted core | met |
 | tc_corners | at most 40 ppm/C | 14.8 ppm/C | slow_cold | extracted core | met |
-| tc_typical_stretch | at most 10 ppm/C | 13.0 ppm/C | typical | extracted core | missed (stretch) |
+| tc_typical_stretch | at most 10 ppm/C | 13.1 ppm/C | typical | extracted core | missed (stretch) |
 | vref_sigma | at most 10 mV | 7.6 mV | typical, 30 samples | extracted core | met |
 | psrr_1khz | at least 50 dB | 54.0 dB | slow_cold | extracted core | met |
 | psrr_1khz_ends (project) | at least 50 dB | 54.0 dB | slow_cold, -40 C, 1.62 V | extracted core | met |
-| wake | at most 10 us | 7.32 us | slow_cold | extracted core | met |
-| wake_mismatch (project) | at most 10 us | 8.29 us in 28 of 30 samples | slow_cold, 30 samples | extracted core | pending: two dies settle above 1.26 V and get no wake time |
-| wake_overshoot_pct (project) | at most 1 % | 0.07 % | typical | extracted core | met |
-| wake_fall_pct (project) | at most 1 % | 0.46 % | fast_hot | extracted core | met |
-| ramp_overshoot_pct (project) | at most 1 % | 11.6 % | slow_cold | extracted core | pending |
+| wake | at most 10 us | 8.52 us | slow_cold | extracted core | met |
+| wake_mismatch (project) | at most 10 us | 9.57 us in 28 of 30 samples | slow_cold, 30 samples | extracted core | pending: two dies settle above 1.26 V and get no wake time |
+| wake_overshoot_pct (project) | at most 1 % | 0.08 % | typical | extracted core | met |
+| wake_fall_pct (project) | at most 1 % | 0.47 % | fast_hot | extracted core | met |
+| ramp_overshoot_pct (project) | at most 1 % | 2.5 % | fast_hot | extracted core | pending |
 | supply_current | at most 40 uA | 29.5 uA | typical | extracted core | met |
 | powerdown_current_stretch | at most 200 nA | 72 nA | fast_hot | extracted core | met (stretch) |
-| pad_error | at most 0.5 mV | 0.010 mV | 125 C | extracted core | met |
+| pad_error | at most 0.5 mV | 0.028 mV | 125 C | extracted core | met |
 | pm_core | at least 45 deg | 51.4 deg | fast_hot | extracted core | met |
 | pm_buffer | at least 45 deg | 54.2 deg | fast_hot | extracted core | met |
 | core_balance | 1.14 to 1.26 V | 1.245 to 1.249 V | all three | extracted core alone | met |
 | metal_r1_path (project) | at most 10 ohm | 3.3 ohm | drawn | layout script | met |
 | metal_r2_path (project) | at most 50 ohm | 40.4 ohm | drawn | layout script | met |
-| model_vref | at most 2 mV | 0.72 mV | slow_cold | model | met |
+| model_vref | at most 2 mV | 0.75 mV | slow_cold | model | met |
 | logic_bench | 0 failures | 0 | no corner | RTL, Icarus | met |
 | logic_reset | 0 unknowns | 0 | no corner | RTL, Icarus | met |
 | flow_setup_slack | at least 0 ns | 3.345 ns | ss, -40 C, 1.60 V | routed netlist | met |
 | flow_hold_slack | at least 0 ns | 0.112 ns | ff, -40 C, 1.95 V | routed netlist | met |
 | flow_violations | 0 | 0 | stock flow | routed netlist | met |
 
-signoff/sokvar_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout's and Magic's decks, LVS match). signoff/sokvar.toml ended SIGNOFF FAIL in that run on the row wake_mismatch, which was met before: the routed control netlist and the buffer's output hold added devices, which changed the dies that the fixed seeds draw, and two of the new dies at slow_cold settle 0.8 and 1.7 mV above the 1.26 V window, where the wake bench prints no wake time. The row now stands in signoff/pending with its figures (doc/design_notes.md, rows 58 and 59). The clean-clone CI run of commit e967df5 (6 min 58 s on 8 cores, empty HOME) gave the same figures and ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, with every planted fault caught. Every other locked and project row that is built is met except ramp_overshoot_pct, which is pending.
+signoff/sokvar_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout's and Magic's decks, LVS match), and signoff/sokvar.toml ended SIGNOFF OPEN with two rows missed, both listed in signoff/pending. wake_mismatch was met before the routed control netlist and the buffer's output hold changed the dies that the fixed seeds draw. Two of the dies at slow_cold (samples 19 and 30) now settle with vbg 0.80 and 0.76 mV above the 1.26 V window, where the wake bench prints no wake time, and three attempts at VREF's spread failed on the wake at fast_hot (doc/design_notes.md, rows 58, 59, 61 and 62). ramp_overshoot_pct fell from 11.6 to 2.5 % when the start assist was clamped (row 65), and it is still above 1 %. Every other locked and project row that is built is met.
 
 Every planted fault was caught in the same run: without the start assist's switch the wake takes over 10 µs at typical and slow_cold (23.9 µs at slow_cold), without Cx the PSRR falls to 35.0 to 41.0 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro by 7.4 to 7.9 mV, with two select bits swapped in the decode of channel 2 the logic testbench fails, and a Q2 unit left off ve2 in the layout fails LVS. Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
 

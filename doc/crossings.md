@@ -39,6 +39,22 @@ The misses are these:
 
 After the wake repair of rows 42 to 45 of doc/design_notes.md, the wake bench was rerun at fast_hot with 1.62 V (`signoff sim signoff/sokvar.toml wake --corner fast_hot --at vdd=1.62`, circuit of commit 1ebf468 with the hand-written control): the overshoot fell from 6.66 to 4.08 % and the fall from 8.22 to 5.41 %, still above 1 %. The other crossings were not rerun.
 
+### 1.1 Start-up benches after the assist clamp
+
+The start assist was then clamped at the gate voltage of a copy of the EA's second stage (doc/design_notes.md, row 65). The two start-up benches were run again at every crossing by `BENCHES="wake macro" JOBS=7 make crossings` on commit 9e99d3c, and tools/crossings_table.py wrote the table below from that run. The other benches were not rerun, since the clamp is off once the core runs.
+
+| Crossing | macro vref_v | wake t_wake_us | wake wake_overshoot_pct | wake wake_fall_pct | macro ramp_overshoot_pct |
+|---|---|---|---|---|---|
+| slow_cold | 1.246 | 8.524 | 0.003648 | 0.3064 | 0.00277 |
+| fast_hot_1v62 | 1.245 | 4.692 | 1.734 | 2.851 | 4.633 |
+| slow_hot_1v98 | 1.247 | 6.119 | 0.005403 | 0.8574 | 0.3059 |
+| ss_rc_low_cold | 1.244 | 5.044 | 0.06109 | 0.3571 | 10.62 |
+| ss_rc_low_1v98 | 1.244 | 6.26 | 0.9429 | 0.9429 | 3.477 |
+| ff_rc_high_hot | 1.245 | 6.285 | 0.3139 | 1.315 | 3.347 |
+| ff_rc_high_1v98 | 1.246 | 6.061 | 0.001014 | 0.8336 | 0.7286 |
+
+The wake falls by less than 1 % at five crossings, against 3.95 to 8.2 % before the wake repair. The misses are listed in signoff/pending: the wake at fast_hot_1v62 overshoots 1.73 % and falls 2.85 % (crossing_wake_fast_1v62), the wake at ff_rc_high_hot falls 1.32 % (crossing_wake_ff_rc_high_hot), and the ramp overshoot, already missed at the locked corners, reaches 10.6 % at ss_rc_low_cold, where the clamp still lets XN2 sink about 24 µA while the ramp holds the core off.
+
 At fast_hot with 1.62 V the supply current is 41.1 µA. The supply-current row is specified at typical, 1.8 V and 27 C only (28.4 µA), so this is no miss; it follows the low resistors, which raise both the PTAT current and the bias current.
 
 ## 2 Mismatch
@@ -64,3 +80,14 @@ The start-up, buffer and control changed after that run: the wake repair added d
 | Die TC, box method | 30, 28 printed | 17.4 ppm/C | 4.0 ppm/C | 13.1 ppm/C (sample 26) | 30.4 ppm/C (sample 18) | 20 of 28 above 15 ppm/C |
 
 Samples 19 and 30 leave the VREF window at some temperature, so the tc bench prints no figure for them. The two die-TC runs draw different dies. Every die with a figure stays under the 40 ppm/C of the corners, and most miss 15 ppm/C, so the die TC must be measured at test.
+
+### 2.2 Rerun after the assist clamp
+
+The clamp added two devices to the EA, so `JOBS=8 make mismatch-300` was run again on commit 9e99d3c (3 min 52 s on 8 cores).
+
+| Figure | Samples | Mean | Sigma | Lowest | Highest | Outside |
+|---|---|---|---|---|---|---|
+| VREF after start-up | 300, all started | 1248.6 mV | 6.94 mV | 1228.7 mV (sample 86) | 1265.0 mV (sample 143) | 13 above 1260 mV |
+| Die TC, box method | 30, 28 printed | 17.4 ppm/C | 4.0 ppm/C | 13.1 ppm/C (sample 26) | 30.7 ppm/C (sample 18) | 20 of 28 above 15 ppm/C |
+
+Samples 19 and 30 again leave the VREF window at some temperature, so the tc bench prints no figure for them. In the same commit's CI run the project row wake_mismatch gave 7.44 to 9.57 µs (mean 8.58 µs) for 28 of the 30 dies at slow_cold. Samples 19 and 30 settle with vbg at 1.2608 V, above the window, and get no wake time.

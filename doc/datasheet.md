@@ -49,36 +49,36 @@ The corners of every figure below are those of the locked specification.
 | slow_cold | ss | 1.62 V | -40 C | high |
 | fast_hot | ff | 1.98 V | 125 C | low |
 
-The next table gives every row of the specification with its minimum, typical and maximum over the corners at which it is judged. The figures come from `signoff run` of signoff/sokvar.toml and signoff/sokvar_core.toml in the clean-clone CI run of commit 7891600 (6 min 27 s on 8 cores), read from each configuration's spec/values.csv by tools/datasheet_table.py. In the source column, "extracted core" means that the core is the netlist extracted from its layout while the amplifier, start-up, buffer, mux and control are schematics. signoff labels these rows "schematic" in its own table, because the macro holds schematic blocks.
+The next table gives every row of the specification with its minimum, typical and maximum over the corners at which it is judged. The figures come from `signoff run` of signoff/sokvar.toml and signoff/sokvar_core.toml in the clean-clone CI run of commit 9e99d3c (6 min 8 s on 8 cores), read from each configuration's spec/values.csv by tools/datasheet_table.py. In the source column, "extracted core" means that the core is the netlist extracted from its layout while the amplifier, start-up, buffer, mux and control are schematics. signoff labels these rows "schematic" in its own table, because the macro holds schematic blocks.
 
 | Parameter | Row | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | VREF after supply ramp and after pd release | function_corners | every corner | 1.246 V | 1.248 V | 1.248 V | 1.14 to 1.26 V | extracted core |
-| Temperature coefficient, box method | tc_typical, tc_corners | -40 to 125 C | 12.58 ppm/C | 12.99 ppm/C | 14.78 ppm/C | 15 (typical), 40 ppm/C | extracted core |
-| VREF sigma before trim | vref_sigma | typical, 30 fixed-seed samples | | 7.59 mV | | 10 mV | extracted core |
+| Temperature coefficient, box method | tc_typical, tc_corners | -40 to 125 C | 12.72 ppm/C | 13.13 ppm/C | 14.78 ppm/C | 15 (typical), 40 ppm/C | extracted core |
+| VREF sigma before trim | vref_sigma | typical, 30 fixed-seed samples | | 7.63 mV | | 10 mV | extracted core |
 | PSRR at 1 kHz | psrr_1khz | every corner | 54.0 dB | 57.6 dB | 57.6 dB | 50 dB | extracted core |
 | PSRR at 1 kHz, supply and temperature ends | psrr_1khz_ends (project) | 1.62 and 1.98 V, -40 and 125 C at each corner | 54.0 dB | | 60.3 dB | 50 dB | extracted core |
-| Wake, pd release to within 0.5 % | wake | 2 pF | 2.71 us | 5.37 us | 7.32 us | 10 us | extracted core |
-| Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 6.37 us | | 8.29 us | 10 us | extracted core, 28 of 30 samples (section 6) |
-| Wake overshoot | wake_overshoot_pct (project) | every corner | 0.0003 % | 0.07 % | 0.07 % | 1 % | extracted core |
-| Wake fall below running maximum | wake_fall_pct (project) | every corner | 0.30 % | 0.45 % | 0.46 % | 1 % | extracted core |
-| Overshoot on the supply ramp | ramp_overshoot_pct (project) | 20 us ramp | 3.8 % | 3.8 % | 11.6 % | 1 % | extracted core, missed |
+| Wake, pd release to within 0.5 % | wake | 2 pF | 3.18 us | 5.90 us | 8.52 us | 10 us | extracted core |
+| Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 7.44 us | | 9.57 us | 10 us | extracted core, 28 of 30 samples (section 6) |
+| Wake overshoot | wake_overshoot_pct (project) | every corner | 0.004 % | 0.08 % | 0.08 % | 1 % | extracted core |
+| Wake fall below running maximum | wake_fall_pct (project) | every corner | 0.31 % | 0.46 % | 0.47 % | 1 % | extracted core |
+| Overshoot on the supply ramp | ramp_overshoot_pct (project) | 20 us ramp | 0.003 % | 1.7 % | 2.5 % | 1 % | extracted core, missed |
 | Supply current, mux off | supply_current | typical, 1.8 V, 27 C | | 29.5 uA | | 40 uA | extracted core |
 | Power-down current | powerdown_current_stretch | fast_hot | | | 72 nA | 200 nA (stretch) | extracted core |
-| Test-pad error, 1 Gohm and 10 pF | pad_error | 125 C, every code | 0.0004 mV | | 0.010 mV | 0.5 mV | extracted core |
+| Test-pad error, 1 Gohm and 10 pF | pad_error | 125 C, every code | 0.0004 mV | | 0.028 mV | 0.5 mV | extracted core |
 | Phase margin, core loop | pm_core | mux off and on ve2 | 51.4 deg | 60.7 deg | 70.4 deg | 45 deg | extracted core |
 | Phase margin, buffer | pm_buffer | 2 pF, with and without the pad | 54.2 deg | 59.9 deg | 94.1 deg | 45 deg | extracted core |
 | Core balance, vbg where va = vb | core_balance | core alone | 1.245 V | 1.249 V | 1.249 V | 1.14 to 1.26 V | extracted core alone |
-| Model against the macro | model_vref | -40 to 125 C | 0.149 mV | 0.344 mV | 0.723 mV | 2 mV | model |
+| Model against the macro | model_vref | -40 to 125 C | 0.149 mV | 0.372 mV | 0.748 mV | 2 mV | model |
 | Logic testbench failures, unknowns after reset | logic_bench, logic_reset | Icarus | | 0, 0 | | 0 | RTL |
 | Setup and hold slack | flow_setup_slack, flow_hold_slack | slow and fast, 5 % derate | | 3.345 ns, 0.112 ns | | 0 ns | routed netlist |
 | Routing and DRC violations | flow_violations | stock flow | | 0 | | 0 | routed netlist |
 
-The 10 ppm/C stretch row is missed (12.99 ppm/C at typical). The layout rows of signoff/sokvar_core.toml hold the drawn metal of the R1 path at 3.3 ohm (limit 10) and of the R2 path at 40.4 ohm (limit 50). That configuration ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's decks and an LVS match.
+The 10 ppm/C stretch row is missed (13.13 ppm/C at typical). The layout rows of signoff/sokvar_core.toml hold the drawn metal of the R1 path at 3.3 ohm (limit 10) and of the R2 path at 40.4 ohm (limit 50). That configuration ends SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's decks and an LVS match.
 
 ## 4 Figures for the converter designer
 
-The output noise of vref comes from the noise bench (benches/noise.sp), which the CI run leaves out because no row holds it. It was run as `signoff sim signoff/sokvar.toml noise --corner typical,slow_cold,fast_hot` on commit 7891600. The bench first checks that one unit of the core's poly resistor gives the same thermal noise per ohm as an ideal resistor (ratio 1.00 at every corner), since a silent resistor model would make the core read quiet.
+The output noise of vref comes from the noise bench (benches/noise.sp), which the CI run leaves out because no row holds it. It was run as `signoff sim signoff/sokvar.toml noise --corner typical,slow_cold,fast_hot` (by `make plots`) on commit 9e99d3c. The bench first checks that one unit of the core's poly resistor gives the same thermal noise per ohm as an ideal resistor (ratio 1.00 at every corner), since a silent resistor model would make the core read quiet.
 
 | Noise of vref | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -98,12 +98,12 @@ PSRR above 1 kHz is set by the core loop (UGF 170 to 310 kHz) and the buffer. Th
 | 100 kHz | 6.0 dB | 1.9 dB | 10.2 dB |
 | 1 MHz | 1.6 dB | 5.8 dB | -1.1 dB |
 
-Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` on commit 92be7f9, whose circuits are those of the CI run (doc/crossings.md, section 2.1, extracted core).
+Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` on commit 9e99d3c, the commit of the CI run (doc/crossings.md, section 2.2, extracted core).
 
 | Spread before trim | Samples | Mean | Sigma | Range |
 |---|---|---|---|---|
-| VREF at typical | 300 | 1248.7 mV | 6.83 mV | 1228.1 to 1267.1 mV, 13 above 1260 mV |
-| Die TC, box method, typical | 30, 28 with a figure | 17.4 ppm/C | 4.0 ppm/C | 13.1 to 30.4 ppm/C, 20 of 28 above 15 ppm/C |
+| VREF at typical | 300 | 1248.6 mV | 6.94 mV | 1228.7 to 1265.0 mV, 13 above 1260 mV |
+| Die TC, box method, typical | 30, 28 with a figure | 17.4 ppm/C | 4.0 ppm/C | 13.1 to 30.7 ppm/C, 20 of 28 above 15 ppm/C |
 
 More than half of the dies miss 15 ppm/C, so the die TC must be measured at test (section 8). A trim DAC driven by the tester's estimate is the planned next step.
 
@@ -131,19 +131,19 @@ The curves are drawn by tools/datasheet_plots.py (`make plots`) from the bench o
 
 With pd high every block is off: the gate line is pulled to vdd, the bias generator stops, the kick detector is preset, the amplifier's first-stage output and the Miller plate sit at vss, and vref is pulled to vss. The power-down current is 72 nA at fast_hot and 2.3 nA at typical (idd bench).
 
-When pd falls, the bias generator starts in about 0.4 us. The kick, one bias unit on the gate line, lifts the core out of its zero-current state and is latched off once a copy of the core current passes half its running value. Meanwhile a start assist charges the amplifier's Miller capacitor from four bias units, with its nulling resistor shorted, until the core draws a quarter of its running current, so the gate line reaches its level with the loop closed. The buffer holds vref at vss until a replica of its output device conducts, which means that o1 has reached its running level and the output is driven. The hold is latched once a wake. vref then slews to vbg without overshoot or dip.
+When pd falls, the bias generator starts in about 0.4 us. The kick, one bias unit on the gate line, lifts the core out of its zero-current state and is latched off once a copy of the core current passes half its running value. Meanwhile a start assist charges the amplifier's Miller capacitor from four bias units, with its nulling resistor shorted, until the core draws a quarter of its running current, so the gate line reaches its level with the loop closed. The assist's output is clamped at the gate voltage of a copy of the second stage that carries the four units, so the second stage never sinks more than about 24 uA. The buffer holds vref at vss until a replica of its output device conducts, which means that o1 has reached its running level and the output is driven. The hold is latched once a wake. vref then slews to vbg without overshoot or dip.
 
 | Wake into 2 pF | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| To within 0.5 % | 5.37 us | 7.32 us | 2.71 us |
-| Overshoot | 0.07 % | 0.0003 % | 0.0003 % |
-| Fall below running maximum | 0.45 % | 0.30 % | 0.46 % |
+| To within 0.5 % | 5.90 us | 8.52 us | 3.18 us |
+| Overshoot | 0.08 % | 0.004 % | 0.005 % |
+| Fall below running maximum | 0.46 % | 0.31 % | 0.47 % |
 
-The assist (about 3 us at slow_cold) and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake overshoots 4.1 % and falls 5.4 % (`signoff sim signoff/sokvar.toml wake --corner fast_hot --at vdd=1.62` on the circuit of commit 1ebf468, with the hand-written control).
+The assist (about 4 us at slow_cold) and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. The clamp costs about 1.2 us there, because at ss and -40 C the clamp sits only about 40 mV above the running level of the amplifier's output. At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake overshoots 1.7 % and falls 2.9 %, and at the same corner with the resistors and capacitors high it falls 1.3 % (`BENCHES="wake macro" make crossings` on commit 9e99d3c, doc/crossings.md).
 
-Over 30 mismatch samples at slow_cold, 28 dies wake in 6.37 to 8.29 us. The two others (samples 19 and 30) settle at 1.2608 and 1.2617 V, above the VREF window of 1.14 to 1.26 V, and the wake bench prints no wake time for a die outside that window, so the project row wake_mismatch is missed in the CI run. Their waveforms, read with a scratch script, settle within 0.5 % in 7.2 and 7.3 us. The miss comes from the VREF spread before trim (section 4), and the row is listed in signoff/pending.
+Over 30 mismatch samples at slow_cold, 28 dies wake in 7.44 to 9.57 us. The two others (samples 19 and 30) settle with vbg at 1.2608 V, above the VREF window of 1.14 to 1.26 V, and the wake bench prints no wake time for a die outside that window, so the project row wake_mismatch is missed in the CI run. The miss comes from the VREF spread before trim (section 4), and the row is listed in signoff/pending.
 
-On a supply ramp of 20 us the start assist drives the gate line low before vdd can carry the core, and vref peaks 3.8 to 11.6 % above its level before it settles (macro bench, which also pulses pd during the ramp). A pd release with the supply up gives the clean wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
+On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. With the clamp, vref peaks 0.003 % above its level at slow_cold, 1.7 % at typical and 2.5 % at fast_hot (macro bench, CI run). The peaks at typical and fast_hot follow the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the clean wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
 
 ## 7 Test mux
 
@@ -156,7 +156,7 @@ The mux connects one node at a time to atest through a transmission gate, a 1 ko
 | 2 | ve2 | 0.65 V | emitter node of Q2; vbe - ve2 is the PTAT term |
 | 3 | vss | 0 V | zero of the pad path |
 
-Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.010 mV at 125 C (pad_error). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.8 to 7.8 us to recover to within 0.5 % (tmux bench, CI run). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). Entering code 2 from idle or from code 3 pulls ve2 down, which raises the core current, and vbg and vref rise to about 1.52 V before they recover; entering code 0 from idle or code 3 drags vref to 0.37 V for a moment (waveforms of a scratch copy of the tmux bench, slow_cold process and supply at 125 C, commit 1234e53). The buffer's output hold is set once after release and does not act again during these steps. A converter must not use vref while the mux switches.
+Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.028 mV at 125 C (pad_error), of which about 20 uV is vref itself settling after the start at 125 C (doc/design_notes.md, row 67). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.8 to 7.8 us to recover to within 0.5 % (tmux bench, CI run). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). Entering code 2 from idle or from code 3 pulls ve2 down, which raises the core current, and vbg and vref rise to about 1.52 V before they recover; entering code 0 from idle or code 3 drags vref to 0.37 V for a moment (waveforms of a scratch copy of the tmux bench, slow_cold process and supply at 125 C, commit 1234e53). The buffer's output hold is set once after release and does not act again during these steps. A converter must not use vref while the mux switches.
 
 ## 8 Production test of the temperature coefficient
 
@@ -204,11 +204,11 @@ The model bench (model/fit.py) fits VREF(T) to the core alone, balanced where va
 | tc2 | second order | -3.7994e-7 V/K2 | -3.8731e-7 V/K2 | -3.7217e-7 V/K2 |
 | tc3 | third order | 4.5881e-11 V/K3 | 4.6512e-11 V/K3 | 4.3998e-11 V/K3 |
 | vdd_nom | supply of the corner | 1.80 V | 1.62 V | 1.98 V |
-| gain0 | ripple below the zero | 9.8954e-4 | 1.5041e-3 | 1.5474e-3 |
-| f_zero | zero of the ripple | 1141.5 Hz | 1150.3 Hz | 2200.7 Hz |
-| f_pole | pole of the ripple | 3.2331 MHz | 2.0418 MHz | 4.2886 MHz |
-| tau_wake | wake time constant | 1.013 us | 1.382 us | 0.511 us |
-| err_mv | worst error against the macro | 0.344 mV | 0.723 mV | 0.149 mV |
+| gain0 | ripple below the zero | 9.8955e-4 | 1.5041e-3 | 1.5492e-3 |
+| f_zero | zero of the ripple | 1141.4 Hz | 1150.2 Hz | 2204.2 Hz |
+| f_pole | pole of the ripple | 3.2318 MHz | 2.0410 MHz | 4.2885 MHz |
+| tau_wake | wake time constant | 1.113 us | 1.609 us | 0.599 us |
+| err_mv | worst error against the macro | 0.372 mV | 0.748 mV | 0.149 mV |
 
 tau_wake is the macro's wake time divided by ln 200, so that the model settles to 0.5 % at the same time. Its PSRR at 1 kHz equals the macro's by construction.
 
@@ -222,8 +222,8 @@ The core is drawn by layout/sokvar_core.py, a klayout.db script (`make layout`).
 
 The following are missed or not yet built, and are listed in signoff/pending:
 
-- The overshoot on a supply ramp without pd (3.8 to 11.6 %, row ramp_overshoot_pct).
+- The overshoot on a supply ramp (1.7 % at typical and 2.5 % at fast_hot, row ramp_overshoot_pct).
 - Two of 30 mismatch dies at slow_cold outside the VREF window, so the wake bench gives them no wake time (row wake_mismatch, section 6).
-- The wake at ff, 125 C and 1.62 V, a crossing (4.1 % overshoot, 5.4 % fall).
+- The wake at two crossings: ff, 125 C and 1.62 V (1.7 % overshoot, 2.9 % fall), and the same with the resistors and capacitors high (1.3 % fall).
 
 The 10 ppm/C stretch row is missed. VREF is not trimmed, and 13 of 300 samples at typical settle above 1.26 V.

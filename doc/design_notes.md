@@ -104,6 +104,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 62 | Third attempt at row 58: the pair at W=200 L=10 alone, Cc and Cx at W=44 (3.9 pF) | As row 61. The detector's copy XPsc (W=5 L=14) also gives its channel charge to nc as the gate line slews, so nc falls to -0.38 V and the assist ends late, and the gate line then runs 84 mV past its level at fast_hot | Sigma 6.40 mV, highest die 1.2599 V, pm_core 54.5 deg and 6.17 µs at slow_cold, but 16.9 % overshoot at fast_hot. A copy of W=1 L=2.8 cut it to 6.0 to 6.7 %, and with the clamp of row 65 it was 6.8 % (3.2 % with XNrp at W=20 and an 11.7 % ramp overshoot): a ring after the assist, with the pair's capacitance on va and vb at low core current, remains. Not taken, so wake_mismatch stays pending after three attempts | scratch clones, `signoff sim signoff/sokvar.toml` wake (each corner), stab_core (fast_hot), mismatch (slow_cold, 30 samples) |
 | 63 | ramp_overshoot_pct, a current limit of eight bias units in series with XN2's source | The ramp overshoot is windup: while vdd is too low for the core, the assist and the EA drive o1 to 0.65 V (0.07 V above its running level at slow_cold), XN2 pulls the gate line 64 mV past its level, and the core overshoots when vdd arrives | Ramp overshoot 0.72 / 0.003 / 0.64 % at typical / slow_cold / fast_hot, but the wake fell 2.26 % at typical: the limit slows the gate line while the assist still charges Cc at 4 µA, so o1 ends 54 mV above its level and the detector re-enters after the assist. Six, ten and twelve units gave falls of 1.07, 3.7 and 4.55 %; three or two assist units, or another detector threshold, gave up to 30 % at typical. Not taken | scratch clones, `signoff sim signoff/sokvar.toml` macro and wake at each corner |
 | 64 | The assist's end latched (run preset high in pd, an inverter and an NMOS hold it low once it falls) | The channel charge on nc at release trips the latch before pbias is up, so the assist never runs | Wake 15.7 / 24.1 / 7.4 µs. Dropped | scratch clones, `signoff sim signoff/sokvar.toml` wake at each corner |
-| 65 | ramp_overshoot_pct, the assist's compliance clamped: the four bias units feed cc through XNks from rp, the gate of XNrp, a copy of XN2 at a sixth of its width that carries them, so o1 stops where XN2 sinks about 24 µA | Windup, as row 63, but bounded at the source of the assist rather than in XN2, so the gate line still slews at full rate | Taken. Ramp overshoot 3.8 / 11.6 / 5.2 % fell to 1.7 / 0.003 / 2.0 %, the wake at ff, 125 C and 1.62 V from 4.1 / 5.4 % (overshoot / fall) to 1.7 / 2.8 %, and the wake rows stay met (overshoot at most 0.08 %, fall at most 0.47 %). The wake at slow_cold rose from 7.34 to 8.52 µs, because at ss and -40 C o1 ends only about 40 mV above its running level, and over 28 dies from 8.29 to 9.57 µs. XNrp at W=5 and 7 gave 7.99 and 8.24 µs at slow_cold but ramp overshoots of 4.0 and 3.5 % at fast_hot; W=15 to 30 was slower (8.96 to 10.08 µs). XNks at W=0.42 dropped 50 mV at slow_cold (10.04 µs). The remaining ramp overshoot at fast_hot and typical follows the macro bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps at 0.1 V/µs | scratch clones (RS5 to RS30) with `signoff sim signoff/sokvar.toml` macro and wake at each corner, wake at fast_hot with `--at vdd=1.62`, and wake at slow_cold over 30 samples; the same runs on this commit |
+| 65 | ramp_overshoot_pct, the assist's compliance clamped: the four bias units feed cc through XNks from rp, the gate of XNrp, a copy of XN2 at a sixth of its width that carries them, so o1 stops where XN2 sinks about 24 µA | Windup, as row 63, but bounded at the source of the assist rather than in XN2, so the gate line still slews at full rate | Taken. Ramp overshoot 3.8 / 11.6 / 5.2 % fell to 1.7 / 0.003 / 2.0 %, the wake at ff, 125 C and 1.62 V from 4.1 / 5.4 % (overshoot / fall) to 1.7 / 2.8 %, and the wake rows stay met (overshoot at most 0.08 %, fall at most 0.47 %). The wake at slow_cold rose from 7.34 to 8.52 µs, because at ss and -40 C o1 ends only about 40 mV above its running level, and over 28 dies from 8.29 to 9.57 µs. XNrp at W=5 and 7 gave 7.99 and 8.24 µs at slow_cold but ramp overshoots of 4.0 and 3.5 % at fast_hot; W=15 to 30 was slower (8.96 to 10.08 µs). XNks at W=0.42 dropped 50 mV at slow_cold (10.04 µs). The remaining ramp overshoot at fast_hot and typical follows the macro bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps at 0.1 V/µs | scratch clones (RS5 to RS30) with `signoff sim signoff/sokvar.toml` macro and wake at each corner, wake at fast_hot with `--at vdd=1.62`, and wake at slow_cold over 30 samples; the clean-clone CI run of commit 9e99d3c |
 | 66 | Cc and Cx at W=44 with the clamp of row 65 | More phase margin (pm_core 60.2 deg at fast_hot against 51.4) leaves more of Cc to charge on every wake | Wake overshoot 0.8 to 1.4 % at fast_hot, 2.6 to 3.6 % at 1.62 V, and 9.4 to 10.0 µs at slow_cold. Not taken | scratch clones, `signoff sim signoff/sokvar.toml` wake, macro and stab_core at each corner |
-| 67 | The tmux bench's vref code read 0.026 mV (0.009 mV before row 65) | With the assist off, rp decays from 0.09 to 0.013 V over about 100 µs at 125 C, and the off-state current of XNks from cc follows it. vref settles 20 µV lower than its mean over 40 to 50 µs, against which the bench reads the pad | Accepted: 20 µV at 125 C, against 0.5 mV for pad_error | `signoff sim signoff/sokvar.toml tmux --corner typical` on this commit, with vref and rp written out |
+| 67 | The tmux bench's vref code read 0.026 mV (0.009 mV before row 65), and tc_typical rose from 12.99 to 13.13 ppm/C | With the assist off, rp decays from 0.09 to 0.013 V over about 100 µs at 125 C, and the off-state current of XNks onto cc follows it, so vref settles about 20 µV lower at 125 C than with the old switch (from kx, which sits at vdd once the assist stops, W=0.42). The tmux bench reads the pad against vref's mean over 40 to 50 µs | Accepted, since the clamp's gain on the wake and ramp rows outweighs 0.14 ppm/C. The shift grows with the switch: tc_typical 13.06 ppm/C with XNks at W=1 (slow_cold wake 8.86 µs), 13.22 at W=4 L=1 and 13.46 at W=8 L=2. Placing the clamp at kx instead (kx through a W=2 switch into XNrp, XNks from kx) gave 13.04 ppm/C but a 13.7 % ramp overshoot at slow_cold | `signoff sim signoff/sokvar.toml tmux --corner typical` on commit 9e99d3c with vref and rp written out; tc, tmux, wake and macro on scratch clones of that commit |
+| 68 | ramp_overshoot_pct still 1.7 % at typical and 2.5 % at fast_hot with the clamp of row 65 | The supply path to vref rises from about 1 kHz: the model bench fits a gain of 0.99e-3 / 1.50e-3 / 1.55e-3 with its zero at 1141 / 1150 / 2204 Hz (typical / slow_cold / fast_hot). A supply ramp of dV/dt then offsets vref by about gain / (2 pi f_zero) x dV/dt, 12.5 mV (1.0 %) at typical and 11 mV (0.9 %) at fast_hot for the bench's 20 µs ramp, before the wake released during the ramp adds its own settling. At typical vbg reads 1.29 V at 19 µs while vdd still rises at 0.09 V/µs and falls to 1.18 V within 1 µs of the ramp's end | Not repaired. A 1 % ramp row at this ramp rate needs the supply path's zero moved up by a factor of 2 to 3 or a filtered core supply, which the core's headroom at 1.62 V does not allow. A converter that cannot hold pd high until its supply is up sees the figures of section 6 of the datasheet | `signoff sim signoff/sokvar.toml macro --corner typical` on commit 9e99d3c with vbg, the gate line and vdd written out; model parameters from the clean-clone CI run of that commit |
