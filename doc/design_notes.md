@@ -108,3 +108,4 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 66 | Cc and Cx at W=44 with the clamp of row 65 | More phase margin (pm_core 60.2 deg at fast_hot against 51.4) leaves more of Cc to charge on every wake | Wake overshoot 0.8 to 1.4 % at fast_hot, 2.6 to 3.6 % at 1.62 V, and 9.4 to 10.0 µs at slow_cold. Not taken | scratch clones, `signoff sim signoff/sokvar.toml` wake, macro and stab_core at each corner |
 | 67 | The tmux bench's vref code read 0.026 mV (0.009 mV before row 65), and tc_typical rose from 12.99 to 13.13 ppm/C | With the assist off, rp decays from 0.09 to 0.013 V over about 100 µs at 125 C, and the off-state current of XNks onto cc follows it, so vref settles about 20 µV lower at 125 C than with the old switch (from kx, which sits at vdd once the assist stops, W=0.42). The tmux bench reads the pad against vref's mean over 40 to 50 µs | Accepted, since the clamp's gain on the wake and ramp rows outweighs 0.14 ppm/C. The shift grows with the switch: tc_typical 13.06 ppm/C with XNks at W=1 (slow_cold wake 8.86 µs), 13.22 at W=4 L=1 and 13.46 at W=8 L=2. Placing the clamp at kx instead (kx through a W=2 switch into XNrp, XNks from kx) gave 13.04 ppm/C but a 13.7 % ramp overshoot at slow_cold | `signoff sim signoff/sokvar.toml tmux --corner typical` on commit 9e99d3c with vref and rp written out; tc, tmux, wake and macro on scratch clones of that commit |
 | 68 | ramp_overshoot_pct still 1.7 % at typical and 2.5 % at fast_hot with the clamp of row 65 | The supply path to vref rises from about 1 kHz: the model bench fits a gain of 0.99e-3 / 1.50e-3 / 1.55e-3 with its zero at 1141 / 1150 / 2204 Hz (typical / slow_cold / fast_hot). A supply ramp of dV/dt then offsets vref by about gain / (2 pi f_zero) x dV/dt, 12.5 mV (1.0 %) at typical and 11 mV (0.9 %) at fast_hot for the bench's 20 µs ramp, before the wake released during the ramp adds its own settling. At typical vbg reads 1.29 V at 19 µs while vdd still rises at 0.09 V/µs and falls to 1.18 V within 1 µs of the ramp's end | Not repaired. A 1 % ramp row at this ramp rate needs the supply path's zero moved up by a factor of 2 to 3 or a filtered core supply, which the core's headroom at 1.62 V does not allow. A converter that cannot hold pd high until its supply is up sees the figures of section 6 of the datasheet | `signoff sim signoff/sokvar.toml macro --corner typical` on commit 9e99d3c with vbg, the gate line and vdd written out; model parameters from the clean-clone CI run of that commit |
+| 69 | The assist's threshold lowered from 120 nA (XPsr W=2.4) to 60, 40 and 30 nA (W=1.2, 0.8, 0.6) with the clamp of row 65 | An earlier end leaves o1 lower when the loop takes over, which helps at low supply but leaves more of the gate line's travel to the loop | The wake at ff, 125 C and 1.62 V overshot 1.06 / 0.88 / 0.81 % and fell 1.93 / 1.69 / 1.58 %, and the ramp overshoot at fast_hot fell to 1.43 / 1.42 / 0.91 %, but wake_fall_pct at fast_hot rose from 0.47 to 0.74 / 0.85 / 0.91 % and the wake at slow_cold from 8.52 to 8.62 / 8.68 / 8.74 µs. Not taken: no row or crossing is met by it, and the locked corners lose margin | scratch clones of commit c3b9c70, `signoff sim signoff/sokvar.toml` wake and macro at each corner, wake at fast_hot with `--at vdd=1.62` |
