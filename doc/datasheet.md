@@ -181,7 +181,7 @@ r(T) and the typical VREF(T) are in tester/typical.csv, written by tools/tester_
 | slow_cold | -0.40 / -0.16 K | 94 uV | -0.55 ppm/C | +1.76 ppm/C |
 | fast_hot | +0.31 / +0.27 K | 147 uV | +0.55 ppm/C | +1.93 ppm/C |
 
-`make tester-check` reads the macro itself through the pad at -40 and 125 C and compares each estimate with the box TC of the same die's temperature sweep (commit 56f3a3c, extracted core, 33 minutes on two cores). The three corners agree within 0.58 ppm/C (typical +0.02, slow_cold -0.57, fast_hot +0.58). Of the 30 mismatch samples at typical, 27 have a box TC from the tc bench, and their estimates agree within -1.62 to +1.45 ppm/C (0.68 ppm/C rms). Samples 10, 15 and 19 leave the VREF window at some temperature, so the tc bench prints no box TC for them, and they are listed as misses. Against the sweep bench's whole curve their estimates are within -1.13 to +0.23 ppm/C. The residual comes mostly from the die-to-die bow, up to about 0.3 mV from Ncorr's mismatch, which no two-point procedure can see.
+`make tester-check` reads the macro itself through the pad at -40 and 125 C and compares each estimate with the box TC of the same die's temperature sweep (commit 3989f02, whose circuits are those of the CI run, extracted core, 9 min 12 s on 7 cores). The three corners agree within 0.69 ppm/C (typical -0.11, slow_cold -0.69, fast_hot +0.45). Of the 30 mismatch samples at typical, 28 have a box TC from the tc bench, and their estimates agree within -1.73 to +1.30 ppm/C (0.65 ppm/C rms). Samples 19 and 30 leave the VREF window at some temperature, so the tc bench prints no box TC for them, and they are listed as misses. Against the sweep bench's whole curve their estimates are within -0.53 to -0.23 ppm/C. The residual comes mostly from the die-to-die bow, up to about 0.3 mV from Ncorr's mismatch, which no two-point procedure can see.
 
 ## 9 Control logic
 
