@@ -55,7 +55,7 @@ The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below give
 | flow_hold_slack | at least 0 ns | 0.112 ns | ff, -40 C, 1.95 V | routed netlist | met |
 | flow_violations | 0 | 0 | stock flow | routed netlist | met |
 
-signoff/sokvar_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout's and Magic's decks, LVS match), and signoff/sokvar.toml ended SIGNOFF OPEN with two rows missed, both listed in signoff/pending. wake_mismatch was met before the routed control netlist and the buffer's output hold changed the dies that the fixed seeds draw. Two of the dies at slow_cold (samples 19 and 30) now settle with vbg 0.80 and 0.76 mV above the 1.26 V window, where the wake bench prints no wake time, and three attempts at VREF's spread failed on the wake at fast_hot (doc/design_notes.md, rows 58, 59, 61 and 62). ramp_overshoot_pct fell from 11.6 to 2.5 % when the start assist was clamped (row 65), and it is still above 1 %. Every other locked and project row that is built is met.
+signoff/sokvar_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout's and Magic's decks, LVS match), and signoff/sokvar.toml ended SIGNOFF OPEN with two rows missed, both listed in signoff/pending. wake_mismatch was met before the routed control netlist and the buffer's output hold changed the dies that the fixed seeds draw. Two of the dies at slow_cold (samples 19 and 30) now settle with vbg 0.80 and 0.76 mV above the 1.26 V window, where the wake bench prints no wake time, and three attempts at VREF's spread failed on the wake at fast_hot (doc/design_notes.md, rows 58, 59, 61 and 62). ramp_overshoot_pct fell from 11.6 to 2.5 % when the start assist was clamped (row 65), and it is still above 1 %. Every other locked and project row that is built is met. The clean-clone CI run of commit 9519eb7 (5 min 27 s on 8 cores, empty HOME), which adds only documents and a tested table script to 9e99d3c, gave the same figures in both configurations.
 
 Every planted fault was caught in the same run: without the start assist's switch the wake takes over 10 µs at typical and slow_cold (23.9 µs at slow_cold), without Cx the PSRR falls to 35.0 to 41.0 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro by 7.4 to 7.9 mV, with two select bits swapped in the decode of channel 2 the logic testbench fails, and a Q2 unit left off ve2 in the layout fails LVS. Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
 
