@@ -57,10 +57,10 @@ XNpd o1 pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps
 * Start assist
 * ----------------------------------------------------------------------------
 * Cc must swing by about the gate line's 1 to 1.3 V on every wake. The assist
-* charges it from four bias units while the core draws less than about 6 %
-* of its current, so XN2 carries the gate line down with the loop closed and
-* o1 ends near its running level. A kick on the gate line alone drags o1 to
-* vss through Cc and the core falls back once the kick ends.
+* charges it from four bias units while the core draws less than about a
+* quarter of its current, so XN2 carries the gate line down with the loop
+* closed and o1 ends near its running level. A kick on the gate line alone
+* drags o1 to vss through Cc and the core falls back once the kick ends.
 * copy of P0 at 1/3, 0.5 uA when running
 XPsc nc  gl    vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=14 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * Small so that nc and run move within tens of ns at the threshold current.
