@@ -83,7 +83,8 @@ ncorr-sweep:
 crossings:
 	tools/crossings.sh
 
-# VREF over 300 mismatch samples and die TC over 30, outside CI
+# VREF and the EA offset over 300 mismatch samples and die TC over 30,
+# outside CI
 mismatch-300:
 	tools/mismatch300.sh
 

@@ -10,6 +10,8 @@ signoff sim signoff/sokvar.toml mismatch --corner typical --samples 300 \
   -j "$jobs" --out build/mismatch300 | tee build/mismatch300.log
 echo "VREF over 300 samples at typical (mV), window 1140 to 1260:"
 python3 tools/samples.py build/mismatch300/spec/mismatch vref_mv --low 1140 --high 1260
+echo "EA input offset over the same samples (mV):"
+python3 tools/samples.py build/mismatch300/spec/mismatch ea_offset_mv
 
 signoff sim signoff/sokvar.toml tc --corner typical --samples 30 \
   -j "$jobs" --out build/tc30 | tee build/tc30.log

@@ -109,3 +109,43 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 67 | The tmux bench's vref code read 0.026 mV (0.009 mV before row 65), and tc_typical rose from 12.99 to 13.13 ppm/C | With the assist off, rp decays from 0.09 to 0.013 V over about 100 µs at 125 C, and the off-state current of XNks onto cc follows it, so vref settles about 20 µV lower at 125 C than with the old switch (from kx, which sits at vdd once the assist stops, W=0.42). The tmux bench reads the pad against vref's mean over 40 to 50 µs | Accepted, since the clamp's gain on the wake and ramp rows outweighs 0.14 ppm/C. The shift grows with the switch: tc_typical 13.06 ppm/C with XNks at W=1 (slow_cold wake 8.86 µs), 13.22 at W=4 L=1 and 13.46 at W=8 L=2. Placing the clamp at kx instead (kx through a W=2 switch into XNrp, XNks from kx) gave 13.04 ppm/C but a 13.7 % ramp overshoot at slow_cold | `signoff sim signoff/sokvar.toml tmux --corner typical` on commit 9e99d3c with vref and rp written out; tc, tmux, wake and macro on scratch clones of that commit |
 | 68 | ramp_overshoot_pct still 1.7 % at typical and 2.5 % at fast_hot with the clamp of row 65 | The supply path to vref rises from about 1 kHz: the model bench fits a gain of 0.99e-3 / 1.50e-3 / 1.55e-3 with its zero at 1141 / 1150 / 2204 Hz (typical / slow_cold / fast_hot). A supply ramp of dV/dt then offsets vref by about gain / (2 pi f_zero) x dV/dt, 12.5 mV (1.0 %) at typical and 11 mV (0.9 %) at fast_hot for the bench's 20 µs ramp, before the wake released during the ramp adds its own settling. At typical vbg reads 1.29 V at 19 µs while vdd still rises at 0.09 V/µs and falls to 1.18 V within 1 µs of the ramp's end | Not repaired. A 1 % ramp row at this ramp rate needs the supply path's zero moved up by a factor of 2 to 3 or a filtered core supply, which the core's headroom at 1.62 V does not allow. A converter that cannot hold pd high until its supply is up sees the figures of section 6 of the datasheet | `signoff sim signoff/sokvar.toml macro --corner typical` on commit 9e99d3c with vbg, the gate line and vdd written out; model parameters from the clean-clone CI run of that commit |
 | 69 | The assist's threshold lowered from 120 nA (XPsr W=2.4) to 60, 40 and 30 nA (W=1.2, 0.8, 0.6) with the clamp of row 65 | An earlier end leaves o1 lower when the loop takes over, which helps at low supply but leaves more of the gate line's travel to the loop | The wake at ff, 125 C and 1.62 V overshot 1.06 / 0.88 / 0.81 % and fell 1.93 / 1.69 / 1.58 %, and the ramp overshoot at fast_hot fell to 1.43 / 1.42 / 0.91 %, but wake_fall_pct at fast_hot rose from 0.47 to 0.74 / 0.85 / 0.91 % and the wake at slow_cold from 8.52 to 8.62 / 8.68 / 8.74 µs. Not taken: no row or crossing is met by it, and the locked corners lose margin | scratch clones of commit c3b9c70, `signoff sim signoff/sokvar.toml` wake and macro at each corner, wake at fast_hot with `--at vdd=1.62` |
+| 70 | Over 30 dies at fast_hot vbg overshot up to 12.05 % and vref up to 4.94 %, with a fall up to 7.46 % (sample 2); the five worst dies end the assist with the gate line 18 mV below to 3 mV above its final level, where dies that end it 49 to 58 mV above overshoot 1.0 to 1.6 % | XPsc (W=5 L=14) sits on the gate line, and the kit's models give 40 % of its channel charge to its drain, about 160 nA out of nc at 1 V/µs, more than the 120 nA threshold; the W=0.5 L=1 pair XNsd and XNss adds about 30 % of ratio spread. The end point therefore follows the gate line's slew rate, which follows whether the EA's 2 µA adds to or takes from the assist, that is its offset | Open, rows 71 to 77 | `signoff sim signoff/sokvar.toml wake --corner fast_hot --samples 30 -j 2` on commit 4aec66b, waveforms of the worst five dies |
+| 71 | First attempt at the wake over mismatch: a short copy XPsc W=1 L=2.8 (the W/L of P0 over 3) against a 125 nA sink mirrored from one bias unit (W=4 L=4 diode, W=1 L=8 mirror), an inverter to run, nc armed in pd | The copy's channel charge falls under 10 nA, so the assist ends at its threshold on every die, but here too early: the gate line is at 0.97 V when run falls, and the EA then pulls o1 from 0.51 to 0.32 V | Nominal die at fast_hot 2.25 % overshoot, 3.82 % fall. Not taken | `signoff sim signoff/sokvar.toml wake --corner fast_hot --samples 0` on a scratch copy |
+| 72 | Second attempt: the same detector at 250, 375 and 500 nA | The spread between dies falls by three times (375 nA over 28 dies at fast_hot: vbg overshoot at most 1.82 %, vref overshoot 1.66 %, fall 2.19 %), but after every handover the EA first pulls o1 down about 0.11 V and the loop then overshoots: vb - va sits near +87 mV during the whole assist while va and vb still charge with both PNPs off, so the EA is told to cut the current until the core is near its level | Nominal die at fast_hot 1.67 / 0.98 / 2.13 % overshoot and 2.09 / 1.39 / 3.31 % fall at 250 / 375 / 500 nA, so wake_fall_pct would fail. Not taken | scratch copies, wake at fast_hot and slow_cold with `--samples 0`, at fast_hot with `--samples 30 -j 2`; va, vb, d1, cc and nc written out at fast_hot |
+| 73 | Third attempt: Rz's bypass XNby released over 1 to 2 µs through an RC after run falls, with the 250 nA detector | The fall of o1 after the handover is the EA's own current, driven by the false vb - va of row 72, not the drop across Rz | 4.67 % overshoot and 5.56 % fall on the nominal die at fast_hot. Dropped | scratch copy, wake at fast_hot and slow_cold with `--samples 0` |
+| 74 | Fourth attempt: a separate slew sink on the gate line (W=60 L=8 mirrored from rp, turned off by the detector) with o1 clamped near its running level by a replica diode of four units (4 x W=40 L=8) | The beta multiplier's start drove the four units and the sink far beyond their running current, and the gate line fell from 1.98 to 0.91 V within 0.2 µs of release; the detector then re-armed at slow_cold and the assist ran twice | 11.1 % overshoot and 13.7 % fall at fast_hot, 10.6 % fall at slow_cold on the nominal die. Dropped | scratch copy, wake at fast_hot and slow_cold with `--samples 0`, waveforms |
+| 75 | Fifth attempt: the buffer's non-inverting input held at vss (a transmission gate from vbg, a pull-down on the input) until a current-starved delay after the start-up detector det rises, then the existing output hold | The delay is a bias current into a 0.29 pF capacitor, so it is longest where the core settles fastest: 3 µs at slow_cold, where the wake took 10.6 µs, and 0.9 µs at fast_hot, where the core had not yet settled, so vref followed a 1.8 % ring of vbg | Nominal die: 10.59 / 6.45 / 4.94 µs, overshoot 0.0001 / 0.001 / 0.65 %, fall 0.36 / 0.72 / 1.57 % at slow_cold / typical / fast_hot. Not taken; a hold released on the core's regulation needs a detector of it, not a timer | scratch copies, wake at each corner with `--samples 0`, det, the delay node and the buffer's input written out |
+| 76 | The fall of up to 2.03 % at typical over mismatch (sample 5); with XMH at W=16 in place of 4, sample 5 fell 0.75 % but sample 18 1.91 % (0.46 % before) | vref is pulled to about -22 mV at the start: the buffer's ready latch sets while its o1 is still falling fast (1.54 V against a running 1.14 V on sample 18), and the rest of that fall pulls vref below vss through XCC once XMH has let go, so a stronger XMH cannot hold it | Open. The ready latch must not set on o1's slew | `signoff sim signoff/sokvar.toml wake --corner typical --samples 30` on commit 4aec66b and on a copy with XMH at W=16, the hold, rd and tail nodes written out |
+| 77 | Offset cut, first step: the EA pair at W=400 L=10 alone gave pm_core 33.3 deg at fast_hot (UGF 298 to 303 kHz) | The pair's gate capacitance, 10.4 pF on each input at the operating point, puts a pole across va and vb near 1 MHz | Cc and Cx at 4.8 pF with Rz at L=600 gave 50.4 deg | `signoff sim signoff/sokvar.toml stab_core --corner fast_hot --samples 0` on scratch copies, Cc from W=40 to 60 and Rz from L=400 to 900 |
+| 78 | Mirror degenerated (W=80 L=4 over L=230 resistors) with XN2 W=120 L=4 undegenerated: vbg 18 mV high at fast_hot | o1 sits one resistor drop below d1, and the pair's output conductance turns that into about 1.7 mV of systematic offset | XN2 sized so that o1 sits within 8 mV of d1 at every corner | `stab_core --corner fast_hot` operating-point print on a scratch copy |
+| 79 | XN2 degenerated at the mirror's ratio (L=153): loop gain from 38.4 to 27.8 dB, UGF 161 kHz, pm_core 38.9 deg at fast_hot (45.2 deg at best over a Cc and Rz grid) | gm of the second stage divided by the degeneration | Not taken | `stab_core --corner fast_hot`, Cc from W=24 to 40 and Rz from L=400 to 900 |
+| 80 | XN2 at W=30 L=8, to keep the assist's replica XNrp a copy of it: pm_core 44.9 deg at fast_hot, o1 18 mV below d1, vbg 2.4 mV high | Lower gm of the second stage and a worse VGS match with the mirror | Not taken | scratch operating-point deck at three corners; `stab_core --corner fast_hot` |
+| 81 | Mirror degenerated by 0.1 V (L=300 resistors): offset sigma 0.218 mV and VREF sigma 4.49 mV, but psrr 47.3 dB at ff, 1.98 V, 125 C | d1's impedance (about 150 kohm) turns the tail's supply ripple into a d1 swing that o1 does not follow, and the pair's output conductance refers it to the input (0.40 against 0.15 mV/V) | Half the drop (L=150, 50 mV) gave 54.9 dB | `psrr --corner fast_hot --at vdd=1.98 --at temp=125` and `mismatch --corner typical --samples 30` on scratch copies |
+| 82 | The low-offset EA: pair W=480 L=12 nf=24, mirror W=160 L=4 over 50 mV of res_high_po (W=1 L=150), XN2 W=60 L=4, Cc and Cx 4.8 pF, Rz 195 kohm. ea_offset_mv sigma 0.239 mV and vref_mv sigma 4.64 mV at typical, 0.246 and 4.16 mV at slow_cold (every die 1238 to 1258.5 mV), pm_core 69.4 / 80.4 / 51.6 deg, psrr_1khz_ends 52.1 dB worst, tc 12.76 ppm/C at typical, idd 29.5 uA. The pair's share fell from 0.415 to 0.173 mV, as its area predicts, the mirror's to 0.113 mV and its resistors add 0.060 mV | The wake fails with it on the nominal die: overshoot 25.6 / 15.7 / 41.9 % and fall 25.6 / 15.7 / 44.8 % at typical / slow_cold / fast_hot, 12.1 us at slow_cold. About 15 pF of gate capacitance on each of va and vb and the larger Cc leave the assist's end later still (vbg 1.86 V at fast_hot) | Not taken, since the wake rows met today would fail; the offset and spread rows stay open until a start-up serves this EA (rows 83 to 88) | `signoff sim signoff/sokvar.toml` mismatch (typical and slow_cold, 30 samples), stab_core, psrr with `--at vdd=1.62,1.98 --at temp=-40,125`, tc, idd and wake (each corner, and 30 samples at slow_cold and fast_hot) on a scratch clone with the EA of row 82 |
+| 83 | Start-up for the EA of row 82: XNrp W=10 L=4, a true sixth of the new XN2, so the clamp lets XN2 sink about 24 uA instead of 48 uA | The core passes from a quarter to its full current over about 0.15 V of gate line, which the assist crosses in 0.15 to 0.3 us at 0.5 to 1 V/us, about the detector's lag | 40.4 % overshoot and 44.6 % fall at fast_hot. Not taken | `signoff sim signoff/sokvar.toml wake --corner fast_hot --samples 0` on a scratch copy of the EA of row 82 |
+| 84 | va shorted to vb while the assist runs (NMOS W=4 L=0.5 on run, W=1 L=0.5 on pd), alone and with row 83 | The false vb - va of row 72 is gone, but the overshoot comes from the handover: ending a full-rate slew leaves XN2 carrying the gate line's charging current on top of P0's, and shedding it moves the gate line by 0.1 to 0.2 V, more than the core's whole turn-on window | 43.8 % and 42.6 % overshoot at fast_hot. Not taken alone; vb - va reads 0 during the assist, so a later start-up may keep it | same, fast_hot |
+| 85 | Assist current tapered by nine mirrors of the core-current copy, threshold raised to 80 %, with the short of row 84 | With o1 clamped at rp, o1 moves only tens of mV as the clamp's current falls, so the taper acts only inside the narrow window | 42.1 % overshoot at fast_hot, 20.8 % and 12.8 us at slow_cold. Not taken | same, fast_hot and slow_cold |
+| 86 | A MIM capacitor from run to o1 (0.13 and 0.2 pF) to pull o1 down by about 0.1 V as run falls | The capacitor loads run, a node of a few hundred nA, so run's fall stretches to 0.35 us, and o1 returns to cc through Rz | 43.1 and 42.7 % overshoot at fast_hot. Dropped | same, fast_hot and slow_cold |
+| 87 | A start loop in place of the clamp: a PMOS pair compares the gate line with glr, a replica of P0 fed 0.5 uA from nbias, on four bias units, and drives cc through an NMOS mirror, so the gate line decelerates as it nears its level. First cut with a standard-threshold pair W=1 L=8 | The pair starved its tail (its source would need about 2.1 V), and the tail's NMOS pass from pbias does not conduct at ss, -40 C | fast_hot 20.3 us, 5.96 % overshoot, 9.35 % fall; slow_cold did not start. Redrawn as row 88 | same, fast_hot and slow_cold |
+| 88 | The start loop with an lvt pair W=4 L=2 and a transmission gate for its tail (glr 0.349 V against a running gate line of 0.32 V at slow_cold) | It oscillates with a period of about 1 us during the slew (glr, va, vb and run swing together), and its slew is too slow for the wake row | fast_hot 19.5 us, 12.0 % overshoot; slow_cold 20.5 us, 2.58 %. Open: the only structure that cut the overshoot of the EA of row 82 (42 to 6 % in its first cut); it needs a steady tail of its own, a transconductance matched to the Cc loop with about 0.8 V/us of slew, and a fade of its tail after run falls | same, fast_hot and slow_cold |
+
+## 3 Spread over mismatch
+
+Each device group's share of the spread was taken from the mismatch bench at typical over the 30 fixed-seed dies, on scratch copies in which every kit device outside one group carries mult=1e6. In the kit's models mult appears only in the mismatch terms (AGAUSS over the root of l w mult) of the MOS, res_high_po and pnp_05v5 models, so those devices lose their mismatch while the group keeps its own draws. The copy without mult reproduced the real run exactly, and the groups add linearly die by die (worst residual 0.001 mV on the offset and 0.095 mV on VREF). The extracted core stood in for the core's schematic.
+
+The table gives the sigma of each group alone for the amplifier of commit a75ae7f (pair W=200 L=5, mirror W=40 L=8).
+
+| Group | ea_offset_mv sigma | vref_mv sigma |
+|---|---|---|
+| Whole die | 0.577 mV | 7.63 mV |
+| EA input pair | 0.415 mV | 4.29 mV |
+| EA NMOS mirror | 0.355 mV | 3.67 mV |
+| EA tail and second stage | 0.007 mV | 0.07 mV |
+| P0 to P3 | 0.002 mV | 2.34 mV |
+| Core resistors | 0.002 mV | 2.47 mV |
+| PNPs | 0.001 mV | 0.69 mV |
+| Ncorr | 0.000 mV | 0.04 mV |
+| Buffer | 0.000 mV | 1.05 mV |
+| Start-up and mux | 0.023 mV | 0.23 mV |
+
+The pair and the mirror give nearly all of the offset, and through it about 5.6 of the 7.6 mV of VREF. Their root sum of squares (0.546 and 6.71 mV) falls short of the whole because the pair's and the mirror's draws happen to be correlated over these 30 seeds. The buffer's 1.05 mV was left as it is.
