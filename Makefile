@@ -75,7 +75,7 @@ rtl:
 flow:
 	python3 flow/run_flow.py --write-spice build/flow
 
-# Ncorr length and gate sweep at typical, for the design notes
+# Ncorr size, gate node and tilt sweep at typical, for the design notes
 ncorr-sweep:
 	tools/ncorr_sweep.sh
 

@@ -36,7 +36,13 @@ GROUPS = {
 # Rd1 and Rd2 carry R2's value plus a third of a unit (see the core)
 RD_OFFSET = Fraction(1, 3)
 
-# Ncorr points: width, lengths of the series stack, gate
+# Divider of vbg for the hot-side gate, in long units far above R2's value
+# so that its current takes little from R2 (vbg scales by 1/(1 + R2/Rdiv))
+DIVIDER_UNIT = "sky130_fd_pr__res_high_po W=0.35 L=100"
+
+# Ncorr points: width, lengths of the series stack, gate. A gate "va" is the
+# emitter of Q1; "tap:N:K" is a divider of N units from vbg to vss with the
+# gate K units above vss.
 POINTS = [(w, ls, "va")
           for w in (0.42, 0.5)
           for ls in ((20, 20), (15, 15, 15), (16, 16, 16), (17, 17, 17),
@@ -73,10 +79,30 @@ def string_lines(name, top, bottom, value):
     return lines
 
 
+def divider_lines(gate):
+    """The vbg divider of a tap gate, none for a gate on a core node."""
+    if not gate.startswith("tap:"):
+        return []
+    total, low = (int(x) for x in gate.split(":")[1:])
+    lines = []
+    node = "vbg"
+    for index in range(total):
+        if index == total - 1:
+            after = "vss"
+        elif index == total - low - 1:
+            after = "vtap"
+        else:
+            after = f"dv_{index + 1}"
+        lines.append(f"XRdv_{index:<3d} {node:<8s} {after:<8s} vss {DIVIDER_UNIT}")
+        node = after
+    return lines
+
+
 def ncorr_lines(width, lengths, gate):
     area = round(width * 0.29, 3)
     perimeter = round(2 * width + 0.58, 3)
-    lines = []
+    lines = divider_lines(gate)
+    gate = "vtap" if gate.startswith("tap:") else gate
     node = "ve2"
     for index, length in enumerate(lengths):
         after = "vss" if index == len(lengths) - 1 else f"nc_{index + 1}"
@@ -102,12 +128,13 @@ def replace_block(text, prefix, lines):
     return "\n".join(out) + "\n"
 
 
-def core_text(width, lengths, gate, r2):
+def core_text(width, lengths, gate, r2, rd_offset=RD_OFFSET):
     text = CORE.read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("XRdv_")) + "\n"
     text = replace_block(text, "XNc", ncorr_lines(width, lengths, gate))
     text = replace_block(text, "XR2_", string_lines("R2", "vbg", "vbe", r2))
-    text = replace_block(text, "XRd1_", string_lines("Rd1", "d1", "va", r2 + RD_OFFSET))
-    text = replace_block(text, "XRd2_", string_lines("Rd2", "d2", "vb", r2 + RD_OFFSET))
+    text = replace_block(text, "XRd1_", string_lines("Rd1", "d1", "va", r2 + rd_offset))
+    text = replace_block(text, "XRd2_", string_lines("Rd2", "d2", "vb", r2 + rd_offset))
     return text
 
 
@@ -117,15 +144,21 @@ def core_text(width, lengths, gate, r2):
 RESULT = re.compile(r"^tc typical: .*tc_ppm=([-\d.e+]+), vref_max_v=([\d.e+-]+), vref_min_v=([\d.e+-]+)")
 
 
-def run(out, point, r2):
+def run(out, point, r2, rd_offset=RD_OFFSET):
     width, lengths, gate = point
-    tag = f"w{width}_l{'-'.join(map(str, lengths))}_{gate}_r{float(r2):.4f}"
+    tag = f"w{width}_l{'-'.join(map(str, lengths))}_{gate.replace(':', '-')}_r{float(r2):.4f}"
     folder = out / tag
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     for sub in ("spice", "benches", "signoff", "tests"):
         shutil.copytree(ROOT / sub, folder / sub)
-    (folder / "spice" / "sokvar_core.spice").write_text(core_text(width, lengths, gate, r2))
+    (folder / "spice" / "sokvar_core.spice").write_text(core_text(width, lengths, gate, r2, rd_offset))
+
+    # The copy has no drawn core, so its layout key goes and the core is
+    # simulated from its schematic
+    config = folder / "signoff" / "sokvar.toml"
+    config.write_text("".join(line for line in config.read_text().splitlines(keepends=True)
+                              if not line.startswith("layout = \"build/layout/")))
     log = subprocess.run(["signoff", "sim", "signoff/sokvar.toml", "tc", "--corner", "typical", "-j", "1"],
                          cwd=folder, capture_output=True, text=True).stdout
     for line in log.splitlines():
@@ -133,6 +166,13 @@ def run(out, point, r2):
         if match:
             return tuple(float(x) for x in match.groups())
     return None
+
+
+def gate_label(gate):
+    if not gate.startswith("tap:"):
+        return gate, ""
+    total, low = (int(x) for x in gate.split(":")[1:])
+    return f"vbg tap, {total} units", f"{low}/{total}"
 
 
 def label(r2):
@@ -145,7 +185,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", 2)))
     parser.add_argument("--coarse", default="47.5:50.5", help="R2 range in units, stepped by halves")
-    parser.add_argument("--points", help="subset, e.g. 0.5:20,20:va;0.42:15,15,15:va")
+    parser.add_argument("--points", help="subset, e.g. 0.5:20,20:va;20:20:tap:56:20")
+    parser.add_argument("--rd-offset", default=str(RD_OFFSET), help="Rd1 and Rd2 above R2, in units")
+    parser.add_argument("--run", default="", help="name of this run in the table's last column")
     parser.add_argument("--print-strings", metavar="R2", help="print the R2, Rd1 and Rd2 strings and stop")
     args = parser.parse_args()
 
@@ -161,9 +203,10 @@ def main():
     if args.points:
         points = []
         for item in args.points.split(";"):
-            width, lengths, gate = item.split(":")
+            width, lengths, gate = item.split(":", 2)
             points.append((float(width), tuple(int(x) for x in lengths.split(",")), gate))
     low, high = (Fraction(x) for x in args.coarse.split(":"))
+    rd_offset = Fraction(args.rd_offset)
     out = ROOT / "build" / "ncorr"
     out.mkdir(parents=True, exist_ok=True)
     results = {}
@@ -171,7 +214,7 @@ def main():
     def sweep(values):
         jobs = [(point, r2) for point in points for r2 in values(point) if (point, r2) not in results]
         with ThreadPoolExecutor(args.jobs) as pool:
-            for (point, r2), figure in zip(jobs, pool.map(lambda job: run(out, *job), jobs)):
+            for (point, r2), figure in zip(jobs, pool.map(lambda job: run(out, *job, rd_offset), jobs)):
                 results[(point, r2)] = figure
                 shown = "no figure" if figure is None else "tc_ppm %.2f, vref %.4f to %.4f V" % (
                     figure[0], figure[2], figure[1])
@@ -189,16 +232,17 @@ def main():
     sweep(lambda point: [best(point) + Fraction(k, 12) for k in (-1, 1)] if best(point) else [])
 
     print()
-    print("| Ncorr W | Ncorr L | Gate | Best R2 | tc_ppm | vref over -40 to 125 C |")
-    print("|---|---|---|---|---|---|")
+    print("| Gate node | Tap ratio | Ncorr W | Ncorr L | Best R2 | tc_ppm | vref over -40 to 125 C | Run |")
+    print("|---|---|---|---|---|---|---|---|")
     for point in points:
+        node, ratio = gate_label(point[2])
+        size = f"| {node} | {ratio} | {point[0]} um | {' + '.join(map(str, point[1]))} um "
         r2 = best(point)
         if r2 is None:
-            print(f"| {point[0]} um | {' + '.join(map(str, point[1]))} um | {point[2]} | | no figure | |")
+            print(f"{size}| | no figure | | {args.run} |")
             continue
         tc, vmax, vmin = results[(point, r2)]
-        print(f"| {point[0]} um | {' + '.join(map(str, point[1]))} um | {point[2]} | {label(r2)} units "
-              f"| {tc:.2f} | {vmin:.4f} to {vmax:.4f} V |")
+        print(f"{size}| {label(r2)} units | {tc:.2f} | {vmin:.4f} to {vmax:.4f} V | {args.run} |")
 
 
 if __name__ == "__main__":
