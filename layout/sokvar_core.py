@@ -28,9 +28,9 @@ RES_W   = 1.0
 RES_L   = 10.0
 STRINGS = {
     "R1":  ("vb",  "ve2", [(5, 1)]),
-    "R2":  ("vbg", "vbe", [(49, 1), (1, 4)]),
-    "Rd1": ("d1",  "va",  [(49, 1), (1, 3), (1, 4)]),
-    "Rd2": ("d2",  "vb",  [(49, 1), (1, 3), (1, 4)]),
+    "R2":  ("vbg", "vbe", [(45, 1), (1, 2), (1, 4)]),
+    "Rd1": ("d1",  "va",  [(44, 1), (1, 12)]),
+    "Rd2": ("d2",  "vb",  [(44, 1), (1, 12)]),
 }
 
 # Both halves of the row repeat HALF_PERIOD from their outer end inwards.
@@ -48,10 +48,16 @@ JUMP_LANE   = {"R2": ("met3", 3.0), "Rd1": ("met3", 1.5), "Rd2": ("met2", 1.5)}
 # the other strings' heads on that side carry no via1.
 PAD_STRAPPED = {"R2"}
 
-# Ncorr, a stack of equal nfet_01v8 from ve2 to vss, gates on va
-NCORR_W     = 0.48
-NCORR_L     = 20.0
-NCORR_STACK = 2
+# Ncorr, one nfet_01v8 from ve2 to vss, gate on the divider's tap
+NCORR_W = 8.5
+NCORR_L = 5.0
+
+# Divider of vbg, DIVIDER_UNITS in series from vbg to vss with the tap
+# DIVIDER_TAP units above vss, then Ncorr's source unit, one dummy at each end
+DIVIDER_W     = 0.35
+DIVIDER_L     = 100.0
+DIVIDER_UNITS = 56
+DIVIDER_TAP   = 21
 
 # PNP array, 5 x 5 from the bottom left; Q2 rings Q1, Q3 on the outer ring
 PNP_ROLES = [
@@ -101,6 +107,10 @@ PMOS_GAP    = 0.6
 PMOS_END    = 1.2
 SD          = 0.5      # source and drain strip of a MOS
 
+DIVIDER_PITCH = 0.75
+DIVIDER_HEAD  = 2.2    # one 2 um slot, 0.18 of poly beyond it
+DIVIDER_GAP   = 3.25   # divider's heads to the PNP array
+
 GRID = 0.005
 
 
@@ -110,6 +120,10 @@ def snap(value):
 
 def other_side(side):
     return "bottom" if side == "top" else "top"
+
+
+def other_side_end(end):
+    return "right" if end == "left" else "left"
 
 
 class Core:
@@ -686,40 +700,126 @@ class Core:
     # ------------------------------------------------------------------------
     # Ncorr
     # ------------------------------------------------------------------------
-    def ncorr(self, drain_x, y):
-        """Horizontal stack, source at the left, drain pad centred on drain_x."""
-        length = SD + NCORR_STACK * NCORR_L + (NCORR_STACK - 1) * 0.45 + SD
-        x0 = drain_x - 0.5 - length
-        x1 = x0 + length
+    def ncorr(self, x0, y):
+        """Source at x0 on the left, drain at the right; returns the drain pad."""
+        x1 = x0 + SD + NCORR_L + SD
         self.box(DIFF, x0, y, x1, y + NCORR_W)
         self.box(NSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + NCORR_W + 0.125)
-        gates = []
-        for k in range(NCORR_STACK):
-            g0 = x0 + SD + k * (NCORR_L + 0.45)
-            gates.append((g0, g0 + NCORR_L))
-            self.box(POLY, g0, y - 0.73, g0 + NCORR_L, y + NCORR_W + 0.13)
-        self.box(POLY, gates[0][0], y - 0.73, gates[-1][1], y - 0.13)
+        g0 = x0 + SD
+        self.box(POLY, g0, y - 0.73, g0 + NCORR_L, y + NCORR_W + 0.13)
+        self.mos_strip(x0, x0 + SD, y, y + NCORR_W)
+        self.mos_strip(x1 - SD, x1, y, y + NCORR_W)
 
-        # source and drain contacts
-        for s0 in (x0, x1 - SD):
-            self.box(LI, s0, y, s0 + SD, y + NCORR_W)
-            self.licons(s0 + 0.165, y + 0.165, s0 + 0.335, y + 0.335)
-            self.box(MCON, s0 + 0.165, y + 0.165, s0 + 0.335, y + 0.335)
-        self.box(MET1, x0, y, x0 + SD, y + 1.0)
-        self.box(MET1, x1 - SD, y, x1 + 1.0, y + 0.5)
-        self.box(MET1, x1, y - 0.25, x1 + 1.0, y + 0.75)
-        self.stack(x1, y - 0.25, x1 + 1.0, y + 0.75)
-        self.ncorr_span = (x0, x1)
+        # drain pad up to met3 beside the drain strip
+        middle = y + NCORR_W / 2
+        pad = (x1, middle - 0.6, x1 + 1.2, middle + 0.6)
+        self.box(MET1, x1 - SD, pad[1], pad[2], pad[3])
+        self.stack(*pad)
 
-        # substrate tap over the source half, under the vss strap
+        # substrate tap above the device
         t0, t1 = y + NCORR_W + 0.4, y + NCORR_W + 0.9
-        tap_end = x0 + length / 2
-        self.box(TAP, x0, t0, tap_end, t1)
-        self.box(PSDM, x0 - 0.125, t0 - 0.125, tap_end + 0.125, t1 + 0.125)
-        self.box(LI, x0, t0, tap_end, t1)
-        self.licons(x0 + 0.1, t0 + 0.165, tap_end - 0.1, t1 - 0.165)
-        self.mcons(x0, t0, tap_end, t1)
-        return y - 0.43
+        self.box(TAP, x0, t0, x1, t1)
+        self.box(PSDM, x0 - 0.125, t0 - 0.125, x1 + 0.125, t1 + 0.125)
+        self.box(LI, x0, t0, x1, t1)
+        self.licons(x0 + 0.1, t0 + 0.165, x1 - 0.1, t1 - 0.165)
+        self.box(MET1, x0, t0, x1, t1)
+        self.mcons(x0, t0, x1, t1)
+        self.ncorr_tap = (t0, t1)
+
+        # source up to met3 at its lower end
+        self.stack(x0, y, x0 + SD, y + 1.0)
+        self.ncorr_gate = (g0 + NCORR_L / 2, y - 0.43)
+        return pad
+
+    # ------------------------------------------------------------------------
+    # Divider of vbg
+    # ------------------------------------------------------------------------
+    def divider_y(self, top, unit):
+        """Bottom and top of a divider unit, counted down from the top dummy."""
+        y1 = top - unit * DIVIDER_PITCH
+        return y1 - DIVIDER_W, y1
+
+    def divider_pad(self, top, unit, end):
+        x0 = self.divider_x0 if end == "left" else self.divider_x0 + DIVIDER_HEAD + DIVIDER_L - 0.1
+        y0, y1 = self.divider_y(top, unit)
+        return x0, y0, x0 + DIVIDER_HEAD + 0.1, y1
+
+    def divider_tap(self, top, unit, y0, y1):
+        """Ties a dummy's heads to the substrate through a tap along it."""
+        x0 = self.divider_x0
+        x1 = x0 + 2 * DIVIDER_HEAD + DIVIDER_L
+        self.box(TAP, x0, y0, x1, y1)
+        self.box(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.box(LI, x0, y0, x1, y1)
+        self.licons(x0 + 0.1, y0 + 0.165, x1 - 0.1, y1 - 0.165)
+        for end in ("left", "right"):
+            p0, q0, p1, q1 = self.divider_pad(top, unit, end)
+            self.box(LI, p0, min(q0, y0), p1, max(q1, y1))
+
+    def divider(self, top):
+        """Units along x, the chain folding at alternate ends from the top."""
+        source = DIVIDER_UNITS + 1
+        last = source + 1
+        x0 = self.divider_x0
+        x1 = x0 + 2 * DIVIDER_HEAD + DIVIDER_L
+        for unit in range(last + 1):
+            y0, y1 = self.divider_y(top, unit)
+            self.box(POLY, x0, y0, x1, y1)
+            self.box(POLYRES, x0 + DIVIDER_HEAD, y0, x1 - DIVIDER_HEAD, y1)
+            edge = (DIVIDER_W - 0.19) / 2
+            self.box(LICON, x0 + DIVIDER_HEAD - 2.02, y0 + edge, x0 + DIVIDER_HEAD - 0.02, y1 - edge)
+            self.box(LICON, x1 - DIVIDER_HEAD + 0.02, y0 + edge, x1 - DIVIDER_HEAD + 2.02, y1 - edge)
+            for end in ("left", "right"):
+                self.box(LI, *self.divider_pad(top, unit, end))
+        bottom = self.divider_y(top, last)[0]
+        self.box(RPM, x0 - 0.2, bottom - 0.2, x1 + 0.2, top + 0.2)
+        self.box(PSDM, x0 - 0.11, bottom - 0.11, x1 + 0.11, top + 0.11)
+        self.box(NPC, x0 - 0.095, bottom - 0.095, x1 + 0.095, top + 0.095)
+        self.divider_tap(top, 0, top + 1.6, top + 2.1)
+        self.divider_tap(top, last, bottom - 2.1, bottom - 1.6)
+
+        # unit k runs left to right when k is odd, so units k and k + 1
+        # join at the right end then, and the last unit ends on the left
+        joins = {}
+        for unit in range(1, DIVIDER_UNITS):
+            end = "right" if unit % 2 else "left"
+            a0, b0, a1, _ = self.divider_pad(top, unit + 1, end)
+            _, _, _, b1 = self.divider_pad(top, unit, end)
+            self.box(LI, a0, b0, a1, b1)
+            joins[unit] = (a0, b0, a1, b1)
+        # the divider's last unit and the source unit meet on vss at one
+        # end, joined to the bottom dummy there
+        end = "right" if DIVIDER_UNITS % 2 else "left"
+        a0, _, a1, b1 = self.divider_pad(top, DIVIDER_UNITS, end)
+        self.box(LI, a0, self.divider_y(top, last)[0], a1, b1)
+
+        # source unit's free end out to a landing beside the heads
+        a0, b0, a1, b1 = self.divider_pad(top, source, other_side_end(end))
+        if end != "left":
+            raise ValueError("the source unit's free end must be on the right")
+        land = (a1 + 0.4, b1 - 0.75, a1 + 1.4, b1 + 0.25)
+        self.box(LI, a1 - 0.1, b0, land[0], b1)
+        self.box(LI, *land)
+        self.mcons(*land)
+        self.stack(*land)
+        self.divider_source = land
+
+        # vbg on met2 into the first unit, the tap on met2 out of its join
+        vbg = self.divider_pad(top, 1, "left")
+        tap = joins[DIVIDER_UNITS - DIVIDER_TAP]
+        for box in (vbg, tap):
+            self.box(MET1, *box)
+            self.mcons(*box)
+            self.box(MET2, *box)
+            self.via1s(*box)
+        self.divider_vbg = vbg
+        self.divider_tapbox = tap
+
+        # vss strap along the bottom tap
+        t0, t1 = bottom - 2.1, bottom - 1.6
+        self.box(MET1, x0, t0, x1, t1)
+        self.mcons(x0, t0, x1, t1)
+        self.divider_vss = (x0, t0, x1, t1)
 
     def gate_contact(self, x, y):
         """Poly contact at (x, y) up to met2."""
@@ -758,6 +858,20 @@ class Core:
             self.box(MET1, x, RES_L - 0.1, x + RES_W, t1)
             self.via1s(x, t0, x + RES_W, t1)
             extra[net] = [x + RES_W / 2]
+
+        # divider below the row's left half, its right end a fixed gap from
+        # the PNP array, fed on met2 down the left edge
+        r1 = [position for slot in self.chains["R1"] for position in slot]
+        centre = (self.unit_x(min(r1)) + self.unit_x(max(r1)) + RES_W) / 2
+        array_x0 = centre - (5 * PNP_PITCH - (PNP_PITCH - PNP_SIZE)) / 2
+        self.divider_x0 = snap(array_x0 - DIVIDER_GAP - 2 * DIVIDER_HEAD - DIVIDER_L)
+        divider_top = self.outer_bottom() - 3.5
+        self.divider(divider_top)
+        riser = (self.divider_x0 - 2.1, self.divider_x0 - 1.1)
+        v0, v1, v2, v3 = self.divider_vbg
+        self.box(MET2, riser[0], v1, v0 + 1.0, v3)
+        self.box(MET2, riser[0], v1, riser[1], self.pmos_track["vbg"][1])
+        extra["vbg"].append(sum(riser) / 2)
         self.pmos_tracks(extra)
         (r2_start, _), _ = self.ends["R2"]
         self.label(MET1, "vbg", self.centre_x(r2_start), RES_L + HEAD / 2)
@@ -794,7 +908,7 @@ class Core:
         self.paths["r1"] = r1_path
 
         # va: Rd1's last slot down to a run below the row, right of the
-        # array, down to the gap row above Q1, then left to the Ncorr gates
+        # array, down to the gap row above Q1, then left to Q1's emitter
         q1 = next(key for key, role in self.pnp_roles.items() if role == "Q1")
         q3 = next(key for key, role in self.pnp_roles.items() if role == "Q3")
         self.emitter_stack(*q1, top=MET2)
@@ -811,17 +925,35 @@ class Core:
         self.box(MET2, slot_x0, va_y[0], self.unit_x(va_slot[-1]) + RES_W, pad1)
         self.box(MET2, slot_x0, va_y[0], va_x[1], va_y[1])
         self.box(MET2, va_x[0], gap0, va_x[1], va_y[1])
-        ncorr_gate_x = px0 - 1.6
-        self.box(MET2, ncorr_gate_x - 0.4, gap0, va_x[1], gap1)
+        self.box(MET2, (e0 + e2) / 2 - 0.5, gap0, va_x[1], gap1)
 
-        # Ncorr below the array, drain under the plate
-        ncorr_y = py0 - 3.5
-        gate_y = self.ncorr(centre - 0.5, ncorr_y)
-        self.gate_contact(ncorr_gate_x, gate_y)
-        self.box(MET2, ncorr_gate_x - 0.4, gate_y, ncorr_gate_x + 0.4, gap1)
-        self.box(MET3, centre - 1.0, ncorr_y - 0.25, centre + 1.0, plate[1] + 0.5)
-        source_x = self.ncorr_span[0]
-        self.box(MET1, source_x, ncorr_y + 0.85, px0 + 1.0, py0 + 0.3)
+        # Ncorr right of the array, tap on the array's vss, drain on met3
+        # into the ve2 plate, gate on met2 below the array from the tap
+        ncorr_y = plate[1] - 0.5
+        ncorr_x = px0 + size + 1.2
+        pad = self.ncorr(ncorr_x, ncorr_y)
+        tap0, tap1 = self.ncorr_tap
+        self.box(MET1, px0 + size - 1.0, tap0, ncorr_x + SD, tap1)
+        middle = (pad[1] + pad[3]) / 2
+        self.box(MET3, plate[2] - 0.5, middle - 0.5, pad[2], middle + 0.5)
+        gate_x, gate_y = self.ncorr_gate
+        self.gate_contact(gate_x, gate_y)
+        bus = (py0 - 3.0, py0 - 2.2)
+        t0, t1, t2, t3 = self.divider_tapbox
+        self.box(MET2, t0, t1, px0 - 1.2, t3)
+        self.box(MET2, px0 - 2.0, bus[0], px0 - 1.2, t3)
+        self.box(MET2, px0 - 2.0, bus[0], gate_x + 0.4, bus[1])
+        self.box(MET2, gate_x - 0.4, bus[0], gate_x + 0.4, gate_y)
+
+        # Ncorr's source on met3 below the array to the source unit
+        s0, s1, s2, s3 = self.divider_source
+        self.box(MET3, ncorr_x, s1, ncorr_x + 1.0, ncorr_y + 1.0)
+        self.box(MET3, s0, s1, ncorr_x + 1.0, s3)
+
+        # divider's vss strap up to the array's bottom left ring
+        d0, d1, d2, d3 = self.divider_vss
+        self.box(MET1, d0, d1, px0 + 1.0, d3)
+        self.box(MET1, px0, d1, px0 + 1.0, py0 + 0.3)
 
         # vbe: R2's parallel slot down on met3, left of the plate, to Q3
         r2_path = self.string_path("R2")

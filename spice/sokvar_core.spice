@@ -42,8 +42,9 @@ XR1_2   r1_2     r1_3     vss sky130_fd_pr__res_high_po W=1 L=10
 XR1_3   r1_3     r1_4     vss sky130_fd_pr__res_high_po W=1 L=10
 XR1_4   r1_4     ve2      vss sky130_fd_pr__res_high_po W=1 L=10
 
-* R2 = 49 1/4 units sets the tilt with Ncorr; the quarter (four units in
-* parallel) is the fine trim, about 1 mV of vref a twelfth of a unit
+* R2 = 45 3/4 units sets the tilt with Ncorr, the lowest box TC on the
+* extracted core at typical. The half and the quarter (two and four units in
+* parallel) are the fine trim, about 1 mV of vref a twelfth of a unit.
 XR2_0   vbg      r2_1     vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_1   r2_1     r2_2     vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_2   r2_2     r2_3     vss sky130_fd_pr__res_high_po W=1 L=10
@@ -90,19 +91,19 @@ XR2_42  r2_42    r2_43    vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_43  r2_43    r2_44    vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_44  r2_44    r2_45    vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_45  r2_45    r2_46    vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_46  r2_46    r2_47    vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_47  r2_47    r2_48    vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_48  r2_48    r2_49    vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_49  r2_49    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_50  r2_49    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_51  r2_49    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_52  r2_49    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_46  r2_45    r2_46    vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_47  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_48  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_49  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_50  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
 
-* Rd1 and Rd2 = R2 + 1/3 unit hold the P1 and P2 drains 3 to 5 mV above vbg
-* at every corner and supply, and they follow vbg under the EA's offset. The
-* third of a unit gives P1 and P2 a little more output conductance than P3,
-* which cancels the EA's own supply term at 1.62 V. Offsets from 1/6 to 1/2 of
-* a unit keep the PSRR above 53.7 dB; 0 and 2/3 fall to about 50 dB at 125 C.
+* Rd1 and Rd2 = R2 - 1 2/3 units (44 1/12, the twelfth as 12 units in
+* parallel) set the P1 and P2 drains against vbg, which the divider pulls
+* below VBE3 + R2 I, and they follow vbg under the EA's offset. The offset
+* balances the output conductance of P1 and P2 against P3 so that the EA's
+* own supply term cancels at 1.62 V and 125 C. Offsets of -2 1/3 to -1 2/3
+* units gave at least 53.8 dB at every supply and temperature end, while -3
+* and -1 units fell to 48.9 and 51.6 dB at fast_hot, 125 C and 1.62 V.
 XRd1_0   d1       rd1_1    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_1   rd1_1    rd1_2    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_2   rd1_2    rd1_3    vss sky130_fd_pr__res_high_po W=1 L=10
@@ -147,18 +148,18 @@ XRd1_40  rd1_40   rd1_41   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_41  rd1_41   rd1_42   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_42  rd1_42   rd1_43   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_43  rd1_43   rd1_44   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_44  rd1_44   rd1_45   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_45  rd1_45   rd1_46   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_46  rd1_46   rd1_47   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_47  rd1_47   rd1_48   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_48  rd1_48   rd1_49   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_49  rd1_49   rd1_50   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_50  rd1_49   rd1_50   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_51  rd1_49   rd1_50   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_52  rd1_50   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_53  rd1_50   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_54  rd1_50   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_55  rd1_50   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_44  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_45  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_46  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_47  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_48  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_49  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_50  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_51  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_52  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_53  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_54  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_55  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
 
 XRd2_0   d2       rd2_1    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_1   rd2_1    rd2_2    vss sky130_fd_pr__res_high_po W=1 L=10
@@ -204,25 +205,92 @@ XRd2_40  rd2_40   rd2_41   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_41  rd2_41   rd2_42   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_42  rd2_42   rd2_43   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_43  rd2_43   rd2_44   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_44  rd2_44   rd2_45   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_45  rd2_45   rd2_46   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_46  rd2_46   rd2_47   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_47  rd2_47   rd2_48   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_48  rd2_48   rd2_49   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_49  rd2_49   rd2_50   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_50  rd2_49   rd2_50   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_51  rd2_49   rd2_50   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_52  rd2_50   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_53  rd2_50   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_54  rd2_50   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_55  rd2_50   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_44  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_45  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_46  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_47  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_48  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_49  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_50  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_51  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_52  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_53  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_54  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_55  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
 
 * ----------------------------------------------------------------------------
 * Curvature correction
 * ----------------------------------------------------------------------------
-* Ncorr: W 0.48, two L=20 in series (past L=20 the model has no bin), gate
-* on va. About 89 nA at -40 C, 37 nA at 27 C and 7 nA at 125 C, taken from Q2.
-XNc0 ve2   va nc_1  vss sky130_fd_pr__nfet_01v8 W=0.48 L=20 ad=0.139 as=0.139 pd=1.54 ps=1.54
-XNc1 nc_1  va vss   vss sky130_fd_pr__nfet_01v8 W=0.48 L=20 ad=0.139 as=0.139 pd=1.54 ps=1.54
+* Divider of vbg, 56 units of W=0.35 L=100 (about 100 kohm each) with the
+* tap 21 units above vss, near 0.44 V. The narrow long unit keeps its draw
+* near 0.21 uA of P3's current, and vbg sits at (VBE3 + R2 I)/(1 + R2/Rdiv).
+XRdv_0   vbg      dv_1     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_1   dv_1     dv_2     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_2   dv_2     dv_3     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_3   dv_3     dv_4     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_4   dv_4     dv_5     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_5   dv_5     dv_6     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_6   dv_6     dv_7     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_7   dv_7     dv_8     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_8   dv_8     dv_9     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_9   dv_9     dv_10    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_10  dv_10    dv_11    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_11  dv_11    dv_12    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_12  dv_12    dv_13    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_13  dv_13    dv_14    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_14  dv_14    dv_15    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_15  dv_15    dv_16    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_16  dv_16    dv_17    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_17  dv_17    dv_18    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_18  dv_18    dv_19    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_19  dv_19    dv_20    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_20  dv_20    dv_21    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_21  dv_21    dv_22    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_22  dv_22    dv_23    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_23  dv_23    dv_24    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_24  dv_24    dv_25    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_25  dv_25    dv_26    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_26  dv_26    dv_27    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_27  dv_27    dv_28    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_28  dv_28    dv_29    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_29  dv_29    dv_30    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_30  dv_30    dv_31    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_31  dv_31    dv_32    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_32  dv_32    dv_33    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_33  dv_33    dv_34    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_34  dv_34    vtap     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_35  vtap     dv_36    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_36  dv_36    dv_37    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_37  dv_37    dv_38    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_38  dv_38    dv_39    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_39  dv_39    dv_40    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_40  dv_40    dv_41    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_41  dv_41    dv_42    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_42  dv_42    dv_43    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_43  dv_43    dv_44    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_44  dv_44    dv_45    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_45  dv_45    dv_46    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_46  dv_46    dv_47    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_47  dv_47    dv_48    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_48  dv_48    dv_49    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_49  dv_49    dv_50    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_50  dv_50    dv_51    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_51  dv_51    dv_52    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_52  dv_52    dv_53    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_53  dv_53    dv_54    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_54  dv_54    dv_55    vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_55  dv_55    vss      vss sky130_fd_pr__res_high_po W=0.35 L=100
+
+* Ncorr W=8.5 L=5 takes from Q2 a current that rises steeply with
+* temperature and flattens the hot end of vbg. The tap's source is about
+* 1.3 Mohm, so the gate area is held to 42 um2 and vtap follows vbg within
+* 1 us on a wake. W=34 L=20 at the same W/L lagged vbg by about 4 us.
+XNc0 ve2   vtap ncs   vss sky130_fd_pr__nfet_01v8 W=8.5 L=5 ad=4.25 as=4.25 pd=18 ps=18
+
+* One divider unit in Ncorr's source. The path from vbg through the tap and
+* Ncorr back to vbg is positive feedback, and the unit bounds Ncorr's
+* current when vbg runs high. Without it the DC temperature sweep of the
+* extracted core at fast_hot failed to converge.
+XRdv_s0 ncs      vss      vss sky130_fd_pr__res_high_po W=0.35 L=100
 
 .ends sokvar_core

@@ -42,7 +42,8 @@ DIVIDER_UNIT = "sky130_fd_pr__res_high_po W=0.35 L=100"
 
 # Ncorr points: width, lengths of the series stack, gate. A gate "va" is the
 # emitter of Q1; "tap:N:K" is a divider of N units from vbg to vss with the
-# gate K units above vss.
+# gate K units above vss, and "tap:N:K:S" adds S divider units from Ncorr's
+# source to vss.
 POINTS = [(w, ls, "va")
           for w in (0.42, 0.5)
           for ls in ((20, 20), (15, 15, 15), (16, 16, 16), (17, 17, 17),
@@ -83,7 +84,7 @@ def divider_lines(gate):
     """The vbg divider of a tap gate, none for a gate on a core node."""
     if not gate.startswith("tap:"):
         return []
-    total, low = (int(x) for x in gate.split(":")[1:])
+    total, low = (int(x) for x in gate.split(":")[1:3])
     lines = []
     node = "vbg"
     for index in range(total):
@@ -102,12 +103,18 @@ def ncorr_lines(width, lengths, gate):
     area = round(width * 0.29, 3)
     perimeter = round(2 * width + 0.58, 3)
     lines = divider_lines(gate)
+    fields = gate.split(":")
+    source = int(fields[3]) if len(fields) > 3 else 0
     gate = "vtap" if gate.startswith("tap:") else gate
     node = "ve2"
     for index, length in enumerate(lengths):
-        after = "vss" if index == len(lengths) - 1 else f"nc_{index + 1}"
+        after = "vss" if index == len(lengths) - 1 and not source else f"nc_{index + 1}"
         lines.append(f"XNc{index} {node:<5s} {gate} {after:<5s} vss sky130_fd_pr__nfet_01v8 "
                      f"W={width} L={length} ad={area} as={area} pd={perimeter} ps={perimeter}")
+        node = after
+    for index in range(source):
+        after = "vss" if index == source - 1 else f"ns_{index + 1}"
+        lines.append(f"XRdv_s{index:<2d} {node:<8s} {after:<8s} vss {DIVIDER_UNIT}")
         node = after
     return lines
 
@@ -171,8 +178,9 @@ def run(out, point, r2, rd_offset=RD_OFFSET):
 def gate_label(gate):
     if not gate.startswith("tap:"):
         return gate, ""
-    total, low = (int(x) for x in gate.split(":")[1:])
-    return f"vbg tap, {total} units", f"{low}/{total}"
+    fields = [int(x) for x in gate.split(":")[1:]]
+    node = f"vbg tap, {fields[0]} units" + (f", {fields[2]} in the source" if len(fields) > 2 else "")
+    return node, f"{fields[1]}/{fields[0]}"
 
 
 def label(r2):
