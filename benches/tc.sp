@@ -30,6 +30,11 @@ source $ROOT/benches/start.ctl
 * at reltol 1e-3 the temperature sweep scatters by 0.5 mV.
 option reltol=1e-5
 
+* The divider tap closes a positive loop through Ncorr. Before Ncorr had its
+* source unit, 50 iterations a point (the default) let the fast_hot sweep
+* fall into a wrong state, so the limit is raised for margin.
+option itl2=200
+
 * ----------------------------------------------------------------------------
 * Sweep, with the operating point checked at every temperature
 * ----------------------------------------------------------------------------
