@@ -16,21 +16,23 @@ electrical ripple, wake;
 // ----------------------------------------------------------------------------
 // Parameters, typical corner
 // ----------------------------------------------------------------------------
-// VREF(T) is fitted to the core alone, balanced at each temperature.
-parameter real vref0    = 1.24851     from (0:inf);   // V at tref
+// VREF(T) is fitted to the core alone, balanced at each temperature. Values
+// from the model bench at typical (signoff sim signoff/sokvar.toml model
+// --corner typical, commit 35ec9c7).
+parameter real vref0    = 1.1738123   from (0:inf);   // V at tref
 parameter real tref     = 27;                         // C
-parameter real tc1      = 1.1747e-5;                  // V/K
-parameter real tc2      = -3.7994e-7;                 // V/K^2
-parameter real tc3      = 4.5881e-11;                 // V/K^3
+parameter real tc1      = 3.2975e-6;                  // V/K
+parameter real tc2      = -1.6701e-7;                 // V/K^2
+parameter real tc3      = 5.8017e-10;                 // V/K^3
 
 // Supply ripple to vref, around vdd_nom
 parameter real vdd_nom  = 1.8         from (0:inf);   // V
-parameter real gain0    = 9.8954e-4;                  // V/V below the zero
-parameter real f_zero   = 1141.5      from (0:inf);   // Hz
-parameter real f_pole   = 3.2333e6    from (0:inf);   // Hz
+parameter real gain0    = 8.2609e-4;                  // V/V below the zero
+parameter real f_zero   = 979.83      from (0:inf);   // Hz
+parameter real f_pole   = 2.917e6     from (0:inf);   // Hz
 
 // Wake and power-down
-parameter real tau_wake = 0.91835e-6  from (0:inf);   // s
+parameter real tau_wake = 1.1866e-6   from (0:inf);   // s
 parameter real tau_pd   = 20e-9       from (0:inf);   // s
 parameter real v_smooth = 0.05        from (0:inf);   // V, width of the pd threshold
 
