@@ -2,9 +2,9 @@
 
 ## 1 Curvature correction
 
-Ncorr (nfet_01v8) draws its current from ve2, the emitter node of the eight Q2 units, and is placed inside the core loop. With its gate on va the current is largest cold, so the cold end of vbg is lifted and R2/R1 must rise to restore the tilt. P1 to P3 are identical, and the tilt is set by R2 alone: whole units plus a fraction made of whole units in parallel (a quarter is four units in parallel), in steps of a twelfth of a unit. A twelfth moves vref by about 1 mV and tc_ppm by about 1.3 ppm/C near the best tilt, and a half unit by 8 to 10 ppm/C. Rd1 and Rd2 follow R2 at every point, a third of a unit above it.
+Ncorr (nfet_01v8) draws its current from ve2, the emitter node of the eight Q2 units, and is placed inside the core loop. In the first cut its gate was on va, where the current is largest cold, so the cold end of vbg is lifted and R2/R1 must rise to restore the tilt. P1 to P3 are identical, and the tilt is set by R2 alone: whole units plus a fraction made of whole units in parallel (a quarter is four units in parallel), in steps of a twelfth of a unit. A twelfth moves vref by about 1 mV and tc_ppm by about 1.3 ppm/C near the best tilt, and a half unit by 8 to 10 ppm/C. In the va sweep below Rd1 and Rd2 follow R2 at every point, a third of a unit above it.
 
-Each point of the sweep below is the best tilt of one Ncorr size. The figures are the tc bench's tc_ppm and the vref range over -40 to 125 °C, on the schematic at typical. `tools/ncorr_sweep.sh` (make ncorr-sweep) copies the macro for each point, rewrites Ncorr and the R2, Rd1 and Rd2 strings, and runs `signoff sim signoff/sokvar.toml tc --corner typical` on the copy. It steps R2 by halves over a range, then by sixths and twelfths around the best value.
+Each point of the sweeps below is the best tilt of one Ncorr size. The figures are the tc bench's tc_ppm and the vref range over -40 to 125 °C, on the schematic at typical. `tools/ncorr_sweep.sh` (make ncorr-sweep) copies the macro for each point, rewrites Ncorr and the R2, Rd1 and Rd2 strings, and runs `signoff sim signoff/sokvar.toml tc --corner typical` on the copy. It steps R2 by halves over a range, then by sixths and twelfths around the best value.
 
 The sweep was run on 2026-12-25 on the circuit of this commit, apart from Ncorr and the strings. Rows marked A come from `JOBS=2 tools/ncorr_sweep.sh` (R2 from 47.5 to 50.5 units), rows marked B from `JOBS=2 tools/ncorr_sweep.sh --points "0.44:20,20:va;0.46:20,20:va;0.48:20,20:va" --coarse 49:49.5`.
 
@@ -30,9 +30,34 @@ The sweep was run on 2026-12-25 on the circuit of this commit, apart from Ncorr 
 
 Two devices of L=20 µm give the lowest residual bow, about 2.6 mV, and between W 0.42 and 0.5 µm the bow hardly changes while the best tilt moves by a twelfth of a unit. Three-device stacks correct less. From L=45 to 60 µm every 2 mV taken off vref costs about 1 ppm/C, and no point at or under 15 ppm/C has its highest vref below 1.244 V. Centring VREF for 300 samples needs a mean under 1.239 V.
 
-The design uses W 0.48 µm, two L=20 µm in series with the gate on va, and R2 = 49 1/4 units. It has the lowest tc_ppm of the sweep, because tc_typical is binding on the extracted core, where extraction and the R1 path resistance each add to it. VREF stays off the centre of its window. The mismatch run at typical (`signoff sim signoff/sokvar.toml mismatch --corner typical --samples 30`, on this commit) gave a mean of 1.2467 V, a sigma of 6.43 mV and a highest sample of 1.2650 V, so the mean plus three sigma is about 1.266 V and a 300-sample run can be expected to hold a few samples above 1.26 V. Moving to three L=15 µm devices would take about 2 mV off vref for 1.3 ppm/C more, which does not centre it either.
+The first cut used W 0.48 µm, two L=20 µm in series with the gate on va, and R2 = 49 1/4 units (12.84 ppm/C on the schematic, 13.13 on the extracted core, vref near 1.248 V). Its residual was a plain parabola of about 2.6 mV peaking near 40 °C, and the cost of the va gate in level left VREF off the centre of its window, with 13 of 300 dies above 1.26 V.
 
-The plan's hot-side variant (gate on a flat node near the NMOS threshold) was not built. Every node of the core near 0.5 V falls with temperature, and the taps of R2, Rd1 and Rd2 sit at VBE plus a fraction of the PTAT term, so they fall too. It needs a high-value divider of vbg, which the core does not have.
+### 1.1 Hot-side gate on a divider of vbg
+
+Every node of the core near 0.5 V falls with temperature, and the taps of R2, Rd1 and Rd2 sit at VBE plus a fraction of the PTAT term, so the hot-side variant needs a divider of vbg. Ncorr's gate on a flat node near its threshold gives a current that grows steeply hot, which flattens the hot end, lets R2/R1 fall and lowers vbg. With the divider, vbg (1 + R2/Rdiv) = VBE3 + R2 I, so vbg falls by about 0.45 of the divider's share of P3's current. To keep that small the divider needs several Mohm: 56 units of res_high_po W=0.35 L=100 (about 100 kohm each, 0.21 µA from vbg). The sweep tool takes such a gate as `tap:N:K:S` (N divider units, the tap K units above vss, S units in Ncorr's source).
+
+Scratch decks with an ideal gate voltage came first. A flat gate on W=0.48 (one to eight L=20 devices) left the bow at 4.1 to 4.4 mV, because the current stays under 100 nA at 125 °C. A single L=20 device of W 2 to 40 µm at 0.25 to 0.55 V cut the bow to 0.7 to 1.3 mV for 100 to 200 nA at 125 °C. A gate on a PTAT node (a fraction of vb - ve2) did no better than 1.86 mV and ran into false operating points from W=10 µm, since that loop turns positive.
+
+The table gives the best tilt of each point on the divider, schematic, typical, tc bench. Run C is `JOBS=2 tools/ncorr_sweep.sh --points "20:20:tap:56:20;12:20:tap:56:21;34:20:tap:56:19" --coarse 45.5:47 --rd-offset -3 --run C`, run D `--points "8.5:5:tap:56:19;8.5:5:tap:56:20;6.8:4:tap:56:19;6.8:4:tap:56:20" --coarse 45.5:47 --rd-offset -3 --run D`, run E `--points "8.5:5:tap:56:19" --coarse 46:46.5 --rd-offset=-5/3 --run E` and run F `--points "8.5:5:tap:56:20:2;8.5:5:tap:56:21:2;8.5:5:tap:56:20:1;8.5:5:tap:56:21:1" --coarse 45.5:47 --rd-offset=-5/3 --run F`, each with JOBS=2 on commit 4dca653 or its successor with the source unit.
+
+| Tap | Units in Ncorr's source | Ncorr W | Ncorr L | Best R2 | tc_ppm | vref over -40 to 125 C | Run |
+|---|---|---|---|---|---|---|---|
+| 20/56 | 0 | 20 um | 20 um | 46 5/12 units | 7.42 | 1.1771 to 1.1785 V | C |
+| 21/56 | 0 | 12 um | 20 um | 46 7/12 units | 9.31 | 1.1784 to 1.1802 V | C |
+| 19/56 | 0 | 34 um | 20 um | 46 1/6 units | 4.89 | 1.1752 to 1.1762 V | C |
+| 19/56 | 0 | 8.5 um | 5 um | 46 5/12 units | 6.30 | 1.1770 to 1.1783 V | D |
+| 20/56 | 0 | 8.5 um | 5 um | 45 3/4 units | 4.93 | 1.1717 to 1.1726 V | D |
+| 19/56 | 0 | 6.8 um | 4 um | 46 1/2 units | 6.98 | 1.1776 to 1.1789 V | D |
+| 20/56 | 0 | 6.8 um | 4 um | 46 units | 4.61 | 1.1740 to 1.1749 V | D |
+| 19/56 | 0 | 8.5 um | 5 um | 46 5/12 units | 6.52 | 1.1772 to 1.1784 V | E |
+| 20/56 | 2 | 8.5 um | 5 um | 46 7/12 units | 11.22 | 1.1785 to 1.1807 V | F |
+| 21/56 | 2 | 8.5 um | 5 um | 46 1/6 units | 11.18 | 1.1754 to 1.1775 V | F |
+| 20/56 | 1 | 8.5 um | 5 um | 46 1/4 units | 7.27 | 1.1760 to 1.1774 V | F |
+| 21/56 | 1 | 8.5 um | 5 um | 45 3/4 units | 5.60 | 1.1724 to 1.1735 V | F |
+
+Near the best tilt the bow is about 1 mV, and one twelfth of an R2 unit moves tc_ppm by 0.7 to 4 ppm/C. The large W=34 L=20 device of run C lagged vbg by 3 to 4 µs on a wake, since its 680 µm² of gate sits on the tap's 1.3 Mohm (row 89), so W=8.5 L=5 (42 µm², the same W/L) was taken. One divider unit in Ncorr's source bounds the loop from vbg through the tap and Ncorr back to vbg, which is positive (row 91).
+
+The design uses the last row: tap 21/56, one unit in the source, Ncorr W=8.5 L=5, R2 = 45 3/4 units, and Rd1 and Rd2 at R2 - 1 2/3 units for the PSRR balance (row 90). On the extracted core the box TC is 5.56 / 10.86 / 10.14 ppm/C at typical / slow_cold / fast_hot, and VREF sits at 1.1725 to 1.1736 V over temperature at typical (`signoff sim signoff/sokvar.toml tc --corner typical,slow_cold,fast_hot`, commit 35ec9c7). At 45 5/6 units the extracted TC was 6.92 ppm/C.
 
 ## 2 Failures met and their fixes
 
@@ -128,6 +153,12 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 86 | A MIM capacitor from run to o1 (0.13 and 0.2 pF) to pull o1 down by about 0.1 V as run falls | The capacitor loads run, a node of a few hundred nA, so run's fall stretches to 0.35 us, and o1 returns to cc through Rz | 43.1 and 42.7 % overshoot at fast_hot. Dropped | same, fast_hot and slow_cold |
 | 87 | A start loop in place of the clamp: a PMOS pair compares the gate line with glr, a replica of P0 fed 0.5 uA from nbias, on four bias units, and drives cc through an NMOS mirror, so the gate line decelerates as it nears its level. First cut with a standard-threshold pair W=1 L=8 | The pair starved its tail (its source would need about 2.1 V), and the tail's NMOS pass from pbias does not conduct at ss, -40 C | fast_hot 20.3 us, 5.96 % overshoot, 9.35 % fall; slow_cold did not start. Redrawn as row 88 | same, fast_hot and slow_cold |
 | 88 | The start loop with an lvt pair W=4 L=2 and a transmission gate for its tail (glr 0.349 V against a running gate line of 0.32 V at slow_cold) | It oscillates with a period of about 1 us during the slew (glr, va, vb and run swing together), and its slew is too slow for the wake row | fast_hot 19.5 us, 12.0 % overshoot; slow_cold 20.5 us, 2.58 %. Open: the only structure that cut the overshoot of the EA of row 82 (42 to 6 % in its first cut); it needs a steady tail of its own, a transconductance matched to the Cc loop with about 0.8 V/us of slew, and a fade of its tail after run falls | same, fast_hot and slow_cold |
+| 89 | Ncorr W=34 L=20 on the vbg tap (19/56, R2 46 1/6): wake 11.4 us at fast_hot and 9.95 us at slow_cold on the schematic | 680 um2 of gate on the tap's 1.3 Mohm: vtap was still 0.27 V against 0.40 V 5 us after release, so Icorr and vbg settled late | The same W/L at W=8.5 L=5 (42 um2): 3.67 us at fast_hot and 9.51 us at slow_cold, vtap within 1 us | `signoff sim signoff/sokvar.toml wake --corner fast_hot` and slow_cold, `--samples 0`, on scratch copies with vtap written out |
+| 90 | psrr 48.9 dB at fast_hot, 125 C, 1.62 V with Rd1 and Rd2 at R2 - 3 units (41.5 at -6, 41.9 at -5 2/3, 45.0 at -4, 51.6 at -1) | The divider pulls vbg below the level that the old offset of a third of a unit assumed, which moves the output-conductance balance of P1 to P3 | Rd at R2 - 1 2/3: 55.7 dB at worst over the 12 ends (-2: 55.6, -2 1/3: 53.8) | `signoff sim signoff/sokvar.toml psrr --corner typical,slow_cold,fast_hot --at vdd=1.62,1.98 --at temp=-40,125` on scratch copies (tap 19, W=8.5 L=5, R2 46 5/12) |
+| 91 | The tc bench at fast_hot printed no figure on the extracted core without the source unit (tap 19, R2 46 5/12) | Newton failed within ngspice's 50 iterations a sweep point (itl2) at -35 or -30 C, and the sweep fell into wrong states (vbg -0.09 V, and one point at 1.93 V with the gate line at 0.016 V). It passed or failed with Ncorr's drain area, and passed on the schematic core (11.51 ppm/C) and with itl2=200 (11.74 ppm/C) | One divider unit in Ncorr's source (4 of 4 perturbed variants converged, 10.14 ppm/C at fast_hot on the final core), and itl2=200 in the temperature sweeps of the tc, sweep and model benches for margin | `signoff sim signoff/sokvar.toml tc --corner fast_hot`; plain ngspice reruns of its deck |
+| 92 | Two divider units in Ncorr's source: best 11.2 ppm/C | Source degeneration flattens Ncorr's exponential, so the hot end is corrected less | One unit and tap 21/56: 5.60 ppm/C on the schematic, 5.56 on the extracted core | run F of section 1.1 |
+| 93 | Layout: R2 at 46 1/3 and 45 5/6 units would not extract (vss shorted to vbe), and R2 45 2/3 with Rd 44 shorted vbe to ve2 | The divider sat at a fixed x while the PNP array follows the row's centre; the second short was not traced | The divider is placed a fixed 3.25 um from the array, after which 45 5/6 extracted. Open for 45 2/3, which the design does not use | `make layout` then `signoff sim signoff/sokvar.toml tc --corner typical` |
+| 94 | wake_mismatch at slow_cold with the hot-side core: all 30 dies wake inside the VREF window now, but two take 10.46 and 10.20 us, and the nominal die 9.19 us against 8.52 us before | Not traced. Ncorr is nearly off at -40 C, so the tap's lag is not the cause; the divider's load on vbg during the start is suspected | Open, listed in signoff/pending | `signoff sim signoff/sokvar.toml wake --corner slow_cold --samples 30 -j 2` on commit 41a35d4 |
 
 ## 3 Spread over mismatch
 
