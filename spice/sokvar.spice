@@ -12,9 +12,9 @@
 +        va vb vbg ve2 nbias pbias
 Xctrl    vdd vss pd tmux_en tmux_sel1 tmux_sel0 pd_b tg0 tg1 tg2 tg3
 +        tgb0 tgb1 tgb2 tgb3 idle sokvar_ctrl
-Xstartup vdd vss gl pd pd_b pbias nbias sokvar_startup
+Xstartup vdd vss gl pd pd_b pbias nbias det sokvar_startup
 Xcore    vdd vss gl va vb vbg vbe ve2 sokvar_core
-Xea      vdd vss va vb gl_ea pbias pd pd_b sokvar_ea
+Xea      vdd vss va vb gl_ea pbias pd pd_b det sokvar_ea
 Xbuffer  vdd vss vbg vfb vref nbias pd pd_b sokvar_buffer
 Xtmux    vdd vss vref vbe ve2 atest tg0 tg1 tg2 tg3 tgb0 tgb1 tgb2 tgb3 idle
 +        sokvar_tmux

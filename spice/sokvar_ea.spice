@@ -1,7 +1,7 @@
 * ============================================================================
 * sokvar_ea.spice  Core error amplifier, two-stage Miller
 * ============================================================================
-.subckt sokvar_ea vdd vss va vb gl pbias pd pd_b
+.subckt sokvar_ea vdd vss va vb gl pbias pd pd_b det
 
 * ----------------------------------------------------------------------------
 * Tail, 2 uA
@@ -71,6 +71,11 @@ XNss run nc    vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.15 as=0.15 pd=1.6 
 * 12 % of a bias unit, so run falls once the copy passes 120 nA (a quarter
 * of its running current)
 XPsr run pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+* The start-up detector's latch ends the assist for good once the core runs
+* at half its current. Without it the assist fired a second time at ss,
+* -40 C and 1.98 V, when the core current fell back after the first, and
+* vbg peaked 45 % high.
+XNsx run det   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * Four bias units into cc, clamped at the gate voltage of XNrp, a copy of
 * XN2 at 1/6 carrying the four units. o1 then stops where XN2 sinks 24 uA.
 * Unclamped, o1 rose 70 mV above its running level while the supply ramp

@@ -1,7 +1,7 @@
 * ============================================================================
 * sokvar_startup.spice  Bias generator, start-up kick and detector
 * ============================================================================
-.subckt sokvar_startup vdd vss gl pd pd_b pbias nbias
+.subckt sokvar_startup vdd vss gl pd pd_b pbias nbias det
 
 * ----------------------------------------------------------------------------
 * Beta multiplier, 1 uA
