@@ -176,3 +176,43 @@ The netlists and benches of the first built macro were read, and the wake and mi
      - moderate
      - A finer sweep of Ncorr's W and stack with the tilt in twelfths of an R2 unit (doc/design_notes.md, section 1). The point with the lowest TC was kept (12.87 ppm/C on the extracted core), because tc_typical is binding; VREF moved down 1 mV, and 11 of 300 samples remain above 1.26 V. The 10 ppm/C stretch row is missed.
      - tc_typical, tc_corners, tc_typical_stretch; make mismatch-300 (doc/crossings.md).
+
+5 Findings of the review of the landed macro
+============================================
+
+The landed macro of the third milestone was run beyond CI (the wake bench over 30 samples at each corner, the tc bench over 60 samples, the noise and PSRR benches at three corners) and read block by block. Each case below names its failing figure, the fix and the row or run that covers it. Figures marked full run come from ``signoff sim signoff/sokvar.toml`` of every bench at its rows' corners and samples on commit 1a22947 (extracted core), whose circuits are those of the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Wake over mismatch: at fast_hot 3 of 28 dies overshot by more than 1 % (worst 4.9 %) and 8 of 28 fell by more than 1 % (worst 7.5 %); vbg reached 1.40 V on sample 2 at the end of the start assist, and the buffer's hold, released on the buffer's own readiness, passed it on. The overshoot and fall rows judged only the nominal die.
+     - serious
+     - Rows over 30 dies at typical, slow_cold and fast_hot. Attempts at the start-up, the assist's detector and a buffer input hold are recorded (doc/design_notes.md, rows 70 to 76 and 83 to 88); none made every die clean. The cause is structural: the assist ends a full-rate slew of the gate line inside the core's narrow turn-on window, vb - va reads about +87 mV while va and vb still charge, and the buffer's ready latch can set during its o1's slew. With the hot-side core and the assist ended by the start-up detector's latch (doc/design_notes.md, row 95) the overshoot is met on all 90 dies (0.50 % worst), the fall is not (2.25 % worst, 6 of 90 dies).
+     - wake_overshoot_mismatch (met, full run), wake_fall_mismatch and wake_mismatch (missed, in signoff/pending).
+   * - 18
+     - Die TC over mismatch: 17.0 +- 3.9 ppm/C over 60 dies, 39 above 15 ppm/C, while the nominal die held 13.1.
+     - serious
+     - The hot-side correction (doc/design_notes.md, section 1.1) lowers the nominal bow from 2.6 to about 1 mV, so the die TC over 30 dies at typical fell to 10.7 +- 4.7 ppm/C, with 6 of 30 above 15 ppm/C. The slope trim from the two insertions is not built.
+     - tc_typical and tc_typical_stretch (5.56 ppm/C, full run); make mismatch-300 on commit 35ec9c7 (doc/crossings.md, section 2.3); the trim rows are not written yet.
+   * - 19
+     - A trim at one temperature would take the constant part of a die's error for a slope and leave the dies at 21.5 +- 7.5 ppm/C.
+     - serious
+     - The trim code is to come from both insertions. Not built.
+     - None yet: the trim, its tester tests with a known constant error and its bench are not built.
+   * - 20
+     - VREF window: 13 of 300 dies above 1.26 V, and two of the 30 dies at slow_cold left wake_mismatch without a figure.
+     - serious
+     - The hot-side correction lets R2/R1 fall and sets VREF at 1.1736 V at typical, so every die sits in its window (300 of 300 from 1155.5 to 1188.2 mV). The EA offset was cut to 0.239 mV sigma by a larger pair and a degenerated mirror (doc/design_notes.md, row 82), but that EA breaks the wake and was not taken; the offset stays at 0.384 mV over 30 dies.
+     - vref_window_mismatch (met at typical and slow_cold, full run); ea_offset_sigma and vref_sigma_mismatch (missed, in signoff/pending); make mismatch-300.
+   * - 21
+     - Supply path above the core loop's crossover: PSRR 6.0 dB at 100 kHz and -1.1 dB at 1 MHz at fast_hot, and the 2.5 % peak of the 20 us supply ramp.
+     - moderate
+     - Left to a later design of the supply path. With the hot-side core the ramp peak is 0.92 % at fast_hot and 1.73 % at typical (full run).
+     - ramp_overshoot_pct (missed, in signoff/pending, with its analysis in doc/design_notes.md, rows 35, 40, 41 and 63 to 68).

@@ -26,8 +26,9 @@ Method
 ------
 The die temperature of each insertion is taken from its own PTAT term,
 vbe - ve2, as the T that solves vbe - ve2 = r(T) kT/q. The ratio r(T) is
-not ln 8 (2.079): Ncorr draws its current from ve2, which raises r to 2.141
-at -40 C, 2.119 at 27 C and 2.115 at 125 C. The tester's chuck temperature
+not ln 8 (2.079): the divider of vbg takes part of Q3's current and Ncorr
+part of Q2's, so r is 2.011 at -40 C, 2.047 at 27 C and 2.104 at 125 C on
+the simulated typical die. The tester's chuck temperature
 is not used. vss is taken off vref before use, and cancels in vbe - ve2.
 
 The two insertions give VREF at two die temperatures, which fix a level and a

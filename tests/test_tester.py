@@ -149,9 +149,12 @@ class GeneratedTypical(unittest.TestCase):
         self.assertIn("signoff sim tester/sokvar_tester.toml sweep --corner typical", text)
 
     def test_range_and_ratio(self):
+        # The divider of vbg takes about 7 % of Q3's current and Ncorr part of
+        # Q2's, so r moves a few percent either side of ln 8 over temperature.
         self.assertEqual((self.typical.temps[0], self.typical.temps[-1]), (-40, 125))
         for ratio in self.typical.ratios:
-            self.assertTrue(math.log(8) < ratio < 2.2, ratio)
+            self.assertTrue(0.9 * math.log(8) < ratio < 1.1 * math.log(8), ratio)
+        self.assertLess(self.typical.ratios[0], self.typical.ratios[-1])
 
     def test_own_curve_reads_back(self):
         insertions = []

@@ -57,6 +57,22 @@ The wake falls by less than 1 % at five crossings, against 3.95 to 8.2 % before 
 
 At fast_hot with 1.62 V the supply current is 41.1 µA. The supply-current row is specified at typical, 1.8 V and 27 C only (28.4 µA), so this is no miss; it follows the low resistors, which raise both the PTAT current and the bias current.
 
+### 1.2 Start-up benches with the hot-side core
+
+The hot-side correction and the assist's end on the start-up detector's latch (doc/design_notes.md, rows 94 and 95) changed the core's start, so the start-up benches were run again at every crossing by `BENCHES="wake macro" JOBS=3 make crossings` on commit 1a22947. tools/crossings_table.py wrote the table below.
+
+| Crossing | macro vref_v | wake t_wake_us | wake wake_overshoot_pct | wake wake_fall_pct | macro ramp_overshoot_pct |
+|---|---|---|---|---|---|
+| slow_cold | 1.173 | 9.193 | 0.01076 | 0.3223 | 0.008619 |
+| fast_hot_1v62 | 1.174 | 4.601 | 0.0002454 | 1.116 | 4.377 |
+| slow_hot_1v98 | 1.171 | 6.336 | 0.005452 | 0.5513 | 0.004549 |
+| ss_rc_low_cold | 1.172 | 5.55 | 0.1584 | 0.3694 | 5.905 |
+| ss_rc_low_1v98 | 1.172 | 6.612 | 0.9971 | 0.9972 | 1.849 |
+| ff_rc_high_hot | 1.177 | 6.473 | 0.0004999 | 0.5171 | 1.046 |
+| ff_rc_high_1v98 | 1.178 | 6.291 | 0.001905 | 0.4533 | 0.2264 |
+
+The wake falls by less than 1 % at six crossings; at fast_hot_1v62 it falls 1.12 % and is listed in signoff/pending (crossing_wake_fast_1v62). The crossing ff_rc_high_hot, which fell 1.32 % before, now falls 0.52 %. Before row 95, the same run on commit bff413f gave 40.8 % of overshoot at ss_rc_low_1v98, where the assist fired twice. The ramp overshoot, missed at the locked corners, reaches 5.9 % at ss_rc_low_cold. The other benches were not rerun at the crossings.
+
 ## 2 Mismatch
 
 `make mismatch-300` (tools/mismatch300.sh) ran the mismatch bench over 300 fixed-seed samples and the tc bench over 30 samples at typical, on commit 8482697 with the extracted core. tools/samples.py summarises the samples.
@@ -91,3 +107,15 @@ The clamp added two devices to the EA, so `JOBS=8 make mismatch-300` was run aga
 | Die TC, box method | 30, 28 printed | 17.4 ppm/C | 4.0 ppm/C | 13.1 ppm/C (sample 26) | 30.7 ppm/C (sample 18) | 20 of 28 above 15 ppm/C |
 
 Samples 19 and 30 again leave the VREF window at some temperature, so the tc bench prints no figure for them. In the same commit's CI run the project row wake_mismatch gave 7.44 to 9.57 µs (mean 8.58 µs) for 28 of the 30 dies at slow_cold. Samples 19 and 30 settle with vbg at 1.2608 V, above the window, and get no wake time.
+
+### 2.3 Rerun with the hot-side correction
+
+The correction's gate moved from va to a tap of a divider of vbg (doc/design_notes.md, section 1.1), which lowers VREF to about 1.174 V and the nominal box TC to 5.56 ppm/C. `JOBS=4 make mismatch-300` was run on commit 35ec9c7; the tc part was rerun by hand (`signoff sim signoff/sokvar.toml tc --corner typical --samples 30`) on the same circuit, after the script had stopped on the mismatch rows that the run misses. The script now goes on to its summaries after a missed row. The mismatch bench also prints the EA's closed-loop offset (va - vb, settled).
+
+| Figure | Samples | Mean | Sigma | Lowest | Highest | Outside |
+|---|---|---|---|---|---|---|
+| VREF after start-up | 300, all started | 1173.5 mV | 6.24 mV | 1155.5 mV (sample 62) | 1188.2 mV (sample 295) | none outside 1140 to 1260 mV |
+| EA input offset, va - vb | 300 | 0.014 mV | 0.528 mV | -1.237 mV (sample 246) | 1.467 mV (sample 235) | |
+| Die TC, box method | 30, all printed | 10.7 ppm/C | 4.7 ppm/C | 4.8 ppm/C (sample 3) | 24.1 ppm/C (sample 21) | 6 of 30 above 15 ppm/C |
+
+Every die now sits in the VREF window, with the worst 15.5 mV from its lower edge. On that commit the 30 CI dies gave an offset sigma of 0.384 mV and a VREF sigma of 5.31 mV, so the 300-die figures are about a third higher: the rows ea_offset_sigma (0.3 mV) and vref_sigma_mismatch (5 mV) are missed on both. The die TC over the same 30 samples fell from 17.4 +- 4.0 to 10.7 +- 4.7 ppm/C, and 6 of 30 dies (4, 12, 20, 21, 22, 27) stay above 15 ppm/C, which the slope trim must bring down. The start-up detector's end of the assist (doc/design_notes.md, row 95) added one device after this run, so the CI run draws other dies (VREF sigma 5.50 mV over its 30).
