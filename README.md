@@ -23,7 +23,7 @@ The signal path runs from the core through the output buffer to vref, and the te
 
 ## 2 Results
 
-The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the corners at which it is judged. The macro's figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit 1a22947 (11 min 23 s on 5 cores), and the core's from `signoff run signoff/sokvar_core.toml` on commit 41a35d4, whose core is the same. The clean-clone CI run named below repeats both with the planted faults. The core is drawn, so every macro figure comes from the extracted core with the EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
+The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the corners at which it is judged. The macro's figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit 1a22947 (11 min 23 s on 5 cores), and the core's from `signoff run signoff/sokvar_core.toml` on commit 41a35d4, whose core is the same. The clean-clone CI run of commit 88f90ec (`bash .ci/run` in a fresh clone beside ../shared, empty HOME, 8 min 47 s on 8 cores) repeated both with the planted faults and gave the same values: signoff/sokvar.toml ended SIGNOFF OPEN with the five missed rows on signoff/pending and 4 of 4 faults caught, and signoff/sokvar_core.toml ended SIGNOFF PASS (zero DRC errors, LVS match, core_balance 1.1729 to 1.1744 V, 1 of 1 fault caught). The core is drawn, so every macro figure comes from the extracted core with the EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
