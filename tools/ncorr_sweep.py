@@ -33,7 +33,8 @@ GROUPS = {
     Fraction(11, 12): [("p", 4), ("s", 1, 2)],
 }
 
-# Rd1 and Rd2 carry R2's value plus a third of a unit (see the core)
+# Rd1 and Rd2 above R2 for a gate on va; the hot-side core takes -1 2/3
+# (--rd-offset=-5/3)
 RD_OFFSET = Fraction(1, 3)
 
 # Divider of vbg for the hot-side gate, in long units far above R2's value
@@ -100,8 +101,10 @@ def divider_lines(gate):
 
 
 def ncorr_lines(width, lengths, gate):
-    area = round(width * 0.29, 3)
-    perimeter = round(2 * width + 0.58, 3)
+    # junctions as drawn: 0.29 um strips in the va stack, 0.5 um on the tap
+    strip = 0.5 if gate.startswith("tap:") else 0.29
+    area = round(width * strip, 3)
+    perimeter = round(2 * width + 2 * strip, 3)
     lines = divider_lines(gate)
     fields = gate.split(":")
     source = int(fields[3]) if len(fields) > 3 else 0

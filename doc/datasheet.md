@@ -144,7 +144,7 @@ When pd falls, the bias generator starts in about 0.4 us. The kick, one bias uni
 
 The assist and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. With the hot-side correction the start at slow_cold takes about 0.7 us longer than with the correction's gate on va, for a reason not yet traced. At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake falls 1.12 %; at the six other crossings it falls less than 1 % (`BENCHES="wake macro" make crossings` on commit 1a22947, doc/crossings.md, section 1.2).
 
-Over 30 mismatch samples at each corner the overshoot stays under 0.50 %, but the wake does not yet behave like the nominal die on every die. On 6 of the 90 dies vref falls more than 1 % below its running maximum, at most 2.25 % (typical samples 4, 14, 26 and 27, fast_hot samples 1 and 26). The waveforms of the worst dies show two causes: at the assist's end vb still stands above va while both charge, so the amplifier first pulls its output down and vbg dips for about a microsecond while vref is already rising, and on some dies the buffer's ready latch sets while its first stage is still slewing, which pulls vref below vss for a moment. At slow_cold two of the 30 dies take 10.43 and 10.20 us against the 10 us of the project row wake_mismatch (the others 8.21 to 9.99 us). These three project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95.
+Over 30 mismatch samples at each corner the overshoot stays under 0.50 %, but the wake does not yet behave like the nominal die on every die. On 6 of the 90 dies vref falls more than 1 % below its running maximum, at most 2.25 % (typical samples 4, 14, 26 and 27, fast_hot samples 1 and 26). The waveforms of the worst dies show two causes. On four of them (typical samples 14, 26 and 27, fast_hot sample 1) the buffer's ready latch sets while its first stage is still slewing, and vref is pulled to about -22 mV for a moment, which counts as a fall of up to 2.25 %. On the other two, at the assist's end vb still stands above va while both charge, so the amplifier first pulls its output down, and vref follows a dip (typical sample 4) or a ring (fast_hot sample 26) of vbg. At slow_cold two of the 30 dies take 10.43 and 10.20 us against the 10 us of the project row wake_mismatch (the others 8.21 to 9.99 us). These three project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95.
 
 On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.009 % above its level at slow_cold, 1.73 % at typical and 0.92 % at fast_hot (macro bench, same run as section 3). The peak at typical follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
 

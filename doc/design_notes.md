@@ -160,6 +160,9 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 93 | Layout: R2 at 46 1/3 and 45 5/6 units would not extract (vss shorted to vbe), and R2 45 2/3 with Rd 44 shorted vbe to ve2 | The divider sat at a fixed x while the PNP array follows the row's centre; the second short was not traced | The divider is placed a fixed 3.25 um from the array, after which 45 5/6 extracted. Open for 45 2/3, which the design does not use | `make layout` then `signoff sim signoff/sokvar.toml tc --corner typical` |
 | 94 | wake_mismatch at slow_cold with the hot-side core: all 30 dies wake inside the VREF window now, but two take 10.46 and 10.20 us, and the nominal die 9.19 us against 8.52 us before | Not traced. Ncorr is nearly off at -40 C, so the tap's lag is not the cause; the divider's load on vbg during the start is suspected | Open, listed in signoff/pending | `signoff sim signoff/sokvar.toml wake --corner slow_cold --samples 30 -j 2` on commit 41a35d4 |
 | 95 | With the hot-side core the wake at ss, -40 C and 1.98 V overshot 30.5 % and fell 32.0 % (vbg 1.70 V), where the core with Ncorr on va gave 0.10 and 0.44 %; the crossing ss_rc_low_1v98 overshot 40.8 % | At the assist's end vb stood 166 mV above va, so the EA pulled o1 from 0.61 to 0.41 V, XN2 turned off and the core current fell below the assist's threshold again. The assist's run node is not latched, so the assist fired a second time 2 us later. Ncorr on va had drawn from ve2 at the cold end during the start and kept vb lower | XNsx pulls run low once the start-up detector det has latched, so the assist ends for good at half the core current at the latest: 0.12 % overshoot, 0.46 % fall and 9.69 us at ss, -40 C, 1.98 V, the locked corners unchanged | `signoff sim signoff/sokvar.toml wake --corner slow_cold --at vdd=1.98 --samples 0` on commit bff413f and on a scratch copy with XNsx, the assist's nodes written out; `BENCHES="wake macro" make crossings` |
+| 96 | `tools/ncorr_sweep.sh` printed no figure at any point | Its copies carried the core's layout key in signoff/sokvar.toml but no build/layout GDS | The copies drop the layout key and simulate the schematic core, as section 1 states | `JOBS=2 tools/ncorr_sweep.sh --points "20:20:tap:56:20"` before commit 4dca653 |
+| 97 | `make mismatch-300` stopped after the 300 VREF runs and printed no summary and no die TC | signoff sim exits non-zero when a row of its bench is missed (now vref_sigma_mismatch and ea_offset_sigma), and the script runs under set -e with pipefail | The script reports the exit and goes on to its summaries, which read every sample folder and list the samples without a figure | `JOBS=4 make mismatch-300` on commit 35ec9c7 |
+| 98 | The tester's generated-data test failed: r(T) 2.011 at -40 C, below the ln 8 it assumed as a lower bound | The divider of vbg takes about 7 % of Q3's current, which lowers vbe - ve2 below VT ln 8 where Ncorr draws little | The bound is ln 8 within 10 % either way, and r must rise from -40 to 125 C as Ncorr's share grows | `python3 -m unittest tests/test_tester.py` on commit bff413f |
 
 ## 3 Spread over mismatch
 
