@@ -14,7 +14,8 @@ Rpd   pdx  pd 1k
 Rten  tmux_en   0 1k
 Rts1  tmux_sel1 0 1k
 Rts0  tmux_sel0 0 1k
-Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest sokvar
+.include $ROOT/benches/trim_pins.inc
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest trim4 trim3 trim2 trim1 trim0 sokvar
 Cload vref 0 2p
 Rpad  atest 0 1g
 Cpad  atest 0 10p

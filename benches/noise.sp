@@ -17,7 +17,8 @@ Rpd   pd        0 1k
 Rten  tmux_en   0 1k
 Rts1  tmux_sel1 0 1k
 Rts0  tmux_sel0 0 1k
-Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl vref
+.include $ROOT/benches/trim_pins.inc
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest trim4 trim3 trim2 trim1 trim0 gl gl vref
 +     va vb vbg ve2 nbias pbias sokvar_open
 Cload vref 0 2p
 Rpad  atest 0 1g

@@ -20,6 +20,7 @@ Vten  ten  0 {pad_on*vdd}
 Rten  ten  tmux_en   1k
 Rts1  tmux_sel1 0 1k
 Rts0  tmux_sel0 0 1k
+.include $ROOT/benches/trim_pins.inc
 
 * ----------------------------------------------------------------------------
 * Loop probe between the buffer output and its inverting input
@@ -28,7 +29,7 @@ Rts0  tmux_sel0 0 1k
 * with the DC loop closed through Vprobe.
 Vprobe vfb vref dc 0 ac 1
 Iprobe 0   vref dc 0 ac 0
-Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl vfb
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest trim4 trim3 trim2 trim1 trim0 gl gl vfb
 +     va vb vbg ve2 nbias pbias sokvar_open
 Cload vref 0 2p
 Rpad  atest 0 1g

@@ -21,6 +21,7 @@ Rten  ten  tmux_en   1k
 Vts1  ts1  0 {pad_on*vdd}
 Rts1  ts1  tmux_sel1 1k
 Rts0  tmux_sel0 0 1k
+.include $ROOT/benches/trim_pins.inc
 
 * ----------------------------------------------------------------------------
 * Loop probe between the EA output and the gate line
@@ -29,7 +30,7 @@ Rts0  tmux_sel0 0 1k
 * with the DC loop closed through Vprobe.
 Vprobe gl gl_ea dc 0 ac 1
 Iprobe 0  gl_ea dc 0 ac 0
-Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest gl gl_ea vref
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest trim4 trim3 trim2 trim1 trim0 gl gl_ea vref
 +     va vb vbg ve2 nbias pbias sokvar_open
 Cload vref 0 2p
 Rpad  atest 0 1g

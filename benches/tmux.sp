@@ -27,7 +27,8 @@ Vs0   s0x  0 pwl(0 0 98u 0 98.002u {vdd} 114u {vdd} 114.002u 0 162u 0
 Rten  enx  tmux_en   1k
 Rts1  s1x  tmux_sel1 1k
 Rts0  s0x  tmux_sel0 1k
-Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest sokvar
+.include $ROOT/benches/trim_pins.inc
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest trim4 trim3 trim2 trim1 trim0 sokvar
 Cload vref 0 2p
 Rpad  atest 0 1g
 Cpad  atest 0 10p

@@ -2,6 +2,8 @@
 * sokvar_core.spice  Bandgap core with curvature correction
 * ============================================================================
 .subckt sokvar_core vdd vss gl va vb vbg vbe ve2
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 
 * ----------------------------------------------------------------------------
 * Gate line and current sources
@@ -12,7 +14,7 @@ XP0 gl  gl vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=14 ad=4.35 as=4.35 pd=30.6 ps=
 * start-up detector copies them at W=20 L=14, so L and W/L stay as they are.
 XP1 d1  gl vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=14 ad=8.7 as=8.7 pd=60.6 ps=60.6
 XP2 d2  gl vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=14 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XP3 vbg gl vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=14 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XP3 r2_top gl vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=14 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
 * ----------------------------------------------------------------------------
 * Bipolar devices, 1 : 8 : 1
@@ -42,11 +44,11 @@ XR1_2   r1_2     r1_3     vss sky130_fd_pr__res_high_po W=1 L=10
 XR1_3   r1_3     r1_4     vss sky130_fd_pr__res_high_po W=1 L=10
 XR1_4   r1_4     ve2      vss sky130_fd_pr__res_high_po W=1 L=10
 
-* R2 = 45 3/4 units sets the tilt with Ncorr, the lowest box TC on the
+* R2 = 45 3/4 units below vbg, two in the trim string, sets the tilt with Ncorr, the lowest box TC on the
 * extracted core at typical. The half and the quarter (two and four units in
 * parallel) are the fine trim, about 1 mV of vref a twelfth of a unit.
-XR2_0   vbg      r2_1     vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_1   r2_1     r2_2     vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_0   vbg      tap5        vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_1   tap5     r2_2     vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_2   r2_2     r2_3     vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_3   r2_3     r2_4     vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_4   r2_4     r2_5     vss sky130_fd_pr__res_high_po W=1 L=10
@@ -97,14 +99,72 @@ XR2_48  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_49  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_50  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
 
-* Rd1 and Rd2 = R2 - 1 2/3 units (44 1/12, the twelfth as 12 units in
-* parallel) set the P1 and P2 drains against vbg, which the divider pulls
-* below VBE3 + R2 I, and they follow vbg under the EA's offset. The offset
+
+* ----------------------------------------------------------------------------
+* Slope trim string
+* ----------------------------------------------------------------------------
+* The two units of R2 above vbg and the two below each carry 11 units in
+* parallel, so every tap sits an exact fraction of a whole unit's drop from
+* its neighbours. The step is 1/12 of a unit's drop, about 0.88 mV at 27 C,
+* and tap j is code j - 16, so vbg is code 0. The outer taps of the end
+* units lie beyond the code range.
+XR2_t1  r2_top   tap27    vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_t0  tap27    vbg      vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_0   r2_top   fh21     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_1   fh21     fh20     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_2   fh20     fh19     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_3   fh19     fh18     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_4   fh18     fh17     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_5   fh17     fh16     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_6   fh16     tap31    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_7   tap31    tap30    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_8   tap30    tap29    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_9   tap29    tap28    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_10  tap28    tap27    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_11  tap27    tap26    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_12  tap26    tap25    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_13  tap25    tap24    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_14  tap24    tap23    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_15  tap23    tap22    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_16  tap22    tap21    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_17  tap21    tap20    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_18  tap20    tap19    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_19  tap19    tap18    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_20  tap18    tap17    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_21  tap17    vbg      vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_22  vbg      tap15    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_23  tap15    tap14    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_24  tap14    tap13    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_25  tap13    tap12    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_26  tap12    tap11    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_27  tap11    tap10    vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_28  tap10    tap9     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_29  tap9     tap8     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_30  tap8     tap7     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_31  tap7     tap6     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_32  tap6     tap5     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_33  tap5     tap4     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_34  tap4     tap3     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_35  tap3     tap2     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_36  tap2     tap1     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_37  tap1     tap0     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_38  tap0     fl17     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_39  fl17     fl18     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_40  fl18     fl19     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_41  fl19     fl20     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_42  fl20     fl21     vss sky130_fd_pr__res_high_po W=1 L=10
+XRt_43  fl21     r2_2     vss sky130_fd_pr__res_high_po W=1 L=10
+
+* Rd1 and Rd2 = R2 - 1 2/3 units (46 1/12 with the two units of the trim
+* string above vbg, the twelfth as 12 units in parallel) set the P1 and P2
+* drains against P3's, and they follow it under the EA's offset. The offset
 * balances the output conductance of P1 and P2 against P3 so that the EA's
 * own supply term cancels at 1.62 V and 125 C. Offsets of -2 1/3 to -1 2/3
 * units gave at least 53.8 dB at every supply and temperature end, while -3
 * and -1 units fell to 48.9 and 51.6 dB at fast_hot, 125 C and 1.62 V.
-XRd1_0   d1       rd1_1    vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_t1  d1       rd1_t1   vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_t0  rd1_t1   rd1_0    vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_0   rd1_0    rd1_1    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_1   rd1_1    rd1_2    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_2   rd1_2    rd1_3    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_3   rd1_3    rd1_4    vss sky130_fd_pr__res_high_po W=1 L=10
@@ -161,7 +221,9 @@ XRd1_53  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_54  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_55  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
 
-XRd2_0   d2       rd2_1    vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_t1  d2       rd2_t1   vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_t0  rd2_t1   rd2_0    vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_0   rd2_0    rd2_1    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_1   rd2_1    rd2_2    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_2   rd2_2    rd2_3    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_3   rd2_3    rd2_4    vss sky130_fd_pr__res_high_po W=1 L=10
@@ -221,10 +283,12 @@ XRd2_55  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
 * ----------------------------------------------------------------------------
 * Curvature correction
 * ----------------------------------------------------------------------------
-* Divider of vbg, 56 units of W=0.35 L=100 (about 100 kohm each) with the
-* tap 21 units above vss, near 0.44 V. The narrow long unit keeps its draw
-* near 0.21 uA of P3's current, and vbg sits at (VBE3 + R2 I)/(1 + R2/Rdiv).
-XRdv_0   vbg      dv_1     vss sky130_fd_pr__res_high_po W=0.35 L=100
+* Divider of P3's drain, 57 units of W=0.35 L=100 (about 100 kohm each) with
+* the tap 21 units above vss, near 0.44 V. The narrow long unit keeps its
+* draw near 0.21 uA of P3's current. It hangs from the top of the trim
+* string, so that every trim unit carries the same current.
+XRdv_t   r2_top   dv_0     vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRdv_0   dv_0     dv_1     vss sky130_fd_pr__res_high_po W=0.35 L=100
 XRdv_1   dv_1     dv_2     vss sky130_fd_pr__res_high_po W=0.35 L=100
 XRdv_2   dv_2     dv_3     vss sky130_fd_pr__res_high_po W=0.35 L=100
 XRdv_3   dv_3     dv_4     vss sky130_fd_pr__res_high_po W=0.35 L=100

@@ -11,7 +11,10 @@
 * has one solution and the balance va = vb is found between points.
 Vsup  vdd 0 {vdd}
 Vgl   gl  0 {vdd}
-Xdut  vdd 0 gl va vb vbg vbe ve2 sokvar_core
+Xdut  vdd 0 gl va vb vbg vbe ve2
++     tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++     tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++     sokvar_core
 
 .control
 save v(va) v(vb) v(vbg) i(vsup)
