@@ -17,6 +17,7 @@ DECKS = ROOT / "model" / "decks"
 SOURCE = ROOT / "model" / "sokvar.va"
 
 TEMPS = tuple(range(-40, 126, 5))   # C, the grid of every temperature sweep
+CODES = (-16, 15)                   # trim codes at the ends of the range
 TREF = 27.0                         # C, where vref0 is given
 CORE_FLOOR = 1e-6                   # A, below it the core is taken as dead
 WAKE_BAND = 0.005                   # wake bench's settling band
@@ -212,6 +213,22 @@ def supply_ripple(gain0, f_zero, f_pole, freq):
     return gain0 * (1 + s / f_zero) / (1 + s / f_pole)
 
 
+def fit_step(temps, low, high, codes=CODES, tref=TREF, grid=TEMPS):
+    """Quadratic in T - tref of VREF's step per code, from sweeps at two codes:
+    (step0, step1, step2) and the largest residual."""
+    if codes[1] == codes[0]:
+        raise FitError("step fit: the two codes are equal")
+    temps_low, low = on_grid(temps[0], low, grid, f"sweep at code {codes[0]}")
+    temps_high, high = on_grid(temps[1], high, grid, f"sweep at code {codes[1]}")
+    step = (high - low) / (codes[1] - codes[0])
+    x = (temps_low - tref) / 100
+    basis = np.column_stack([x**k for k in range(3)])
+    scaled = np.linalg.lstsq(basis, step, rcond=None)[0]
+    coefficients = tuple(float(c) / 100**k for k, c in enumerate(scaled))
+    residual = float(np.max(np.abs(basis @ scaled - step)))
+    return coefficients, residual
+
+
 def wake_tau(t_wake):
     """First-order time constant that settles into the band in t_wake."""
     if not math.isfinite(t_wake) or t_wake <= 0:
@@ -291,8 +308,11 @@ def run_corner(environment):
     # the buffer stay out of the fit and any slip in them shows in err_mv.
     run_deck("core.sp", work, replacements)
     core = core_vbg(read_table(work / "core.txt", ["v-sweep", "va", "vb", "vbg", "core"]))
-    run_deck("tc.sp", work, replacements)
-    macro = read_table(work / "tc.txt", ["temp-sweep", "vref", "vbg"])
+    macro = {}
+    for code in (0,) + CODES:
+        run_deck(f"tc_code{code}.sp", work, dict(replacements, CODE=code),
+                 text=(DECKS / "tc.sp").read_text())
+        macro[code] = read_table(work / "tc.txt", ["temp-sweep", "vref", "vbg"])
     run_deck("psrr.sp", work, replacements)
     curve = read_table(work / "psrr.txt", ["frequency", "ripple", "ripple"])
     log = run_deck("wake.sp", work, replacements)
@@ -302,24 +322,37 @@ def run_corner(environment):
     (vref0, tc1, tc2, tc3), residual = fit_vref(TEMPS, core)
     gain0, f_zero, f_pole = fit_supply(curve[:, 0], curve[:, 1] + 1j * curve[:, 2])
     tau = wake_tau(t_wake)
+    (step0, step1, step2), step_residual = fit_step(
+        [macro[code][:, 0] for code in CODES], *[macro[code][:, 1] for code in CODES])
     parameters = {"vref0": vref0, "tref": TREF, "tc1": tc1, "tc2": tc2, "tc3": tc3,
+                  "step0": step0, "step1": step1, "step2": step2,
                   "vdd_nom": vdd, "gain0": gain0, "f_zero": f_zero, "f_pole": f_pole,
                   "tau_wake": tau}
 
-    # Compiled model against the macro
-    log = run_deck("model.sp", work, dict(replacements, OSDI=osdi, PARAMS=model_card(parameters)))
-    own = read_figures(log, ["psrr_db", "tau_us", "pd_v"])
-    if abs(own["pd_v"]) > 0.05:
-        raise FitError(f"model: vref {own['pd_v']:g} V in power-down")
-    model = read_table(work / "model_tc.txt", ["temp-sweep", "vref"])
-    error, error_at = worst_error(model[:, 0], model[:, 1], macro[:, 0], macro[:, 1])
+    # Compiled model against the macro, at code 0 and at both ends
+    errors = {}
+    for code in (0,) + CODES:
+        log = run_deck(f"model_code{code}.sp", work,
+                       dict(replacements, CODE=code, OSDI=osdi, PARAMS=model_card(parameters)),
+                       text=(DECKS / "model.sp").read_text())
+        model = read_table(work / "model_tc.txt", ["temp-sweep", "vref"])
+        errors[code] = worst_error(model[:, 0], model[:, 1], macro[code][:, 0], macro[code][:, 1])
+        if code == 0:
+            own = read_figures(log, ["psrr_db", "tau_us", "pd_v"])
+            if abs(own["pd_v"]) > 0.05:
+                raise FitError(f"model: vref {own['pd_v']:g} V in power-down")
+    error, error_at = errors[0]
+    error_ends, error_ends_at = max(errors[code] for code in CODES)
     macro_psrr = -20 * math.log10(ripple_at(curve[:, 0], np.hypot(curve[:, 1], curve[:, 2])))
 
     return [("err_mv", error * 1e3, 4), ("err_at_c", error_at, 4),
+            ("err_ends_mv", error_ends * 1e3, 4), ("err_ends_at_c", error_ends_at, 4),
+            ("step_residual_uv", step_residual * 1e6, 3),
             ("psrr_db", own["psrr_db"], 4), ("tau_us", own["tau_us"], 4),
             ("psrr_macro_db", macro_psrr, 4), ("t_wake_macro_us", t_wake * 1e6, 4),
             ("fit_residual_mv", residual * 1e3, 3),
             ("vref0", vref0, 8), ("tc1", tc1, 5), ("tc2", tc2, 5), ("tc3", tc3, 5),
+            ("step0", step0, 5), ("step1", step1, 5), ("step2", step2, 5),
             ("vdd_nom", vdd, 4), ("gain0", gain0, 5), ("f_zero", f_zero, 5),
             ("f_pole", f_pole, 5), ("tau_wake", tau, 5)]
 

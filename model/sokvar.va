@@ -8,9 +8,12 @@
 // tmux_en, tmux_sel1 and tmux_sel0 only load their drivers. The model holds
 // VREF at any supply, so it does not show a supply-ramp start or the loss of
 // regulation below 1.62 V.
-module sokvar(vdd, vss, pd, tmux_en, tmux_sel1, tmux_sel0, vref, atest);
+module sokvar(vdd, vss, pd, tmux_en, tmux_sel1, tmux_sel0, vref, atest,
+              trim4, trim3, trim2, trim1, trim0);
 inout vdd, vss, pd, tmux_en, tmux_sel1, tmux_sel0, vref, atest;
+inout trim4, trim3, trim2, trim1, trim0;
 electrical vdd, vss, pd, tmux_en, tmux_sel1, tmux_sel0, vref, atest;
+electrical trim4, trim3, trim2, trim1, trim0;
 electrical ripple, wake;
 
 // ----------------------------------------------------------------------------
@@ -24,6 +27,11 @@ parameter real tref     = 27;                         // C
 parameter real tc1      = 3.2975e-6;                  // V/K
 parameter real tc2      = -1.6701e-7;                 // V/K^2
 parameter real tc3      = 5.8017e-10;                 // V/K^3
+
+// Trim step per code, fitted from the macro at the two ends of the code range
+parameter real step0    = 0.85e-3;                    // V at tref
+parameter real step1    = 2.8e-6;                     // V/K
+parameter real step2    = 0;                          // V/K^2
 
 // Supply ripple to vref, around vdd_nom
 parameter real vdd_nom  = 1.8         from (0:inf);   // V
@@ -40,7 +48,13 @@ parameter real v_smooth = 0.05        from (0:inf);   // V, width of the pd thre
 parameter real r_out    = 100         from (0:inf);   // ohm
 parameter real c_in     = 5e-15       from [0:inf);   // F on each control pin
 
-real dtemp, vref_t, supply, on, tau_now;
+real dtemp, vref_t, supply, on, tau_now, code;
+
+analog function real on_bit;
+    input v, supply, width;
+    real v, supply, width;
+    on_bit = 0.5*(1 + tanh((v - 0.5*supply) / width));
+endfunction
 
 analog begin
 
@@ -49,6 +63,17 @@ analog begin
     // ------------------------------------------------------------------------
     dtemp  = $temperature - `P_CELSIUS0 - tref;
     vref_t = vref0 + tc1*dtemp + tc2*dtemp*dtemp + tc3*dtemp*dtemp*dtemp;
+
+    // ------------------------------------------------------------------------
+    // Trim, two's complement code on trim4 to trim0
+    // ------------------------------------------------------------------------
+    // Each pin reads as a bit around vdd/2, smoothed as the pd pin is.
+    code = on_bit(V(trim0, vss), V(vdd, vss), v_smooth)
+         + 2*on_bit(V(trim1, vss), V(vdd, vss), v_smooth)
+         + 4*on_bit(V(trim2, vss), V(vdd, vss), v_smooth)
+         + 8*on_bit(V(trim3, vss), V(vdd, vss), v_smooth)
+         - 16*on_bit(V(trim4, vss), V(vdd, vss), v_smooth);
+    vref_t = vref_t + code*(step0 + step1*dtemp + step2*dtemp*dtemp);
 
     // ------------------------------------------------------------------------
     // Supply path, one pole and one zero
@@ -81,6 +106,11 @@ analog begin
     I(tmux_en, vss)   <+ c_in*ddt(V(tmux_en, vss));
     I(tmux_sel1, vss) <+ c_in*ddt(V(tmux_sel1, vss));
     I(tmux_sel0, vss) <+ c_in*ddt(V(tmux_sel0, vss));
+    I(trim4, vss)     <+ c_in*ddt(V(trim4, vss));
+    I(trim3, vss)     <+ c_in*ddt(V(trim3, vss));
+    I(trim2, vss)     <+ c_in*ddt(V(trim2, vss));
+    I(trim1, vss)     <+ c_in*ddt(V(trim1, vss));
+    I(trim0, vss)     <+ c_in*ddt(V(trim0, vss));
 
 end
 endmodule

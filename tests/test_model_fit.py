@@ -106,6 +106,55 @@ class VrefFit(unittest.TestCase):
         self.assertLess(np.max(np.abs(fit.vref_poly(KNOWN_VREF, table[:, 0]) - table[:, 1])), 1e-9)
 
 
+class StepFit(unittest.TestCase):
+    KNOWN = (0.85e-3, 2.8e-6, -4e-9)
+
+    def sweeps(self, low_code=-16, high_code=15):
+        temps = np.array(fit.TEMPS, dtype=float)
+        base = fit.vref_poly(KNOWN_VREF, temps)
+        step = fit.vref_poly(self.KNOWN, temps)
+        return temps, base + low_code * step, base + high_code * step
+
+    def test_known_step(self):
+        temps, low, high = self.sweeps()
+        coefficients, residual = fit.fit_step([temps, temps], low, high)
+        for got, known in zip(coefficients, self.KNOWN):
+            self.assertAlmostEqual(got / known, 1.0, delta=1e-6)
+        self.assertLess(residual, 1e-12)
+
+    def test_descending_sweeps(self):
+        temps, low, high = self.sweeps()
+        coefficients, _ = fit.fit_step([temps[::-1], temps], low[::-1], high)
+        self.assertAlmostEqual(coefficients[0] / self.KNOWN[0], 1.0, delta=1e-6)
+
+    def test_codes_swapped_change_sign(self):
+        temps, low, high = self.sweeps()
+        coefficients, _ = fit.fit_step([temps, temps], high, low)
+        self.assertAlmostEqual(coefficients[0] / self.KNOWN[0], -1.0, delta=1e-6)
+
+    def test_wrong_distance_is_seen(self):
+        temps, low, high = self.sweeps(-8, 8)
+        coefficients, _ = fit.fit_step([temps, temps], low, high)
+        self.assertAlmostEqual(coefficients[0] / self.KNOWN[0], 16 / 31, delta=1e-6)
+
+    def test_equal_codes_fail(self):
+        temps, low, high = self.sweeps()
+        with self.assertRaises(fit.FitError):
+            fit.fit_step([temps, temps], low, high, codes=(3, 3))
+
+    def test_missing_point_fails(self):
+        temps, low, high = self.sweeps()
+        with self.assertRaises(fit.FitError):
+            fit.fit_step([temps[1:], temps], low[1:], high)
+
+    def test_not_a_number_fails(self):
+        temps, low, high = self.sweeps()
+        high = high.copy()
+        high[4] = math.nan
+        with self.assertRaises(fit.FitError):
+            fit.fit_step([temps, temps], low, high)
+
+
 class CoreBalance(unittest.TestCase):
     def test_one_crossing_each_temperature(self):
         crossings = np.linspace(0.35, 0.55, 34)

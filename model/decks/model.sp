@@ -16,7 +16,9 @@ Rpd   pdx  pd 1k
 Rten  tmux_en   0 1k
 Rts1  tmux_sel1 0 1k
 Rts0  tmux_sel0 0 1k
-Ndut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest sokvar_fit
+.include @ROOT@/benches/trim_pins.inc
+.param code = @CODE@
+Ndut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest trim4 trim3 trim2 trim1 trim0 sokvar_fit
 Cload vref 0 2p
 Rpad  atest 0 1g
 Cpad  atest 0 10p

@@ -16,6 +16,7 @@ Rten  tmux_en   0 1k
 Rts1  tmux_sel1 0 1k
 Rts0  tmux_sel0 0 1k
 .include @ROOT@/benches/trim_pins.inc
+.param code = @CODE@
 Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest trim4 trim3 trim2 trim1 trim0 gl gl vref
 +     va vb vbg ve2 nbias pbias sokvar_open
 Cload vref 0 2p
