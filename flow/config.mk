@@ -42,9 +42,23 @@ export DONT_BUFFER_PORTS = 1
 # The larger buffers are left out because their leakage counts in the macro's
 # power-down current: clkbuf_16 on three tgb nets raised it from 61 to 74 nA
 # at fast_hot.
+#
+# The delay cells are left out as well, because with area mapping the
+# placer's repair took them as buffers (five dlygate4sd1 and a clkdlybuf4s18).
 export DONT_USE_CELLS += sky130_fd_sc_hd__buf_6 sky130_fd_sc_hd__buf_8 \
                          sky130_fd_sc_hd__buf_12 sky130_fd_sc_hd__buf_16 \
-                         sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_16
+                         sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_16 \
+                         sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 \
+                         sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__clkdlybuf4s15_1 \
+                         sky130_fd_sc_hd__clkdlybuf4s15_2 sky130_fd_sc_hd__clkdlybuf4s18_1 \
+                         sky130_fd_sc_hd__clkdlybuf4s18_2 sky130_fd_sc_hd__clkdlybuf4s25_1 \
+                         sky130_fd_sc_hd__clkdlybuf4s25_2 sky130_fd_sc_hd__clkdlybuf4s50_1 \
+                         sky130_fd_sc_hd__clkdlybuf4s50_2
+
+# Area mapping gives each trim bit a nand2 on pd_b and an inverter. The
+# default mapping gave each output its own nand2b, nor2b or and2b, 242
+# devices in the block against 162, and the wake bench pays for every one.
+export ABC_AREA          = 1
 
 export HOLD_SLACK_MARGIN = 0.02
 export OR_SEED           = 1

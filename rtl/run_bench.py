@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "sokvar_ctrl.sv", ROOT / "rtl" / "sokvar_ctrl_tb.sv"]
 
-# 16 combinations of known inputs, then 64 in power-down
-VECTORS = 80
+# 512 combinations of known inputs, then 65536 in power-down
+VECTORS = 66048
 COUNT = re.compile(r"^(vectors|failures|unknowns)\s*=\s*(\S+)\s*$")
 
 

@@ -177,8 +177,10 @@ class WriteSpice(unittest.TestCase):
         text, logic, physical = self.write(self.folder / "final.v")
         self.assertEqual((logic, physical), (2, 1))
         lines = text.splitlines()
-        self.assertIn(".subckt sokvar_ctrl vdd vss pd tmux_en tmux_sel1 tmux_sel0 pd_b tg0 "
-                      "tg1 tg2 tg3", lines)
+        self.assertIn(".subckt sokvar_ctrl vdd vss pd tmux_en tmux_sel1 tmux_sel0 trim4 "
+                      "trim3 trim2 trim1 trim0", lines)
+        self.assertIn("+ pd_b tg0 tg1 tg2 tg3 tgb0 tgb1 tgb2 tgb3 idle", lines)
+        self.assertIn("+ tr0 tr1 tr2 tr3 tr4 trb0 trb1 trb2 trb3 trb4", lines)
         self.assertIn("X_0_ pd vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_1", lines)
         self.assertIn("X_1_ pd tmux_sel1 tmux_sel0 tmux_en vss vss vdd vdd tg3 "
                       "sky130_fd_sc_hd__and4b_1", lines)
@@ -186,6 +188,15 @@ class WriteSpice(unittest.TestCase):
         self.assertFalse(any("TAP_1" in line or "FILLER" in line for line in lines))
         self.assertIn(["Cw_tg3", "tg3", "vss", "2.50f"], [line.split() for line in lines])
         self.assertIn(["Cw_pd", "pd", "vss", "7.00f"], [line.split() for line in lines])
+        self.assertIn(["Ccw_trb0", "trb0", "vss", "5f", "$", "about", "30", "um", "of", "met1",
+                       "to", "the", "tree"], [line.split() for line in lines])
+
+    def test_ports_follow_the_macro(self):
+        text = (ROOT / "spice" / "sokvar.spice").read_text().replace("\n+", " ")
+        instance = next(line.split() for line in text.splitlines()
+                        if line.startswith("Xctrl "))
+        self.assertEqual(instance[-1], "sokvar_ctrl")
+        self.assertEqual(instance[1:-1], write_spice.PORTS)
 
     def test_bad_netlists_fail(self):
         good = (self.folder / "final.v").read_text()

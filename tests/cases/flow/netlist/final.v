@@ -4,7 +4,10 @@ module sokvar_ctrl (idle,
     tmux_en,
     tg,
     tgb,
-    tmux_sel);
+    tmux_sel,
+    tr,
+    trb,
+    trim);
  output idle;
  input pd;
  output pd_b;
@@ -12,6 +15,9 @@ module sokvar_ctrl (idle,
  output [3:0] tg;
  output [3:0] tgb;
  input [1:0] tmux_sel;
+ output [4:0] tr;
+ output [4:0] trb;
+ input [4:0] trim;
 
  sky130_fd_sc_hd__inv_1 _0_ (.A(pd),
     .Y(pd_b));
