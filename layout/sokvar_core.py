@@ -20,29 +20,43 @@ ROOT = Path(__file__).resolve().parent.parent
 # PMOS fingers: count and width of each, all at PMOS_L
 PMOS_L       = 14.0
 PMOS_FINGERS = {"P0": (2, 7.5), "P1": (4, 7.5), "P2": (4, 7.5), "P3": (4, 7.5)}
-PMOS_DRAIN   = {"P0": "gl", "P1": "d1", "P2": "d2", "P3": "vbg"}
+PMOS_DRAIN   = {"P0": "gl", "P1": "d1", "P2": "d2", "P3": "r2_top"}
 
 # res_high_po unit and the strings, each from its first net to its last in
 # steps of (slots in series, units in parallel in each slot)
 RES_W   = 1.0
 RES_L   = 10.0
 STRINGS = {
-    "R1":  ("vb",  "ve2", [(5, 1)]),
-    "R2":  ("vbg", "vbe", [(45, 1), (1, 2), (1, 4)]),
-    "Rd1": ("d1",  "va",  [(44, 1), (1, 12)]),
-    "Rd2": ("d2",  "vb",  [(44, 1), (1, 12)]),
+    "R1":  ("vb",   "ve2", [(5, 1)]),
+    "R2":  ("r2_2", "vbe", [(43, 1), (1, 2), (1, 4), (1, 6)]),
+    "Rd1": ("d1",   "va",  [(46, 1)]),
+    "Rd2": ("d2",   "vb",  [(46, 1)]),
 }
+
+# Slope trim span of R2, from r2_top to r2_2: SPAN_COUNT coarse units in
+# series, each beside SPAN_FINE fine units in series. Fine node k counts
+# from r2_top (k = 0) and is tap 38 - k, so vbg is node 22.
+SPAN_FINE  = 11
+SPAN_COUNT = 4
+TAP_NODE   = 38
 
 # Both halves of the row repeat HALF_PERIOD from their outer end inwards.
 # What a string has beyond its share of the halves (its tail: the last
-# series unit and the parallel slots) sits in the centre with R1, in CENTRE
+# series units and the parallel slots) sits in the centre with R1, in CENTRE
 # order; blocks from R1 rightwards run right to left. Each string starts at
-# the outer end of FIRST_HALF and jumps to the other half's outer end on a
-# lane above the row.
+# the outer end of FIRST_HALF (R2 at its inner end, beside the trim span)
+# and jumps to the other half's outer end on a lane above the row.
 HALF_PERIOD = ["R2", "Rd1", "Rd2", "Rd2", "Rd1", "R2"]
-CENTRE      = ["R2", "Rd1", "R1", "Rd2"]
+CENTRE      = ["R2", "Rd1", "trim_above", "R1", "Rd2", "trim_below"]
 FIRST_HALF  = {"R2": "right", "Rd1": "right", "Rd2": "left"}
-JUMP_LANE   = {"R2": ("met3", 3.0), "Rd1": ("met3", 1.5), "Rd2": ("met2", 1.5)}
+INNER_START = {"R2"}
+JUMP_LANE   = {"Rd1": ("met3", 1.5), "R2": ("met3", 3.0), "Rd2": ("met2", 1.5)}
+
+# Trim blocks of two spans each, above and below vbg: the first span's fine
+# units leftwards, both coarse units, the second span's fine units
+# rightwards. Each coarse pair shares a head, and every span node in more
+# than one piece is strapped on met2 over the heads between.
+TRIM_BLOCKS = {"trim_above": (0, 1), "trim_below": (2, 3)}
 
 # Long junctions of these strings run on met2 over the heads between, so
 # the other strings' heads on that side carry no via1.
@@ -52,11 +66,11 @@ PAD_STRAPPED = {"R2"}
 NCORR_W = 8.5
 NCORR_L = 5.0
 
-# Divider of vbg, DIVIDER_UNITS in series from vbg to vss with the tap
+# Divider of r2_top, DIVIDER_UNITS in series from r2_top to vss with the tap
 # DIVIDER_TAP units above vss, then Ncorr's source unit, one dummy at each end
 DIVIDER_W     = 0.35
 DIVIDER_L     = 100.0
-DIVIDER_UNITS = 56
+DIVIDER_UNITS = 57
 DIVIDER_TAP   = 21
 
 # PNP array, 5 x 5 from the bottom left; Q2 rings Q1, Q3 on the outer ring
@@ -132,6 +146,8 @@ class Core:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("sokvar_core")
         self.paths = {"r1": [], "r2": []}
+        self.straps = []
+        self.via1_heads = {}
 
     # ------------------------------------------------------------------------
     # Shapes
@@ -196,29 +212,29 @@ class Core:
         for name, (_, _, steps) in STRINGS.items():
             slots[name] = [units for count, units in steps for _ in range(count)]
         halved = [name for name in STRINGS if name in HALF_PERIOD]
-        periods = None
-        for name in halved:
-            share = HALF_PERIOD.count(name)
-            series = len([units for units in slots[name] if units == 1])
-            count = series // 2 // share
-            if periods is not None and count != periods:
-                raise ValueError("the halved strings need the same number of series units")
-            periods = count
+        periods = min(len([units for units in slots[name] if units == 1]) // 2 // HALF_PERIOD.count(name)
+                      for name in halved)
         left = HALF_PERIOD * periods
         half = len(left)
 
         order = ["dummy"] + left
         blocks = {}
         for index, name in enumerate(CENTRE):
+            start = len(order)
+            if name in TRIM_BLOCKS:
+                order += [name] * (2 * SPAN_FINE + 2)
+                blocks[name] = list(range(start, len(order)))
+                continue
             shared = 2 * periods * HALF_PERIOD.count(name) if name in halved else 0
             tail = slots[name][shared:]
             mirrored = index >= CENTRE.index("R1")
-            start = len(order)
             order += [name] * sum(tail)
             blocks[name] = (tail, list(range(start, len(order))), mirrored)
         centre_end = len(order)
         order += left[::-1] + ["dummy"]
         self.order = order
+        self.net_of = {}
+        self.plan_trim(blocks)
 
         # chains of slots, each slot a list of positions
         self.chains = {}
@@ -227,7 +243,9 @@ class Core:
             chain = []
             if name in halved:
                 in_left = [p for p in range(1, 1 + half) if order[p] == name]
-                in_right = [p for p in range(centre_end, centre_end + half) if order[p] == name][::-1]
+                in_right = [p for p in range(centre_end, centre_end + half) if order[p] == name]
+                if name not in INNER_START:
+                    in_right = in_right[::-1]
                 parts = [in_left, in_right] if FIRST_HALF[name] == "left" else [in_right, in_left]
                 chain += [[p] for p in parts[0]]
                 self.jump_after[name] = len(chain) - 1
@@ -242,8 +260,8 @@ class Core:
 
         # nets of the heads; a chain starts on the top heads unless its
         # first net already sits beside it
-        self.net_of = {}
         self.nodes = {}
+        self.chain_nets = {}
         self.ends = {}
         for name in sorted(STRINGS, key=lambda n: n == "R1"):
             first, last, _ = STRINGS[name]
@@ -254,7 +272,10 @@ class Core:
                 if first in beside:
                     side = candidate
             start_side = side
-            nets = [first] + [f"{name.lower()}_{k}" for k in range(1, len(chain))] + [last]
+            prefix = name.lower()
+            offset = int(first.split("_")[1]) if first.startswith(prefix + "_") else 0
+            nets = [first] + [f"{prefix}_{offset + k}" for k in range(1, len(chain))] + [last]
+            self.chain_nets[name] = nets[1:-1]
             for k, slot in enumerate(chain):
                 for position in slot:
                     self.place_net(position, side, nets[k])
@@ -263,6 +284,36 @@ class Core:
                     self.nodes[nets[k + 1]] = (name, other_side(side), slot, chain[k + 1])
                 side = other_side(side)
             self.ends[name] = ((chain[0], start_side), (chain[-1], side))
+
+    def trim_net(self, node):
+        """Net of fine node k of the trim span."""
+        if node == 0:
+            return "r2_top"
+        if node == SPAN_COUNT * SPAN_FINE:
+            return STRINGS["R2"][0]
+        tap = TAP_NODE - node
+        if tap == 16:
+            return "vbg"
+        return f"tap{tap}" if 0 <= tap <= 31 else f"trim_{node}"
+
+    def plan_trim(self, blocks):
+        """Nets of the trim units; each unit's even node is on its top head."""
+        self.coarse = {}
+        for name, spans in TRIM_BLOCKS.items():
+            first, second = spans
+            fine = [("fine", first * SPAN_FINE + k) for k in range(SPAN_FINE, 0, -1)]
+            fine_after = [("fine", second * SPAN_FINE + k) for k in range(1, SPAN_FINE + 1)]
+            units = fine + [("coarse", first), ("coarse", second)] + fine_after
+            for position, (kind, index) in zip(blocks[name], units):
+                if kind == "fine":
+                    ends = (index - 1, index)
+                else:
+                    ends = (index * SPAN_FINE, (index + 1) * SPAN_FINE)
+                    self.coarse[index] = position
+                top = min(ends, key=lambda node: node % 2)
+                bottom = max(ends, key=lambda node: node % 2)
+                self.place_net(position, "top", self.trim_net(top))
+                self.place_net(position, "bottom", self.trim_net(bottom))
 
     def place_net(self, position, side, net):
         key = (position, side)
@@ -355,6 +406,7 @@ class Core:
             y0, y1 = self.pad_y(side)
             self.box(MET1, self.unit_x(run[0]), y0, self.unit_x(run[-1]) + RES_W, y1)
             runs_of.setdefault(net, []).append((side, run))
+        self.runs_of = runs_of
         y0, y1 = self.pad_y("top")
         self.pad_via1 = self.via1s(0, y0, RES_W, y1, draw=False)
 
@@ -379,23 +431,50 @@ class Core:
                 continue
             self.node_metal[net] = self.node_cuts(first, middle, second)
         self.tracks(tracks)
+        self.trim_straps()
 
     def node_cuts(self, first, middle, second):
         return ([("cut", "mcon", len(first) * self.pad_mcons)] + middle
                 + [("cut", "mcon", len(second) * self.pad_mcons)])
 
-    def pad_strap(self, side, first, second):
+    def pad_strap(self, side, first, second, runs=None):
+        """met2 over the heads from first to second, with via1 on every head
+        of runs (first and second unless given); returns the path between."""
         y0, y1 = self.pad_y(side)
-        if side != "bottom":
-            raise ValueError("met2 straps over the heads are drawn on the bottom side only")
-        ends = first + second
-        self.box(MET2, self.unit_x(min(ends)), y0, self.unit_x(max(ends)) + RES_W, y1)
-        for position in first + second:
+        heads = [position for run in (runs or [first, second]) for position in run]
+        net = self.net_of[(first[0], side)]
+        self.box(MET2, self.unit_x(min(heads)), y0, self.unit_x(max(heads)) + RES_W, y1)
+        self.straps.append((side, min(heads), max(heads), net))
+        for position in heads:
             x = self.unit_x(position)
             self.via1s(x, y0, x + RES_W, y1)
+            self.via1_heads[(position, side)] = net
         return [("cut", "via1", len(first) * self.pad_via1),
                 ("wire", "met2", abs(self.centre_x(second) - self.centre_x(first)), PAD),
                 ("cut", "via1", len(second) * self.pad_via1)]
+
+    def trim_straps(self):
+        """Joins the pieces of each span node on one strap and sums the
+        metal between coarse units, which carry 11/12 of the current."""
+        self.trim_path = [("cut", "mcon", self.pad_mcons)]
+        for span in range(1, SPAN_COUNT + 1):
+            net = self.trim_net(span * SPAN_FINE)
+            runs = self.runs_of[net]
+            if len({side for side, _ in runs}) != 1:
+                raise ValueError(f"{net} has heads on both sides")
+            side = runs[0][0]
+            pieces = [run for _, run in runs]
+            if len(pieces) > 1:
+                self.pad_strap(side, pieces[0], pieces[-1], pieces)
+            after = self.coarse[span] if span < SPAN_COUNT else self.chains["R2"][0][0]
+            first, second = [self.coarse[span - 1]], [after]
+            if any(first[0] in run and second[0] in run for run in pieces):
+                middle = [("wire", "met1", abs(self.centre_x(second) - self.centre_x(first)), PAD)]
+            else:
+                middle = [("cut", "via1", self.pad_via1),
+                          ("wire", "met2", abs(self.centre_x(second) - self.centre_x(first)), PAD),
+                          ("cut", "via1", self.pad_via1)]
+            self.trim_path += self.node_cuts(first, middle, second)
 
     def tracks(self, tracks):
         """met1 tracks, each one level above every track nested inside it."""
@@ -415,6 +494,7 @@ class Core:
                     raise ValueError(f"a stub of {net} crosses the track of {other}")
         self.track_levels = {side: max([level[n] for n, s, _, _ in tracks if s == side], default=0)
                              for side in ("top", "bottom")}
+        self.track_spans = tracks
 
         for net, side, a, b in tracks:
             t0, t1 = self.track_y(side, level[net])
@@ -441,6 +521,8 @@ class Core:
         self.box(MET2, x0, y0, x1, y1)
         path = [("cut", "mcon", len(positions) * self.pad_mcons)]
         via1 = sum(self.via1s(self.unit_x(p), y0, self.unit_x(p) + RES_W, y1) for p in positions)
+        for position in positions:
+            self.via1_heads[(position, side)] = self.net_of[(position, side)]
         path.append(("cut", "via1", via1))
         if top == MET3:
             self.box(MET3, x0, y0, x1, y1)
@@ -479,7 +561,7 @@ class Core:
                     path.append(("cut", "via2", self.via2s(x, y0, x + RES_W, y1)))
                 ends.append(path)
             self.box(METAL[layer], xa, y0, xb + RES_W, y1)
-            net = f"{name.lower()}_{self.jump_after[name] + 1}"
+            net = self.chain_nets[name][self.jump_after[name]]
             self.node_metal[net] = ends[0] + [("wire", layer, xb - xa, y1 - y0)] + ends[1][::-1]
         return max(height.values())
     # ------------------------------------------------------------------------
@@ -514,7 +596,7 @@ class Core:
     def pmos(self, base):
         fingers = self.pmos_order()
         width = max(w for _, w in PMOS_FINGERS.values())
-        nets = ["vbg", "d2", "d1", "gl"]
+        nets = ["r2_top", "d2", "d1", "gl"]
         self.pmos_track = {}
         for index, net in enumerate(nets):
             y0 = base + index * TRACK_PITCH
@@ -778,25 +860,25 @@ class Core:
         self.divider_tap(top, 0, top + 1.6, top + 2.1)
         self.divider_tap(top, last, bottom - 2.1, bottom - 1.6)
 
-        # unit k runs left to right when k is odd, so units k and k + 1
-        # join at the right end then, and the last unit ends on the left
+        # The feed enters the first unit at the end that leaves the last unit
+        # ending on the left, so that the source unit's free end is on the
+        # right beside Ncorr. Units k and k + 1 join at the far end of k.
+        flip = DIVIDER_UNITS % 2
         joins = {}
         for unit in range(1, DIVIDER_UNITS):
-            end = "right" if unit % 2 else "left"
+            end = "right" if (unit + flip) % 2 else "left"
             a0, b0, a1, _ = self.divider_pad(top, unit + 1, end)
             _, _, _, b1 = self.divider_pad(top, unit, end)
             self.box(LI, a0, b0, a1, b1)
             joins[unit] = (a0, b0, a1, b1)
         # the divider's last unit and the source unit meet on vss at one
         # end, joined to the bottom dummy there
-        end = "right" if DIVIDER_UNITS % 2 else "left"
+        end = "left"
         a0, _, a1, b1 = self.divider_pad(top, DIVIDER_UNITS, end)
         self.box(LI, a0, self.divider_y(top, last)[0], a1, b1)
 
         # source unit's free end out to a landing beside the heads
         a0, b0, a1, b1 = self.divider_pad(top, source, other_side_end(end))
-        if end != "left":
-            raise ValueError("the source unit's free end must be on the right")
         land = (a1 + 0.4, b1 - 0.75, a1 + 1.4, b1 + 0.25)
         self.box(LI, a1 - 0.1, b0, land[0], b1)
         self.box(LI, *land)
@@ -804,15 +886,15 @@ class Core:
         self.stack(*land)
         self.divider_source = land
 
-        # vbg on met2 into the first unit, the tap on met2 out of its join
-        vbg = self.divider_pad(top, 1, "left")
+        # r2_top on met2 into the first unit, the tap on met2 out of its join
+        feed = self.divider_pad(top, 1, "right" if flip else "left")
         tap = joins[DIVIDER_UNITS - DIVIDER_TAP]
-        for box in (vbg, tap):
+        for box in (feed, tap):
             self.box(MET1, *box)
             self.mcons(*box)
             self.box(MET2, *box)
             self.via1s(*box)
-        self.divider_vbg = vbg
+        self.divider_feed = feed
         self.divider_tapbox = tap
 
         # vss strap along the bottom tap
@@ -837,22 +919,33 @@ class Core:
     def string_path(self, name):
         """Start head, every inner node of the string, in order."""
         path = [("cut", "mcon", self.pad_mcons)]
-        for k in range(1, len(self.chains[name])):
-            path += self.node_metal[f"{name.lower()}_{k}"]
+        for net in self.chain_nets[name]:
+            path += self.node_metal[net]
         return path
+
+    def check_straps(self):
+        """No strap may pass over another net's via1."""
+        for side, low, high, net in self.straps:
+            for (position, head_side), other in self.via1_heads.items():
+                if head_side == side and low <= position <= high and other != net:
+                    raise ValueError(f"the {net} strap passes over a via1 of {other} at {position}")
 
     def build(self):
         self.plan_row()
         self.resistors()
         self.pmos(self.jumps() + LANE_GAP)
 
-        # starts of R2, Rd1 and Rd2 up to the PMOS tracks
+        # starts of R2 (its first coarse unit), Rd1 and Rd2 up to the PMOS
+        # tracks, on met1 across the lanes
         extra = {}
-        for name in ("R2", "Rd1", "Rd2"):
-            (slot, side), _ = self.ends[name]
+        starts = {name: self.ends[name][0] for name in ("Rd1", "Rd2")}
+        starts["R2"] = ([self.coarse[0]], "top")
+        for name, (slot, side) in starts.items():
             if side != "top":
                 raise ValueError(f"{name} must start on a top head")
-            net = STRINGS[name][0]
+            net = self.net_of[(slot[0], side)]
+            if any(s == "top" and min(a, b) < slot[0] < max(a, b) for _, s, a, b in self.track_spans):
+                raise ValueError(f"the riser of {name} crosses a track")
             x = self.unit_x(slot[0])
             t0, t1 = self.pmos_track[net]
             self.box(MET1, x, RES_L - 0.1, x + RES_W, t1)
@@ -860,21 +953,30 @@ class Core:
             extra[net] = [x + RES_W / 2]
 
         # divider below the row's left half, its right end a fixed gap from
-        # the PNP array, fed on met2 down the left edge
+        # the PNP array, fed on met2 down the row's left edge and along its top
         r1 = [position for slot in self.chains["R1"] for position in slot]
         centre = (self.unit_x(min(r1)) + self.unit_x(max(r1)) + RES_W) / 2
         array_x0 = centre - (5 * PNP_PITCH - (PNP_PITCH - PNP_SIZE)) / 2
         self.divider_x0 = snap(array_x0 - DIVIDER_GAP - 2 * DIVIDER_HEAD - DIVIDER_L)
         divider_top = self.outer_bottom() - 3.5
         self.divider(divider_top)
-        riser = (self.divider_x0 - 2.1, self.divider_x0 - 1.1)
-        v0, v1, v2, v3 = self.divider_vbg
+        riser = (RES_X0 - 2.5, RES_X0 - 1.5)
+        v0, v1, v2, v3 = self.divider_feed
         self.box(MET2, riser[0], v1, v0 + 1.0, v3)
-        self.box(MET2, riser[0], v1, riser[1], self.pmos_track["vbg"][1])
-        extra["vbg"].append(sum(riser) / 2)
+        self.box(MET2, riser[0], v1, riser[1], self.pmos_track["r2_top"][1])
+        extra["r2_top"].append(sum(riser) / 2)
         self.pmos_tracks(extra)
-        (r2_start, _), _ = self.ends["R2"]
-        self.label(MET1, "vbg", self.centre_x(r2_start), RES_L + HEAD / 2)
+
+        # vbg and every tap of the trim span as pins on their heads
+        for node in range(1, SPAN_COUNT * SPAN_FINE):
+            net = self.trim_net(node)
+            if not net.startswith(("tap", "vbg")):
+                continue
+            side = "top" if node % 2 == 0 else "bottom"
+            y0, y1 = self.pad_y(side)
+            position = self.coarse[1] if net == "vbg" else \
+                min(p for p in range(len(self.order)) if self.net_of.get((p, side)) == net)
+            self.label(MET1, net, self.centre_x([position]), (y0 + y1) / 2)
 
         # PNP array under R1, below the va run
         r1 = [position for slot in self.chains["R1"] for position in slot]
@@ -955,8 +1057,10 @@ class Core:
         self.box(MET1, d0, d1, px0 + 1.0, d3)
         self.box(MET1, px0, d1, px0 + 1.0, py0 + 0.3)
 
-        # vbe: R2's parallel slot down on met3, left of the plate, to Q3
-        r2_path = self.string_path("R2")
+        # vbe: R2's parallel slot down on met3, left of the plate, to Q3.
+        # The R2 path runs from r2_top through the coarse units of the trim
+        # span, past vbg, then through every node of R2 to the Q3 emitter.
+        r2_path = self.trim_path + self.string_path("R2")[1:]
         _, (vbe_slot, vbe_side) = self.ends["R2"]
         r2_path += self.head_stack(vbe_slot, vbe_side)
         q0, q1_, q2, q3_ = self.emitter(*q3)
@@ -970,6 +1074,7 @@ class Core:
         r2_path += self.emitter_stack(*q3)
         self.label(MET3, "vbe", (q0 + q2) / 2, qy)
         self.paths["r2"] = r2_path
+        self.check_straps()
 
     def area_um2(self):
         box = self.top.dbbox()

@@ -44,10 +44,13 @@ XR1_2   r1_2     r1_3     vss sky130_fd_pr__res_high_po W=1 L=10
 XR1_3   r1_3     r1_4     vss sky130_fd_pr__res_high_po W=1 L=10
 XR1_4   r1_4     ve2      vss sky130_fd_pr__res_high_po W=1 L=10
 
-* R2 = 45 3/4 units below vbg, two in the trim string, sets the tilt with Ncorr, the lowest box TC on the
-* extracted core at typical. The half and the quarter (two and four units in
-* parallel) are the fine trim, about 1 mV of vref a twelfth of a unit.
-XR2_0   vbg      tap5        vss sky130_fd_pr__res_high_po W=1 L=10
+* R2 = 45 3/4 units from vbg to vbe sets the tilt with Ncorr, the lowest box
+* TC at code 0 on the extracted core at typical (4.75 ppm/C, against 8.36 at
+* 45 7/12). Its first two units are the lower half of the trim string, 11/12
+* of a unit each, so the string from r2_2 is 43 11/12 units. The half, the
+* quarter and the sixth (two, four and six units in parallel) set the tilt
+* in twelfths, about 1 mV of vref each.
+XR2_0   vbg      tap5     vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_1   tap5     r2_2     vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_2   r2_2     r2_3     vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_3   r2_3     r2_4     vss sky130_fd_pr__res_high_po W=1 L=10
@@ -94,10 +97,16 @@ XR2_43  r2_43    r2_44    vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_44  r2_44    r2_45    vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_45  r2_45    r2_46    vss sky130_fd_pr__res_high_po W=1 L=10
 XR2_46  r2_45    r2_46    vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_47  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_48  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_49  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
-XR2_50  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_47  r2_46    r2_47    vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_48  r2_46    r2_47    vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_49  r2_46    r2_47    vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_50  r2_46    r2_47    vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_51  r2_47    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_52  r2_47    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_53  r2_47    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_54  r2_47    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_55  r2_47    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
+XR2_56  r2_47    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
 
 
 * ----------------------------------------------------------------------------
@@ -105,7 +114,7 @@ XR2_50  r2_46    vbe      vss sky130_fd_pr__res_high_po W=1 L=10
 * ----------------------------------------------------------------------------
 * The two units of R2 above vbg and the two below each carry 11 units in
 * parallel, so every tap sits an exact fraction of a whole unit's drop from
-* its neighbours. The step is 1/12 of a unit's drop, about 0.88 mV at 27 C,
+* its neighbours. The step is 1/12 of a unit's drop, about 0.85 mV at 27 C,
 * and tap j is code j - 16, so vbg is code 0. The outer taps of the end
 * units lie beyond the code range.
 XR2_t1  r2_top   tap27    vss sky130_fd_pr__res_high_po W=1 L=10
@@ -155,13 +164,13 @@ XRt_41  fl19     fl20     vss sky130_fd_pr__res_high_po W=1 L=10
 XRt_42  fl20     fl21     vss sky130_fd_pr__res_high_po W=1 L=10
 XRt_43  fl21     r2_2     vss sky130_fd_pr__res_high_po W=1 L=10
 
-* Rd1 and Rd2 = R2 - 1 2/3 units (46 1/12 with the two units of the trim
-* string above vbg, the twelfth as 12 units in parallel) set the P1 and P2
-* drains against P3's, and they follow it under the EA's offset. The offset
-* balances the output conductance of P1 and P2 against P3 so that the EA's
-* own supply term cancels at 1.62 V and 125 C. Offsets of -2 1/3 to -1 2/3
-* units gave at least 53.8 dB at every supply and temperature end, while -3
-* and -1 units fell to 48.9 and 51.6 dB at fast_hot, 125 C and 1.62 V.
+* Rd1 and Rd2 = 46 units, R2 from r2_top (47 7/12) less 1 7/12, set the P1
+* and P2 drains against P3's, and they follow it under the EA's offset. The
+* offset balances the output conductance of P1 and P2 against P3 so that
+* the EA's own supply term cancels at 1.62 V and 125 C. Offsets of -2 1/3 to
+* -1 2/3 units gave at least 53.8 dB at every supply and temperature end,
+* while -3 and -1 units fell to 48.9 and 51.6 dB at fast_hot, 125 C and
+* 1.62 V. At -1 7/12 the worst end is 53.8 dB at codes -16, 0 and 15.
 XRd1_t1  d1       rd1_t1   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_t0  rd1_t1   rd1_0    vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_0   rd1_0    rd1_1    vss sky130_fd_pr__res_high_po W=1 L=10
@@ -207,19 +216,7 @@ XRd1_39  rd1_39   rd1_40   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_40  rd1_40   rd1_41   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_41  rd1_41   rd1_42   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd1_42  rd1_42   rd1_43   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_43  rd1_43   rd1_44   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_44  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_45  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_46  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_47  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_48  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_49  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_50  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_51  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_52  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_53  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_54  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd1_55  rd1_44   va       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd1_43  rd1_43   va       vss sky130_fd_pr__res_high_po W=1 L=10
 
 XRd2_t1  d2       rd2_t1   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_t0  rd2_t1   rd2_0    vss sky130_fd_pr__res_high_po W=1 L=10
@@ -266,19 +263,7 @@ XRd2_39  rd2_39   rd2_40   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_40  rd2_40   rd2_41   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_41  rd2_41   rd2_42   vss sky130_fd_pr__res_high_po W=1 L=10
 XRd2_42  rd2_42   rd2_43   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_43  rd2_43   rd2_44   vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_44  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_45  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_46  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_47  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_48  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_49  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_50  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_51  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_52  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_53  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_54  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
-XRd2_55  rd2_44   vb       vss sky130_fd_pr__res_high_po W=1 L=10
+XRd2_43  rd2_43   vb       vss sky130_fd_pr__res_high_po W=1 L=10
 
 * ----------------------------------------------------------------------------
 * Curvature correction

@@ -37,6 +37,12 @@ GROUPS = {
 # (--rd-offset=-5/3)
 RD_OFFSET = Fraction(1, 3)
 
+# The slope trim string keeps its four spans of 11/12 unit, two above vbg
+# and two below. R2 counts from vbg down, so the sweep rewrites only the
+# string from r2_2 to vbe, and Rd1 and Rd2 count from r2_top.
+SPAN         = Fraction(11, 12)
+SPAN_UNITS   = ("XR2_t1 ", "XR2_t0 ", "XR2_0 ", "XR2_1 ")
+
 # Divider of vbg for the hot-side gate, in long units far above R2's value
 # so that its current takes little from R2 (vbg scales by 1/(1 + R2/Rdiv))
 DIVIDER_UNIT = "sky130_fd_pr__res_high_po W=0.35 L=100"
@@ -54,16 +60,17 @@ POINTS = [(w, ls, "va")
 # ----------------------------------------------------------------------------
 # Netlist lines
 # ----------------------------------------------------------------------------
-def string_lines(name, top, bottom, value):
-    """A resistor string of the given value in units, top to bottom."""
+def string_lines(name, top, bottom, value, first=0):
+    """A resistor string of the given value in units, top to bottom, its
+    instances and inner nodes numbered from first."""
     whole = int(value)
     items = [("u",)] * whole + GROUPS[value - whole]
     node_prefix = name.lower()
     lines = []
-    count = 0
+    count = first
     node = top
     for index, item in enumerate(items):
-        after = bottom if index == len(items) - 1 else f"{node_prefix}_{index + 1}"
+        after = bottom if index == len(items) - 1 else f"{node_prefix}_{first + index + 1}"
         if item[0] == "u":
             branches = [1]
         elif item[0] == "p":
@@ -73,7 +80,8 @@ def string_lines(name, top, bottom, value):
         for branch, length in enumerate(branches):
             here = node
             for step in range(length):
-                there = after if step == length - 1 else f"{node_prefix}_{index + 1}{'ab'[branch]}{step + 1}"
+                there = after if step == length - 1 else \
+                    f"{node_prefix}_{first + index + 1}{'ab'[branch]}{step + 1}"
                 lines.append(f"X{name}_{count:<3d} {here:<8s} {there:<8s} vss {UNIT}")
                 count += 1
                 here = there
@@ -82,12 +90,12 @@ def string_lines(name, top, bottom, value):
 
 
 def divider_lines(gate):
-    """The vbg divider of a tap gate, none for a gate on a core node."""
+    """The divider of a tap gate from r2_top, none for a gate on a core node."""
     if not gate.startswith("tap:"):
         return []
     total, low = (int(x) for x in gate.split(":")[1:3])
     lines = []
-    node = "vbg"
+    node = "r2_top"
     for index in range(total):
         if index == total - 1:
             after = "vss"
@@ -142,9 +150,14 @@ def core_text(width, lengths, gate, r2, rd_offset=RD_OFFSET):
     text = CORE.read_text()
     text = "\n".join(line for line in text.splitlines() if not line.startswith("XRdv_")) + "\n"
     text = replace_block(text, "XNc", ncorr_lines(width, lengths, gate))
-    text = replace_block(text, "XR2_", string_lines("R2", "vbg", "vbe", r2))
-    text = replace_block(text, "XRd1_", string_lines("Rd1", "d1", "va", r2 + rd_offset))
-    text = replace_block(text, "XRd2_", string_lines("Rd2", "d2", "vb", r2 + rd_offset))
+    lower = r2 - 2 * SPAN
+    text = "\n".join(line for line in text.splitlines()
+                     if line.startswith(SPAN_UNITS) or not line.startswith("XR2_")
+                     or line.startswith("XR2_2 ")) + "\n"
+    text = replace_block(text, "XR2_2 ", string_lines("R2", "r2_2", "vbe", lower, first=2))
+    top = r2 + 2 * SPAN + rd_offset
+    text = replace_block(text, "XRd1_", string_lines("Rd1", "d1", "va", top))
+    text = replace_block(text, "XRd2_", string_lines("Rd2", "d2", "vb", top))
     return text
 
 
@@ -197,16 +210,19 @@ def main():
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", 2)))
     parser.add_argument("--coarse", default="47.5:50.5", help="R2 range in units, stepped by halves")
     parser.add_argument("--points", help="subset, e.g. 0.5:20,20:va;20:20:tap:56:20")
-    parser.add_argument("--rd-offset", default=str(RD_OFFSET), help="Rd1 and Rd2 above R2, in units")
+    parser.add_argument("--rd-offset", default=str(RD_OFFSET),
+                        help="Rd1 and Rd2 above R2 from r2_top, in units")
     parser.add_argument("--run", default="", help="name of this run in the table's last column")
     parser.add_argument("--print-strings", metavar="R2", help="print the R2, Rd1 and Rd2 strings and stop")
     args = parser.parse_args()
 
     if args.print_strings:
         r2 = Fraction(args.print_strings)
-        for name, top, bottom, value in (("R2", "vbg", "vbe", r2), ("Rd1", "d1", "va", r2 + RD_OFFSET),
-                                         ("Rd2", "d2", "vb", r2 + RD_OFFSET)):
-            print("\n".join(string_lines(name, top, bottom, value)))
+        rd = r2 + 2 * SPAN + Fraction(args.rd_offset)
+        print("\n".join(string_lines("R2", "r2_2", "vbe", r2 - 2 * SPAN, first=2)))
+        print()
+        for name, top, bottom in (("Rd1", "d1", "va"), ("Rd2", "d2", "vb")):
+            print("\n".join(string_lines(name, top, bottom, rd)))
             print()
         return
 
