@@ -50,6 +50,9 @@ HALF_PERIOD = ["R2", "Rd1", "Rd2", "Rd2", "Rd1", "R2"]
 CENTRE      = ["R2", "Rd1", "trim_above", "R1", "Rd2", "trim_below"]
 FIRST_HALF  = {"R2": "right", "Rd1": "right", "Rd2": "left"}
 INNER_START = {"R2"}
+
+# Lanes of one metal stack upwards in this order. R2's lane spans the whole
+# row, so it lies above Rd1's, whose risers would otherwise cross it.
 JUMP_LANE   = {"Rd1": ("met3", 1.5), "R2": ("met3", 3.0), "Rd2": ("met2", 1.5)}
 
 # Trim blocks of two spans each, above and below vbg: the first span's fine
