@@ -39,9 +39,35 @@ evaluated on the 5 C grid from -40 to 125 C. Its box TC,
 (max - min)/(mean * 165 C), is held against 15 ppm/C (the specification's
 limit at typical) and 40 ppm/C (its limit at every corner).
 
-r(T) and the typical VREF(T) are in typical.csv beside this file, written by
-tools/tester_constants.py from the sweep bench of tester/sokvar_tester.toml
-at typical. The file names its run.
+r(T), the typical VREF(T) and VREF's step per trim code are in typical.csv
+beside this file, written by tools/tester_constants.py from the sweep bench
+of tester/sokvar_tester.toml at typical. The file names its runs. While the
+core's layout lags the trim string, the file is written from the core's
+schematic (--schematic).
+
+Trim code
+---------
+Both insertions are read at trim code 0. The step per code, step(T), is
+VREF's change from code -16 to code 15 at each temperature of the typical
+die, divided by 31. It is not assumed PTAT: on the schematic core it is
+0.642 mV at -40 C, 0.850 mV at 27 C and 1.171 mV at 125 C, 3 % below and
+4 % above a PTAT step at the ends, since the string's resistors carry their
+own TC. Each code from -16 to 15 predicts the trimmed die as the estimate plus
+code times step(T), and the code of lowest predicted box TC is chosen. Codes
+whose predictions lie within 0.01 ppm/C of the lowest count as equal, and
+the one of smallest magnitude is taken. The code, the predicted trimmed TC
+and the predicted VREF at 27 C are printed, with the trimmed TC held against
+both limits.
+
+The best code lies beyond the range when the lowest prediction falls on
+code 15 (or -16) and code 16 (or -17), predicted the same way, is lower
+still. The die then gets the nearest code, a "trim range FAIL" line and its
+own exit status, 3. A die whose lowest prediction falls on an end code and
+rises past it is in range.
+
+A trim at one temperature cannot replace this. A die's error has a constant
+part (the amplifier's offset) as well as a PTAT part, and a code that brings
+VREF back to its typical level at 27 C takes the constant part for a slope.
 
 The insertions are taken at -40 and 125 C, the ends of the box. Only the bow
 between them then comes from simulation, and a reading error reaches the
@@ -73,5 +99,6 @@ the three corners, commit b55dc48) and from make tester-check (commit
 - The readings are settled. Entering code 1 from idle drags vbe, vbg and
   vref down for up to 8 us at slow_cold, so every code dwells 16 us.
 
-Exit status: 0 both limits met, 1 a limit failed, 2 error (no verdict).
+Exit status: 0 every limit met, 1 a limit failed (untrimmed or trimmed), 2
+error (no verdict), 3 the best code lies beyond the range.
 """

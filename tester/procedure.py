@@ -3,7 +3,7 @@
 # ============================================================================
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -14,6 +14,17 @@ READINGS = ("vbe", "ve2", "vss", "vref")
 
 TYPICAL_LIMIT_PPM = 15.0
 CORNER_LIMIT_PPM = 40.0
+
+# Trim word, two's complement on trim4 to trim0; code 0 is the untrimmed die
+CODE_MIN = -16
+CODE_MAX = 15
+ROOM_C = 27.0
+# Predicted TCs this close count as equal, far below the estimate's own error,
+# and the smaller code magnitude is then taken
+TIE_PPM = 0.01
+# A step outside this range means a wrong column or a swapped code sign
+STEP_LOW_V = 0.1e-3
+STEP_HIGH_V = 5e-3
 
 # Plausibility bounds. A zero reading beyond a few millivolts means that the
 # pad path or the code is wrong, and close insertions would multiply every
@@ -33,19 +44,27 @@ class TesterError(Exception):
 # Typical die
 # ----------------------------------------------------------------------------
 class Typical:
-    """The simulated typical die: PTAT ratio and VREF on a temperature grid."""
+    """The simulated typical die: PTAT ratio, VREF at code 0 and VREF's step
+    per code on a temperature grid."""
 
-    def __init__(self, temps, ratios, vrefs, source="typical data"):
+    COLUMNS = ["temp_c", "ptat_ratio", "vref_v", "step_v"]
+
+    def __init__(self, temps, ratios, vrefs, steps, source="typical data"):
         self.temps = list(temps)
         self.ratios = list(ratios)
         self.vrefs = list(vrefs)
+        self.steps = list(steps)
         self.source = str(source)
-        if len(self.temps) < 3 or not len(self.temps) == len(self.ratios) == len(self.vrefs):
+        columns = (self.temps, self.ratios, self.vrefs, self.steps)
+        if len(self.temps) < 3 or any(len(column) != len(self.temps) for column in columns):
             raise TesterError(f"{self.source}: fewer than three points or columns of unequal length")
         if any(b <= a for a, b in zip(self.temps, self.temps[1:])):
             raise TesterError(f"{self.source}: temperatures do not rise")
         if any(not 1.5 < r < 3.0 for r in self.ratios):
             raise TesterError(f"{self.source}: PTAT ratio outside 1.5 to 3")
+        if any(not STEP_LOW_V < step < STEP_HIGH_V for step in self.steps):
+            raise TesterError(f"{self.source}: step per code outside {STEP_LOW_V*1e3:g} to "
+                              f"{STEP_HIGH_V*1e3:g} mV")
 
     @classmethod
     def load(cls, path=TYPICAL):
@@ -55,12 +74,12 @@ class Typical:
         except OSError as error:
             raise TesterError(f"{path}: {error.strerror}")
         rows = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-        if not rows or [c.strip() for c in rows[0].split(",")] != ["temp_c", "ptat_ratio", "vref_v"]:
-            raise TesterError(f"{path}: header temp_c,ptat_ratio,vref_v missing")
-        columns = ([], [], [])
+        if not rows or [c.strip() for c in rows[0].split(",")] != cls.COLUMNS:
+            raise TesterError(f"{path}: header {','.join(cls.COLUMNS)} missing")
+        columns = tuple([] for _ in cls.COLUMNS)
         for number, row in enumerate(rows[1:], 2):
             fields = row.split(",")
-            if len(fields) != 3:
+            if len(fields) != len(cls.COLUMNS):
                 raise TesterError(f"{path}: data row {number} has {len(fields)} fields")
             for column, field in zip(columns, fields):
                 column.append(_number(field, f"{path}: data row {number}"))
@@ -75,6 +94,9 @@ class Typical:
 
     def vref_at(self, temp_c):
         return _interpolate(temp_c, self.temps, self.vrefs)
+
+    def step_at(self, temp_c):
+        return _interpolate(temp_c, self.temps, self.steps)
 
     def die_temperature(self, ptat_v):
         """Die temperature (C) whose PTAT term vbe - ve2 is ptat_v."""
@@ -216,6 +238,55 @@ def fit(first, second, typical):
     curve = [vref + offset + slope * (temp - cold.temp_c)
              for temp, vref in zip(typical.temps, typical.vrefs)]
 
+    return Estimate([cold, hot], list(typical.temps), curve, box_ppm(curve, typical.span_c))
+
+
+def box_ppm(curve, span_c):
     mean = sum(curve) / len(curve)
-    tc_ppm = (max(curve) - min(curve)) / (mean * typical.span_c) * 1e6
-    return Estimate([cold, hot], list(typical.temps), curve, tc_ppm)
+    return (max(curve) - min(curve)) / (mean * span_c) * 1e6
+
+
+# ----------------------------------------------------------------------------
+# Trim code
+# ----------------------------------------------------------------------------
+@dataclass
+class Trim:
+    code: int
+    tc_ppm: float
+    vref_room: float
+    step_room: float
+    beyond: int = 0
+    tc_by_code: dict = field(default_factory=dict)
+
+    @property
+    def in_range(self):
+        return self.beyond == 0
+
+    def verdicts(self):
+        return [(limit, self.tc_ppm <= limit) for limit in (TYPICAL_LIMIT_PPM, CORNER_LIMIT_PPM)]
+
+
+def trimmed(result, typical, code):
+    """Predicted VREF(T) of the estimated die at one code."""
+    return [vref + code * typical.step_at(temp) for temp, vref in zip(result.temps, result.curve)]
+
+
+def choose_code(result, typical, low=CODE_MIN, high=CODE_MAX):
+    """Code of least predicted box TC, ties to the smaller magnitude.
+
+    The best code lies beyond the range when the least TC falls on an end
+    code and the next code past that end, predicted the same way, is lower
+    still. The nearest code is then returned, with beyond +1 or -1."""
+    def tc_at(code):
+        return box_ppm(trimmed(result, typical, code), typical.span_c)
+
+    tcs = {code: tc_at(code) for code in range(low, high + 1)}
+    least = min(tcs.values())
+    code = min((c for c, tc in tcs.items() if tc <= least + TIE_PPM), key=lambda c: (abs(c), c))
+    beyond = 0
+    if code == high and tc_at(high + 1) < tcs[high] - TIE_PPM:
+        beyond = 1
+    elif code == low and tc_at(low - 1) < tcs[low] - TIE_PPM:
+        beyond = -1
+    vref_room = _interpolate(ROOM_C, result.temps, trimmed(result, typical, code))
+    return Trim(code, tcs[code], vref_room, typical.step_at(ROOM_C), beyond, tcs)

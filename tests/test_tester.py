@@ -8,22 +8,29 @@ import io
 import math
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+import tester_constants  # noqa: E402
 from tester import procedure  # noqa: E402
-from tester.__main__ import main  # noqa: E402
+from tester.__main__ import EXIT_RANGE, main  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "tester"
 TYPICAL = CASES / "typical.csv"
 
 
-def expected_cases():
-    lines = [line for line in (CASES / "expected.csv").read_text().splitlines()
+def expected_cases(name="expected.csv"):
+    lines = [line for line in (CASES / name).read_text().splitlines()
              if line and not line.startswith("#")]
     return list(csv.DictReader(lines))
+
+
+def trim_cases():
+    return expected_cases("trim_expected.csv")
 
 
 def run(*names, typical=TYPICAL):
@@ -41,6 +48,19 @@ def estimate(cold, hot):
     typical = procedure.Typical.load(TYPICAL)
     return procedure.estimate(procedure.read_insertion(CASES / cold),
                               procedure.read_insertion(CASES / hot), typical)
+
+
+def trim(first, second, typical=None):
+    typical = typical or procedure.Typical.load(TYPICAL)
+    result = procedure.estimate(procedure.read_insertion(CASES / first),
+                                procedure.read_insertion(CASES / second), typical)
+    return procedure.choose_code(result, typical)
+
+
+def flat_estimate(best, typical):
+    """A die whose estimate is flat at 1.2 V at code best, a real number."""
+    curve = [1.2 - best * step for step in typical.steps]
+    return procedure.Estimate([], list(typical.temps), curve, procedure.box_ppm(curve, typical.span_c))
 
 
 class KnownAnswers(unittest.TestCase):
@@ -83,11 +103,107 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(result.tc_ppm, 20.1457, delta=0.15)
 
 
+class TrimCode(unittest.TestCase):
+    """Codes of the trim dies against the answers of tools/tester_cases.py."""
+
+    def test_code_tc_and_level(self):
+        for case in trim_cases():
+            with self.subTest(case=case["case"]):
+                chosen = trim(case["cold_file"], case["hot_file"])
+                self.assertEqual(chosen.code, int(case["code"]))
+                self.assertEqual(chosen.in_range, case["in_range"] == "1")
+                self.assertAlmostEqual(chosen.tc_ppm, float(case["tc_ppm"]), delta=0.01)
+                self.assertAlmostEqual(chosen.vref_room, float(case["vref_room_v"]), delta=5e-6)
+
+    def test_insertions_swapped(self):
+        for case in trim_cases():
+            with self.subTest(case=case["case"]):
+                chosen = trim(case["hot_file"], case["cold_file"])
+                self.assertEqual(chosen.code, int(case["code"]))
+                self.assertEqual(chosen.in_range, case["in_range"] == "1")
+
+    def test_room_trim_picks_another_code(self):
+        # Each in-range die carries a constant error that a trim of VREF back
+        # to its typical level at 27 C would take for a slope
+        for case in trim_cases():
+            if case["in_range"] == "1":
+                with self.subTest(case=case["case"]):
+                    self.assertNotEqual(int(case["room_code"]), int(case["code"]))
+                    self.assertGreater(abs(int(case["code"])), 3)
+                    self.assertGreater(float(case["runner_up_ppm"]) - float(case["tc_ppm"]), 0.2)
+
+    def test_cases_see_step_scale_and_sign(self):
+        # A doubled step or a negated code must move every in-range code
+        typical = procedure.Typical.load(TYPICAL)
+        doubled = procedure.Typical.load(TYPICAL)
+        doubled.steps = [2 * step for step in typical.steps]
+        negated = procedure.Typical.load(TYPICAL)
+        negated.steps = [-step for step in typical.steps]
+        for case in trim_cases():
+            if case["in_range"] == "1":
+                with self.subTest(case=case["case"]):
+                    code = int(case["code"])
+                    self.assertNotEqual(trim(case["cold_file"], case["hot_file"], doubled).code, code)
+                    self.assertNotEqual(trim(case["cold_file"], case["hot_file"], negated).code, code)
+
+    def test_beyond_the_range(self):
+        for case, nearest, side in (("beyond_high", 15, 1), ("beyond_low", -16, -1)):
+            with self.subTest(case=case):
+                chosen = trim(f"{case}_cold.txt", f"{case}_hot.txt")
+                self.assertEqual((chosen.code, chosen.beyond), (nearest, side))
+                past = procedure.box_ppm(
+                    procedure.trimmed(estimate(f"{case}_cold.txt", f"{case}_hot.txt"),
+                                      procedure.Typical.load(TYPICAL), nearest + side),
+                    165)
+                self.assertLess(past, chosen.tc_ppm)
+
+    def test_end_code_with_its_minimum_inside(self):
+        # Least TC at code 15 while code 16 would be worse is in range
+        typical = procedure.Typical.load(TYPICAL)
+        chosen = procedure.choose_code(flat_estimate(15.2, typical), typical)
+        self.assertEqual((chosen.code, chosen.in_range), (15, True))
+        chosen = procedure.choose_code(flat_estimate(15.8, typical), typical)
+        self.assertEqual((chosen.code, chosen.in_range), (15, False))
+
+    def test_ties_to_the_smaller_magnitude(self):
+        typical = procedure.Typical.load(TYPICAL)
+        for best, code in ((2.5, 2), (-2.5, -2), (0.5, 0), (-0.5, 0)):
+            with self.subTest(best=best):
+                chosen = procedure.choose_code(flat_estimate(best, typical), typical)
+                self.assertEqual(chosen.code, code)
+        chosen = procedure.choose_code(flat_estimate(2.6, typical), typical)
+        self.assertEqual(chosen.code, 3)
+
+    def test_step_from_the_end_codes(self):
+        low = {"temp_c": [-40.0, 125.0], "vref_v": [1.1600, 1.1500]}
+        high = {"temp_c": [-40.0, 125.0], "vref_v": [1.1817, 1.1863]}
+        steps = tester_tools_step(low, high)
+        self.assertAlmostEqual(steps[0], 0.0217 / 31, places=12)
+        self.assertAlmostEqual(steps[1], 0.0363 / 31, places=12)
+        with self.assertRaises(procedure.TesterError):
+            tester_tools_step(low, {"temp_c": [-40.0, 120.0], "vref_v": [1.18, 1.18]})
+
+    def test_bad_step_column(self):
+        text = TYPICAL.read_text()
+        for label, changed in (("negative", text.replace(",8.", ",-8.", 1)),
+                               ("three columns", text.replace("vref_v,step_v", "vref_v"))):
+            with self.subTest(label=label):
+                with tempfile.TemporaryDirectory() as folder:
+                    path = Path(folder) / "typical.csv"
+                    path.write_text(changed)
+                    with self.assertRaises(procedure.TesterError):
+                        procedure.Typical.load(path)
+
+
+def tester_tools_step(low, high):
+    return tester_constants.step_column(low, high)
+
+
 class CommandLine(unittest.TestCase):
     def test_verdicts_and_status(self):
         for case, status, verdicts in (("nominal", 0, ["PASS", "PASS"]),
                                        ("tilt_up", 1, ["FAIL", "PASS"]),
-                                       ("steep", 1, ["FAIL", "FAIL"])):
+                                       ("steep", EXIT_RANGE, ["FAIL", "FAIL"])):
             with self.subTest(case=case):
                 code, out, _ = run(f"{case}_hot.txt", f"{case}_cold.txt")
                 self.assertEqual(code, status)
@@ -127,6 +243,27 @@ class CommandLine(unittest.TestCase):
                 self.assertIn(words, err)
                 self.assertIn(name, err)
 
+    def test_trim_lines(self):
+        code, out, _ = run("trim_up_hot.txt", "trim_up_cold.txt")
+        self.assertEqual(code, 1)
+        case = next(case for case in trim_cases() if case["case"] == "trim_up")
+        self.assertIn(f"trim code          {int(case['code']):+d}\n", out)
+        self.assertIn(f"trimmed tc         {float(case['tc_ppm']):.2f} ppm/C", out)
+        self.assertRegex(out, r"trimmed vref       1\.2573\d\d V at 27 C")
+        lines = [line.split() for line in out.splitlines() if line.startswith("trimmed limit")]
+        self.assertEqual([line[-1] for line in lines], ["PASS", "PASS"])
+        self.assertNotIn("trim range", out)
+
+    def test_beyond_the_range(self):
+        for case, nearest, side in (("beyond_high", "+15", "above"), ("beyond_low", "-16", "below")):
+            with self.subTest(case=case):
+                code, out, err = run(f"{case}_cold.txt", f"{case}_hot.txt")
+                self.assertEqual(code, EXIT_RANGE)
+                self.assertNotIn(code, (0, 1, 2))
+                self.assertIn(f"trim code          {nearest}  (nearest code, the best lies out of range)", out)
+                self.assertIn(f"trim range         FAIL, the best code lies {side} -16 to 15", out)
+                self.assertEqual(err, "")
+
     def test_module_runs(self):
         result = subprocess.run(
             [sys.executable, "-m", "tester", "--typical", str(TYPICAL),
@@ -155,6 +292,14 @@ class GeneratedTypical(unittest.TestCase):
         for ratio in self.typical.ratios:
             self.assertTrue(0.9 * math.log(8) < ratio < 1.1 * math.log(8), ratio)
         self.assertLess(self.typical.ratios[0], self.typical.ratios[-1])
+
+    def test_step(self):
+        # The psrr bench's operating point at typical gave 1.1583 V at code
+        # -16 and 1.1847 V at code 15, about 0.85 mV a code at 27 C
+        self.assertAlmostEqual(self.typical.step_at(27) * 1e3, 0.852, delta=0.03)
+        self.assertLess(self.typical.steps[0], self.typical.steps[-1])
+        text = self.path.read_text()
+        self.assertIn("--at code=-16,15", text)
 
     def test_own_curve_reads_back(self):
         insertions = []

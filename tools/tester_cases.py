@@ -3,9 +3,11 @@
 # tester_cases.py  Known-answer readings for the tester procedure tests
 # ============================================================================
 """Writes tests/cases/tester/ from an analytic die: VBE(T) of the kit's PNP
-at a PTAT current, and a PTAT term (vbe - ve2) whose ratio to kT/q carries
-the current that Ncorr draws from ve2. The answers are the box TC of each
-die's own VREF(T), computed here without the tester package."""
+at a PTAT current, a PTAT term (vbe - ve2) whose ratio to kT/q carries the
+current that Ncorr draws from ve2, and a trim step that grows faster than
+absolute temperature, as the resistor string's does. The answers are the box
+TC of each die's own VREF(T) and, for the trim dies, the code of least box
+TC over every code, all computed here without the tester package."""
 import math
 from pathlib import Path
 
@@ -28,6 +30,11 @@ CORE_ROOM_A = 3e-6
 NCORR_POINTS = ((-40.0, 90e-9), (27.0, 38e-9), (125.0, 7e-9))
 # the P3 to P2 current ratio, which sets the PTAT ratio to 2.106 at 27 C
 RATIO_OFFSET = 0.0138
+# Trim step per code at 27 C and its power of absolute temperature
+STEP_ROOM_V = 0.85e-3
+STEP_POWER = 1.12
+CODES = range(-16, 16)
+ROOM_C = 27.0
 
 
 def thermal(temp_c):
@@ -63,8 +70,15 @@ def vref(temp_c, gain, offset=0.0):
 
 
 def box(gain, offset=0.0):
-    curve = [vref(t, gain, offset) for t in GRID_C]
+    return box_of([vref(t, gain, offset) for t in GRID_C])
+
+
+def box_of(curve):
     return (max(curve) - min(curve)) / (sum(curve) / len(curve) * 165) * 1e6
+
+
+def step(temp_c):
+    return STEP_ROOM_V * ((temp_c + KELVIN) / ROOM_K) ** STEP_POWER
 
 
 def best_gain():
@@ -92,10 +106,10 @@ def banner(name, description):
     return [rule, f"# {name}  {description}", rule, HEADER]
 
 
-def readings(temp_c, gain, offset, zero, die):
+def readings(temp_c, gain, offset, zero, die, ptat_error=0.0):
     base = vbe(temp_c)
     values = {"vbe": base, "ve2": base - ptat(temp_c), "vss": 0.0,
-              "vref": vref(temp_c, gain, offset)}
+              "vref": vref(temp_c, gain, offset) + ptat_error * (temp_c + KELVIN) / ROOM_K}
     lines = [f"die  = {die}"] if die else []
     lines += [f"{name:4s} = {value + zero:.7f}" for name, value in values.items()]
     return lines
@@ -110,8 +124,8 @@ def main():
     gain = best_gain()
 
     write("typical.csv", "Analytic typical die",
-          ["temp_c,ptat_ratio,vref_v"]
-          + [f"{t},{ratio(t):.7f},{vref(t, gain):.9f}" for t in GRID_C])
+          ["temp_c,ptat_ratio,vref_v,step_v"]
+          + [f"{t},{ratio(t):.7f},{vref(t, gain):.9f},{step(t):.9e}" for t in GRID_C])
 
     # name, relative gain, offset (V), cold and hot (C), zeros (V), die
     dies = [
@@ -133,6 +147,7 @@ def main():
                         f"{box(die_gain, offset):.4f},{vref(-40, die_gain, offset):.7f},"
                         f"{vref(125, die_gain, offset):.7f}")
     write("expected.csv", "Answers of the known-answer dies", expected)
+    write_trim_cases(gain)
 
     # Readings that must give an error and no verdict
     good = readings(-40.0, gain, 0.0, 0.0, "")
@@ -151,6 +166,55 @@ def main():
     for name, (description, lines) in bad.items():
         write(name, description.capitalize(), lines)
     print(f"wrote {CASES.relative_to(ROOT)}: gain {gain:.5f}, nominal box TC {box(gain):.3f} ppm/C")
+
+
+# ----------------------------------------------------------------------------
+# Trim dies
+# ----------------------------------------------------------------------------
+# Each die is the typical die plus a PTAT error (V at 27 C, times T/300.15 K)
+# and a constant error, read exactly at -40 and 125 C, so the tester's
+# estimate is the die's own curve and the answer is exact.
+TRIM_DIES = [
+    # name,         PTAT error, constant error
+    ("trim_up",     -5.7e-3,    9.0e-3),
+    ("trim_down",   7.6e-3,     -12.0e-3),
+    ("beyond_high", -17.5e-3,   0.0),
+    ("beyond_low",  18.5e-3,    0.0),
+]
+
+
+def die_curve(gain, ptat_error, constant, temps=GRID_C):
+    return [vref(t, gain) + ptat_error * (t + KELVIN) / ROOM_K + constant for t in temps]
+
+
+def best_code(curve, codes):
+    """Code of least box TC, ties within 0.01 ppm/C to the smaller magnitude."""
+    tcs = {code: box_of([v + code * step(t) for t, v in zip(GRID_C, curve)]) for code in codes}
+    least = min(tcs.values())
+    return min((c for c, tc in tcs.items() if tc <= least + 0.01), key=lambda c: (abs(c), c)), tcs
+
+
+def write_trim_cases(gain):
+    expected = ["case,cold_file,hot_file,code,in_range,tc_ppm,vref_room_v,room_code,runner_up_ppm"]
+    for name, ptat_error, constant in TRIM_DIES:
+        curve = die_curve(gain, ptat_error, constant)
+        code, tcs = best_code(curve, CODES)
+        wide, _ = best_code(curve, range(-40, 40))
+        in_range = wide == code
+        room = vref(ROOM_C, gain) + ptat_error + constant
+        # a trim at 27 C alone brings VREF back to the typical die's level
+        room_code = max(min(CODES), min(max(CODES), round((vref(ROOM_C, gain) - room) / step(ROOM_C))))
+        runner_up = min(tc for c, tc in tcs.items() if c != code)
+        if in_range and (room_code == code or runner_up - tcs[code] < 0.2):
+            raise SystemExit(f"{name}: the code is not distinct from a 27 C trim or a neighbour")
+        files = []
+        for label, temp in (("cold", -40.0), ("hot", 125.0)):
+            files.append(f"{name}_{label}.txt")
+            write(files[-1], f"Pad readings of die {name}, {label} insertion",
+                  [f"# die at {temp:g} C"] + readings(temp, gain, constant, 0.0, name, ptat_error))
+        expected.append(f"{name},{files[0]},{files[1]},{code},{int(in_range)},{tcs[code]:.4f},"
+                        f"{room + code * step(ROOM_C):.7f},{room_code},{runner_up:.4f}")
+    write("trim_expected.csv", "Answers of the trim dies", expected)
 
 
 if __name__ == "__main__":
