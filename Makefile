@@ -93,5 +93,13 @@ mismatch-300:
 tester-check: layout
 	tools/tester_check.sh
 
+# Production trim flow through the pad over 300 dies at typical, outside CI:
+# both insertions, the tester's codes and a trimmed sweep of every die. The
+# core's schematic is simulated until its layout carries the trim string
+# (VIEW= for the layout), and SAMPLES=4 runs a few dies.
+.PHONY: trim-300
+trim-300:
+	tools/trim300.sh
+
 clean:
 	rm -rf build

@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim.py  Slope trim of one die, tester code and trimmed sweep
+# ============================================================================
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TEMPS = tuple(range(-40, 126, 5))
+TESTER_C = (-40, 125)
+ROOM_C = 27
+SPAN_C = 165.0
+CODE_LINE = re.compile(r"^trim code\s+([+-]?\d+)\b")
+TESTER_RANGE = 3
+
+# Start-up test of the readings bench: a die outside the VREF window is
+# still read and trimmed, since its TC is what the tester estimates
+START_VBG = 0.9
+CORE_LOW = 1.5e-6
+CORE_HIGH = 4.5e-6
+CORE_OHMS = 18.2e3
+
+# Same start-up file as the sign-off runs of the benches
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|failed!|Unable to open")
+COLUMNS = ["temp-sweep", "vref", "vbe", "ve2", "vbg", "core"]
+
+# ----------------------------------------------------------------------------
+# Deck, the circuit of the tc bench at one code
+# ----------------------------------------------------------------------------
+DECK = """* trim @NAME@, code @CODE@
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/sokvar.spice
+.include @ROOT@/benches/start.inc
+
+Vsup  sup  0 dc {vdd} pwl(0 0 20u {vdd})
+Rsup  sup  vdd 1
+Rpd   pd        0 1k
+Rten  tmux_en   0 1k
+Rts1  tmux_sel1 0 1k
+Rts0  tmux_sel0 0 1k
+.include @ROOT@/benches/trim_pins.inc
+.param code = @CODE@
+Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest trim4 trim3 trim2 trim1 trim0 gl gl vref
++     va vb vbg ve2 nbias pbias sokvar_open
+Cload vref 0 2p
+Rpad  atest 0 1g
+Cpad  atest 0 10p
+
+.control
+source @ROOT@/benches/start.ctl
+
+* Tolerances of the tc bench, set after the reset in start.ctl, which drops them
+option reltol=1e-5
+option itl2=200
+
+* Sweep
+save vref vbg vb ve2 v(xdut.vbe)
+dc temp -40 125 5
+let vbe  = v(xdut.vbe)
+let core = (vb - ve2)/@OHMS@
+set wr_singlescale
+set wr_vecnames
+wrdata @NAME@.txt vref vbe ve2 vbg core
+
+* VREF at 27 C, a sweep of one point
+dc temp @ROOM@ @ROOM@ 1
+let room_vref = mean(vref)
+print room_vref
+.endc
+.end
+"""
+
+
+class TrimError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def run_sweep(work, name, code, environment):
+    """Sweep of the die at one code: columns by name and VREF at 27 C."""
+    text = DECK
+    for key, value in {"NAME": name, "CODE": code, "HEADER": environment["SIGNOFF_HEADER"],
+                       "NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": ROOT,
+                       "OHMS": CORE_OHMS, "ROOM": ROOM_C}.items():
+        text = text.replace(f"@{key}@", str(value))
+    deck = work / f"{name}.sp"
+    deck.write_text(text)
+    (work / f"{name}.txt").unlink(missing_ok=True)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(work))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, env=env,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace")
+    log = done.stdout
+    deck.with_suffix(".log").write_text(log)
+    if done.returncode != 0:
+        raise TrimError(f"{deck.name}: ngspice exit code {done.returncode}")
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if errors:
+        raise TrimError(f"{deck.name}: {errors[0]}")
+    columns = read_table(work / f"{name}.txt")
+    rooms = re.findall(r"^room_vref = (\S+)\s*$", log, re.M)
+    if len(rooms) != 1:
+        raise TrimError(f"{deck.name}: VREF at {ROOM_C} C not printed once")
+    return columns, finite(rooms[0], f"{deck.name}: VREF at {ROOM_C} C")
+
+
+def finite(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise TrimError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def read_table(path):
+    """Columns of the sweep on the 5 C grid, every point finite."""
+    if not path.is_file():
+        raise TrimError(f"{path.name} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != COLUMNS:
+        raise TrimError(f"{path.name}: columns {' '.join(lines[0]) if lines else 'none'}, "
+                        f"expected {' '.join(COLUMNS)}")
+    rows = [[finite(field, f"{path.name} line {number}") for field in fields]
+            for number, fields in enumerate(lines[1:], 2)]
+    if any(len(row) != len(COLUMNS) for row in rows):
+        raise TrimError(f"{path.name}: a row of the wrong length")
+    temps = [row[0] for row in rows]
+    if len(temps) != len(TEMPS) or any(abs(a - b) > 1e-6 for a, b in zip(temps, TEMPS)):
+        raise TrimError(f"{path.name}: {len(temps)} points, not the grid of -40 to 125 C")
+    return {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
+
+
+def running(columns, what):
+    """Start-up test at every temperature of a sweep."""
+    for temp, vbg, core in zip(TEMPS, columns["vbg"], columns["core"]):
+        if vbg < START_VBG or not CORE_LOW <= core <= CORE_HIGH:
+            raise TrimError(f"{what}: core not running at {temp} C (vbg {vbg:.4f} V, "
+                            f"core {core*1e6:.3f} uA)")
+
+
+def box_ppm(curve):
+    return (max(curve) - min(curve)) / (sum(curve) / len(curve) * SPAN_C) * 1e6
+
+
+# ----------------------------------------------------------------------------
+# Insertions and the tester
+# ----------------------------------------------------------------------------
+def write_readings(work, columns, die):
+    """Readings files of both insertions, taken from the nodes of the code-0
+    sweep. The tmux bench's pad_error row holds the pad path (1 Gohm and
+    10 pF, 16 us dwells) to 0.028 mV of each node, so the nodes stand for
+    the pad here; make trim-300 reads the pad itself."""
+    paths = []
+    for temp in TESTER_C:
+        index = TEMPS.index(temp)
+        path = work / f"insertion_{temp}.txt"
+        lines = [f"# {path.name}  code-0 sweep nodes at {temp} C", f"die  = {die}",
+                 f"vbe  = {columns['vbe'][index]!r}", f"ve2  = {columns['ve2'][index]!r}",
+                 "vss  = 0.0", f"vref = {columns['vref'][index]!r}"]
+        path.write_text("\n".join(lines) + "\n")
+        paths.append(path)
+    return paths
+
+
+def tester_code(paths, work):
+    """Code from the tester's command line, or TrimError."""
+    done = subprocess.run([sys.executable, "-m", "tester", *map(str, paths)], cwd=ROOT,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    (work / "tester.log").write_text(done.stdout + done.stderr)
+    print(done.stdout + done.stderr, end="")
+    codes = [int(match[1]) for match in map(CODE_LINE.match, done.stdout.splitlines()) if match]
+    if done.returncode == TESTER_RANGE:
+        raise TrimError(f"the tester places the best code beyond the range (nearest {codes[0]:+d})"
+                        if codes else "the tester places the best code beyond the range")
+    if done.returncode not in (0, 1) or len(codes) != 1:
+        raise TrimError(f"the tester gave no code (exit status {done.returncode})")
+    predicted = re.search(r"^trimmed tc\s+(\S+) ppm/C", done.stdout, re.M)
+    return codes[0], float(predicted[1]) if predicted else math.nan
+
+
+def code_of(path, seed):
+    """Code of one sample from a codes file of make trim-300."""
+    try:
+        with open(path, newline="") as stream:
+            rows = [row for row in csv.DictReader(stream) if row.get("sample") == seed]
+    except OSError as error:
+        raise TrimError(f"{path}: {error.strerror}") from None
+    if len(rows) != 1 or not re.fullmatch(r"[+-]?\d+", rows[0].get("code") or ""):
+        raise TrimError(f"{path}: no code for sample {seed or 'nominal'}")
+    return int(rows[0]["code"])
+
+
+def trimmed_figures(swept, room):
+    return [("tc_ppm", box_ppm(swept["vref"]), ".4f"), ("vref_mv", room * 1e3, ".4f"),
+            ("vref_low_mv", min(swept["vref"]) * 1e3, ".4f"),
+            ("vref_high_mv", max(swept["vref"]) * 1e3, ".4f"),
+            ("vbe_cold_v", swept["vbe"][0], ".7f"), ("ve2_cold_v", swept["ve2"][0], ".7f"),
+            ("vbe_hot_v", swept["vbe"][-1], ".7f"), ("ve2_hot_v", swept["ve2"][-1], ".7f")]
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def main(environment, codes=None):
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise TrimError(f"{' '.join(missing)} not set; the trim bench runs under signoff")
+    work = Path(environment["SIGNOFF_DIR"])
+    (work / ".spiceinit").write_text(SPICEINIT)
+    seed = environment.get("SIGNOFF_SEED", "")
+    die = environment.get("SIGNOFF_CORNER", "corner") + (f"_sample_{seed}" if seed else "")
+    started = time.monotonic()
+
+    # Code from the pad readings of make trim-300
+    if codes:
+        code = code_of(ROOT / codes, seed)
+        swept, room = run_sweep(work, "trimmed", code, environment)
+        running(swept, f"sweep at code {code}")
+        print(f"die {die}: sweep at code {code:+d} in {time.monotonic() - started:.1f} s")
+        return [("code", code, "d")] + trimmed_figures(swept, room)
+
+    # Code 0, the insertions and the tester
+    untrimmed, untrimmed_room = run_sweep(work, "code0", 0, environment)
+    running(untrimmed, "code-0 sweep")
+    code, predicted = tester_code(write_readings(work, untrimmed, die), work)
+
+    # Sweep at the code
+    swept, room = run_sweep(work, "trimmed", code, environment)
+    running(swept, f"sweep at code {code}")
+    print(f"die {die}: code-0 sweep, tester and sweep at code {code:+d} in "
+          f"{time.monotonic() - started:.1f} s")
+    return ([("code", code, "d"), ("predicted_ppm", predicted, ".4f"),
+             ("untrimmed_ppm", box_ppm(untrimmed["vref"]), ".4f"),
+             ("untrimmed_vref_mv", untrimmed_room * 1e3, ".4f")]
+            + trimmed_figures(swept, room))
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Trim flow on the die of one signoff run.")
+    parser.add_argument("--codes", help="codes file of make trim-300 (sample,code); the die is "
+                                        "then swept at its code alone")
+    args = parser.parse_args()
+    try:
+        figures = main(os.environ, args.codes)
+    except TrimError as error:
+        print(f"Error: {error}")
+        sys.exit(1)
+    for name, value, form in figures:
+        print(f"{name} = {value:{form}}")
