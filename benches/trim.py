@@ -183,9 +183,10 @@ def write_readings(work, columns, die):
     return paths
 
 
-def tester_code(paths, work):
+def tester_code(paths, work, typical=None):
     """Code from the tester's command line, or TrimError."""
-    done = subprocess.run([sys.executable, "-m", "tester", *map(str, paths)], cwd=ROOT,
+    extra = ["--typical", str(typical)] if typical else []
+    done = subprocess.run([sys.executable, "-m", "tester", *map(str, paths), *extra], cwd=ROOT,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (work / "tester.log").write_text(done.stdout + done.stderr)
     print(done.stdout + done.stderr, end="")

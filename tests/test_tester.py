@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 import tester_constants  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import trim as trim_bench  # noqa: E402
 from tester import procedure  # noqa: E402
 from tester.__main__ import EXIT_RANGE, main  # noqa: E402
 
@@ -177,11 +179,11 @@ class TrimCode(unittest.TestCase):
     def test_step_from_the_end_codes(self):
         low = {"temp_c": [-40.0, 125.0], "vref_v": [1.1600, 1.1500]}
         high = {"temp_c": [-40.0, 125.0], "vref_v": [1.1817, 1.1863]}
-        steps = tester_tools_step(low, high)
+        steps = tester_constants.step_column(low, high)
         self.assertAlmostEqual(steps[0], 0.0217 / 31, places=12)
         self.assertAlmostEqual(steps[1], 0.0363 / 31, places=12)
         with self.assertRaises(procedure.TesterError):
-            tester_tools_step(low, {"temp_c": [-40.0, 120.0], "vref_v": [1.18, 1.18]})
+            tester_constants.step_column(low, {"temp_c": [-40.0, 120.0], "vref_v": [1.18, 1.18]})
 
     def test_bad_step_column(self):
         text = TYPICAL.read_text()
@@ -193,10 +195,6 @@ class TrimCode(unittest.TestCase):
                     path.write_text(changed)
                     with self.assertRaises(procedure.TesterError):
                         procedure.Typical.load(path)
-
-
-def tester_tools_step(low, high):
-    return tester_constants.step_column(low, high)
 
 
 class CommandLine(unittest.TestCase):
@@ -271,6 +269,52 @@ class CommandLine(unittest.TestCase):
             cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("tc estimate        10.29 ppm/C", result.stdout)
+
+
+class TrimBench(unittest.TestCase):
+    """Readers and the tester call of benches/trim.py."""
+
+    def table(self, folder, rows):
+        path = Path(folder) / "sweep.txt"
+        lines = [" ".join(trim_bench.COLUMNS)]
+        lines += [" ".join(str(value) for value in row) for row in rows]
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def test_sweep_table(self):
+        rows = [[temp, 1.17, 0.7, 0.66, 1.17, 3e-6] for temp in trim_bench.TEMPS]
+        with tempfile.TemporaryDirectory() as folder:
+            columns = trim_bench.read_table(self.table(folder, rows))
+            self.assertEqual(len(columns["vref"]), 34)
+            for label, changed in (("short", rows[:-1]),
+                                   ("nan", rows[:5] + [[-15, "nan", 0.7, 0.66, 1.17, 3e-6]] + rows[6:]),
+                                   ("garbled", rows[:5] + [[-15, "1.1O", 0.7, 0.66, 1.17, 3e-6]] + rows[6:])):
+                with self.subTest(label=label):
+                    with self.assertRaises(trim_bench.TrimError):
+                        trim_bench.read_table(self.table(folder, changed))
+            with self.assertRaises(trim_bench.TrimError):
+                trim_bench.read_table(Path(folder) / "no_such.txt")
+
+    def test_tester_code(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, predicted = trim_bench.tester_code(
+                [CASES / "trim_down_hot.txt", CASES / "trim_down_cold.txt"], Path(folder), TYPICAL)
+            self.assertEqual(code, -8)
+            self.assertAlmostEqual(predicted, 10.62, delta=0.01)
+            for files in (["beyond_high_cold.txt", "beyond_high_hot.txt"],
+                          ["missing_vref.txt", "nominal_hot.txt"]):
+                with self.subTest(files=files):
+                    with self.assertRaises(trim_bench.TrimError):
+                        trim_bench.tester_code([CASES / name for name in files], Path(folder), TYPICAL)
+
+    def test_codes_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "codes.csv"
+            path.write_text("sample,code,status,predicted_ppm\n1,-6,pass,5.2\n2,,error,\n")
+            self.assertEqual(trim_bench.code_of(path, "1"), -6)
+            for seed in ("2", "3"):
+                with self.assertRaises(trim_bench.TrimError):
+                    trim_bench.code_of(path, seed)
 
 
 class GeneratedTypical(unittest.TestCase):
