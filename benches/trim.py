@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 TEMPS = tuple(range(-40, 126, 5))
 TESTER_C = (-40, 125)
+# The code-0 run only has to read the insertions, so it sweeps four points.
+# Each dc point of the macro costs about as much as its start transient.
+READ_TEMPS = (-40, 15, 70, 125)
 ROOM_C = 27
 SPAN_C = 165.0
 CODE_LINE = re.compile(r"^trim code\s+([+-]?\d+)\b")
@@ -66,26 +69,27 @@ Cpad  atest 0 10p
 .control
 source @ROOT@/benches/start.ctl
 
-* Tolerances of the tc bench, set after the reset in start.ctl, which drops them
+* Tolerances of the tc bench, set after the reset of the start, which drops them
 option reltol=1e-5
 option itl2=200
 
 * Sweep
 save vref vbg vb ve2 v(xdut.vbe)
-dc temp -40 125 5
+dc temp -40 125 @STEP@
 let vbe  = v(xdut.vbe)
 let core = (vb - ve2)/@OHMS@
 set wr_singlescale
 set wr_vecnames
 wrdata @NAME@.txt vref vbe ve2 vbg core
-
-* VREF at 27 C, a sweep of one point
-dc temp @ROOM@ @ROOM@ 1
-let room_vref = mean(vref)
-print room_vref
+@ROOMRUN@
 .endc
 .end
 """
+
+# VREF at 27 C, a sweep of one point
+ROOM_RUN = """dc temp @ROOM@ @ROOM@ 1
+let room_vref = mean(vref)
+print room_vref"""
 
 
 class TrimError(Exception):
@@ -95,9 +99,17 @@ class TrimError(Exception):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_sweep(work, name, code, environment):
-    """Sweep of the die at one code: columns by name and VREF at 27 C."""
+def run_sweep(work, name, code, environment, full=False):
+    """Sweep of the die at one code, started by transient: the four reading
+    temperatures, or the 5 C grid with VREF at 27 C. Returns the columns and
+    VREF at 27 C (nan for the reading run)."""
+    if full:
+        parts = {"STEP": TEMPS[1] - TEMPS[0], "ROOMRUN": ROOM_RUN}
+    else:
+        parts = {"STEP": READ_TEMPS[1] - READ_TEMPS[0], "ROOMRUN": ""}
     text = DECK
+    for key, value in parts.items():
+        text = text.replace(f"@{key}@", str(value))
     for key, value in {"NAME": name, "CODE": code, "HEADER": environment["SIGNOFF_HEADER"],
                        "NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": ROOT,
                        "OHMS": CORE_OHMS, "ROOM": ROOM_C}.items():
@@ -116,6 +128,8 @@ def run_sweep(work, name, code, environment):
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if errors:
         raise TrimError(f"{deck.name}: {errors[0]}")
+    if not full:
+        return read_table(work / f"{name}.txt", READ_TEMPS), math.nan
     columns = read_table(work / f"{name}.txt")
     rooms = re.findall(r"^room_vref = (\S+)\s*$", log, re.M)
     if len(rooms) != 1:
@@ -133,8 +147,8 @@ def finite(text, where):
     return value
 
 
-def read_table(path):
-    """Columns of the sweep on the 5 C grid, every point finite."""
+def read_table(path, grid=TEMPS):
+    """Columns of a sweep on its grid, every point finite."""
     if not path.is_file():
         raise TrimError(f"{path.name} is missing")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
@@ -146,14 +160,15 @@ def read_table(path):
     if any(len(row) != len(COLUMNS) for row in rows):
         raise TrimError(f"{path.name}: a row of the wrong length")
     temps = [row[0] for row in rows]
-    if len(temps) != len(TEMPS) or any(abs(a - b) > 1e-6 for a, b in zip(temps, TEMPS)):
-        raise TrimError(f"{path.name}: {len(temps)} points, not the grid of -40 to 125 C")
+    if len(temps) != len(grid) or any(abs(a - b) > 1e-6 for a, b in zip(temps, grid)):
+        raise TrimError(f"{path.name}: {len(temps)} points, not the grid of "
+                        f"{', '.join(f'{t:g}' for t in grid)} C")
     return {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
 
 
 def running(columns, what):
     """Start-up test at every temperature of a sweep."""
-    for temp, vbg, core in zip(TEMPS, columns["vbg"], columns["core"]):
+    for temp, vbg, core in zip(columns["temp-sweep"], columns["vbg"], columns["core"]):
         if vbg < START_VBG or not CORE_LOW <= core <= CORE_HIGH:
             raise TrimError(f"{what}: core not running at {temp} C (vbg {vbg:.4f} V, "
                             f"core {core*1e6:.3f} uA)")
@@ -173,7 +188,7 @@ def write_readings(work, columns, die):
     the pad here; make trim-300 reads the pad itself."""
     paths = []
     for temp in TESTER_C:
-        index = TEMPS.index(temp)
+        index = READ_TEMPS.index(temp)
         path = work / f"insertion_{temp}.txt"
         lines = [f"# {path.name}  code-0 sweep nodes at {temp} C", f"die  = {die}",
                  f"vbe  = {columns['vbe'][index]!r}", f"ve2  = {columns['ve2'][index]!r}",
@@ -237,24 +252,24 @@ def main(environment, codes=None):
     # Code from the pad readings of make trim-300
     if codes:
         code = code_of(ROOT / codes, seed)
-        swept, room = run_sweep(work, "trimmed", code, environment)
+        swept, room = run_sweep(work, "trimmed", code, environment, full=True)
         running(swept, f"sweep at code {code}")
         print(f"die {die}: sweep at code {code:+d} in {time.monotonic() - started:.1f} s")
         return [("code", code, "d")] + trimmed_figures(swept, room)
 
     # Code 0, the insertions and the tester
-    untrimmed, untrimmed_room = run_sweep(work, "code0", 0, environment)
+    untrimmed, _ = run_sweep(work, "code0", 0, environment)
     running(untrimmed, "code-0 sweep")
     code, predicted = tester_code(write_readings(work, untrimmed, die), work)
 
     # Sweep at the code
-    swept, room = run_sweep(work, "trimmed", code, environment)
+    swept, room = run_sweep(work, "trimmed", code, environment, full=True)
     running(swept, f"sweep at code {code}")
-    print(f"die {die}: code-0 sweep, tester and sweep at code {code:+d} in "
+    print(f"die {die}: code-0 readings, tester and sweep at code {code:+d} in "
           f"{time.monotonic() - started:.1f} s")
+    cold, hot = (untrimmed["vref"][READ_TEMPS.index(temp)] for temp in TESTER_C)
     return ([("code", code, "d"), ("predicted_ppm", predicted, ".4f"),
-             ("untrimmed_ppm", box_ppm(untrimmed["vref"]), ".4f"),
-             ("untrimmed_vref_mv", untrimmed_room * 1e3, ".4f")]
+             ("untrimmed_cold_mv", cold * 1e3, ".4f"), ("untrimmed_hot_mv", hot * 1e3, ".4f")]
             + trimmed_figures(swept, room))
 
 

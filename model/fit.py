@@ -18,6 +18,9 @@ SOURCE = ROOT / "model" / "sokvar.va"
 
 TEMPS = tuple(range(-40, 126, 5))   # C, the grid of every temperature sweep
 CODES = (-16, 15)                   # trim codes at the ends of the range
+# The end codes are swept on a 15 C grid: each dc point of the macro costs
+# about a second, and the step per code is nearly linear in temperature.
+END_TEMPS = tuple(range(-40, 126, 15))
 TREF = 27.0                         # C, where vref0 is given
 CORE_FLOOR = 1e-6                   # A, below it the core is taken as dead
 WAKE_BAND = 0.005                   # wake bench's settling band
@@ -213,7 +216,7 @@ def supply_ripple(gain0, f_zero, f_pole, freq):
     return gain0 * (1 + s / f_zero) / (1 + s / f_pole)
 
 
-def fit_step(temps, low, high, codes=CODES, tref=TREF, grid=TEMPS):
+def fit_step(temps, low, high, codes=CODES, tref=TREF, grid=END_TEMPS):
     """Quadratic in T - tref of VREF's step per code, from sweeps at two codes:
     (step0, step1, step2) and the largest residual."""
     if codes[1] == codes[0]:
@@ -309,8 +312,10 @@ def run_corner(environment):
     run_deck("core.sp", work, replacements)
     core = core_vbg(read_table(work / "core.txt", ["v-sweep", "va", "vb", "vbg", "core"]))
     macro = {}
+    steps = {code: TEMPS[1] - TEMPS[0] if code == 0 else END_TEMPS[1] - END_TEMPS[0]
+             for code in (0,) + CODES}
     for code in (0,) + CODES:
-        run_deck(f"tc_code{code}.sp", work, dict(replacements, CODE=code),
+        run_deck(f"tc_code{code}.sp", work, dict(replacements, CODE=code, STEP=steps[code]),
                  text=(DECKS / "tc.sp").read_text())
         macro[code] = read_table(work / "tc.txt", ["temp-sweep", "vref", "vbg"])
     run_deck("psrr.sp", work, replacements)
@@ -333,10 +338,13 @@ def run_corner(environment):
     errors = {}
     for code in (0,) + CODES:
         log = run_deck(f"model_code{code}.sp", work,
-                       dict(replacements, CODE=code, OSDI=osdi, PARAMS=model_card(parameters)),
+                       dict(replacements, CODE=code, STEP=steps[code], OSDI=osdi,
+                            PARAMS=model_card(parameters)),
                        text=(DECKS / "model.sp").read_text())
         model = read_table(work / "model_tc.txt", ["temp-sweep", "vref"])
-        errors[code] = worst_error(model[:, 0], model[:, 1], macro[code][:, 0], macro[code][:, 1])
+        grid = TEMPS if code == 0 else END_TEMPS
+        errors[code] = worst_error(model[:, 0], model[:, 1], macro[code][:, 0], macro[code][:, 1],
+                                   grid)
         if code == 0:
             own = read_figures(log, ["psrr_db", "tau_us", "pd_v"])
             if abs(own["pd_v"]) > 0.05:

@@ -110,7 +110,7 @@ class StepFit(unittest.TestCase):
     KNOWN = (0.85e-3, 2.8e-6, -4e-9)
 
     def sweeps(self, low_code=-16, high_code=15):
-        temps = np.array(fit.TEMPS, dtype=float)
+        temps = np.array(fit.END_TEMPS, dtype=float)
         base = fit.vref_poly(KNOWN_VREF, temps)
         step = fit.vref_poly(self.KNOWN, temps)
         return temps, base + low_code * step, base + high_code * step

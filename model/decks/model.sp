@@ -31,7 +31,7 @@ set wr_vecnames
 * ----------------------------------------------------------------------------
 * VREF over temperature
 * ----------------------------------------------------------------------------
-dc temp -40 125 5
+dc temp -40 125 @STEP@
 wrdata model_tc.txt vref
 
 * ----------------------------------------------------------------------------

@@ -35,7 +35,7 @@ option itl2=200
 * ----------------------------------------------------------------------------
 * Sweep, with the operating point checked at every temperature
 * ----------------------------------------------------------------------------
-dc temp -40 125 5
+dc temp -40 125 @STEP@
 let window_vbg  = vbg
 let window_vref = vref
 let window_core = (vb - ve2)/18.2e3
