@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 out=build/trim300
 jobs=${JOBS:-2}
 samples=${SAMPLES:-300}
-view=${VIEW---schematic}
+view=${VIEW-}
 rm -rf "$out"
 mkdir -p "$out"
 
