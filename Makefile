@@ -54,7 +54,8 @@ RUN_SPEC ?= build/signoff/sokvar/spec
 plots: build/plotenv/bin/python
 	signoff sim signoff/sokvar.toml noise --corner typical,slow_cold,fast_hot \
 	  --samples 0 -j 3 --out build/noise
-	build/plotenv/bin/python tools/datasheet_plots.py $(RUN_SPEC) build/noise/spec doc
+	build/plotenv/bin/python tools/datasheet_plots.py $(RUN_SPEC) build/noise/spec doc \
+	  $(if $(UNTRIMMED),--untrimmed $(UNTRIMMED))
 	python3 tools/datasheet_table.py $(RUN_SPEC)/values.csv
 
 build/plotenv/bin/python:

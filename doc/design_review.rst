@@ -200,12 +200,12 @@ The landed macro of the third milestone was run beyond CI (the wake bench over 3
      - Die TC over mismatch: 17.0 +- 3.9 ppm/C over 60 dies, 39 above 15 ppm/C, while the nominal die held 13.1.
      - serious
      - The hot-side correction (doc/design_notes.md, section 1.1) lowers the nominal bow from 2.6 to about 1 mV, so the die TC over 30 dies at typical fell to 10.7 +- 4.7 ppm/C, with 6 of 30 above 15 ppm/C. The slope trim from the two insertions is not built.
-     - tc_typical and tc_typical_stretch (5.56 ppm/C, full run); make mismatch-300 on commit 35ec9c7 (doc/crossings.md, section 2.3); the trim rows are not written yet.
+     - tc_typical and tc_typical_stretch (5.56 ppm/C, full run); make mismatch-300 on commit 35ec9c7 (doc/crossings.md, section 2.3); the trim rows of section 6 (trim_tc, trim_tc_corners, trim_tc_stretch).
    * - 19
      - A trim at one temperature would take the constant part of a die's error for a slope and leave the dies at 21.5 +- 7.5 ppm/C.
      - serious
-     - The trim code is to come from both insertions. Not built.
-     - None yet: the trim, its tester tests with a known constant error and its bench are not built.
+     - The tester takes the code from both insertions (section 6).
+     - tests/test_tester.py (the trim dies trim_up and trim_down, on which a trim at 27 C would pick -4 and +5 against +6 and -8); trim_tc over 30 dies.
    * - 20
      - VREF window: 13 of 300 dies above 1.26 V, and two of the 30 dies at slow_cold left wake_mismatch without a figure.
      - serious
@@ -216,3 +216,59 @@ The landed macro of the third milestone was run beyond CI (the wake bench over 3
      - moderate
      - Left to a later design of the supply path. With the hot-side core the ramp peak is 0.92 % at fast_hot and 1.73 % at typical (full run).
      - ramp_overshoot_pct (missed, in signoff/pending, with its analysis in doc/design_notes.md, rows 35, 40, 41 and 63 to 68).
+
+6 Findings of the review of the trim work order
+================================================
+
+The work order of the slope trim was reviewed against the built macro before it was taken up. Each case below names its failing figure, the fix and the row or run that covers it. Figures marked full run come from ``signoff sim signoff/sokvar.toml`` of every bench at its rows' corners and samples on commit b0263a6 (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Taps above code 0 lift P3's drain while Rd1 and Rd2 stay, and PSRR at ff, 125 C, 1.62 V falls from 60.3 to 37.6 dB; the top of the string would fail every window check under the name vbg.
+     - serious
+     - P3's drain is the top of the string (r2_top), two units above vbg; Rd1 and Rd2 gained the same two units (46 units, R2 from r2_top less 1 7/12). The code-0 tap keeps the name vbg.
+     - psrr_1khz_ends at codes -16, 0 and 15 (at least 53.8 dB on the extracted core, commit 137efaa; full run); core_balance.
+   * - 23
+     - A one-hot decoder in kit cells made the wake bench 9 times slower and raised the power-down current.
+     - serious
+     - A tree of 62 PMOS switches driven by the bits and their complements from the control, 5 bits. A first tree of 254 switches for 7 bits ran the wake bench 2.9 times as long (doc/design_notes.md, row 99), so the step and range were rescaled from the hot-side core's spread (section 4 of the design notes). The wake bench runs 1.39 to 1.46 times as long as before on the extracted core, the power-down current rose by 5 nA.
+     - wake and idd benches, timed side by side with commit b17f6a2; powerdown_current_stretch.
+   * - 24
+     - A hold released only once the core regulates leaves the buffer's loop open, and vref peaks at 1.81 V.
+     - serious
+     - Not used; the assist ends for good once the start-up detector latches (finding 17).
+     - wake_overshoot_mismatch (met, full run), wake_fall_mismatch (missed, 3 of 90 dies, in signoff/pending).
+   * - 25
+     - A 4 mV VREF sigma cannot come from the offset alone; 0 of 300 dies outside the window then needs the trimmed VREF.
+     - serious
+     - Row at 5 mV; the trim moves each die's level by its code times the step, so the trimmed VREF keeps the constant part and the level change of its code.
+     - vref_sigma_mismatch (missed, pending); trim.vref_mv over 30 dies (1157.7 to 1188.4 mV after trim, full run); make trim-300, run on 4 dies only so far.
+   * - 26
+     - A 0.3 mV step of one 100 ohm segment would be mostly contact head, with its own TC.
+     - serious
+     - Each coarse unit around vbg carries 11 whole units in parallel, so each step is a twelfth of a whole unit's drop. The tester and the model still carry the simulated step(T) (tester/typical.csv, model parameters step0 to step2).
+     - trim_tc over 30 dies; model_vref_ends (project row) at codes -16 and 15.
+   * - 27
+     - The new wake rows left out typical.
+     - moderate
+     - Typical is among their corners.
+     - wake_overshoot_mismatch and wake_fall_mismatch.
+   * - 28
+     - A 1:24 emitter ratio needs a 7 x 7 array and cannot lower the input-referred offset.
+     - moderate
+     - Not taken.
+     - ea_offset_sigma (pending).
+   * - 29
+     - Codes beyond the taps would clamp, and a linearity check would fail.
+     - moderate
+     - Every code from -16 to 15 has its own tap; the tester flags a best code beyond the range with its own exit status.
+     - trim_step_mv and trim_dnl_lsb at typical (0.858 mV and 0.008 LSB, full run); the fault trim_taps_swapped (1.00 LSB); tests/test_tester.py (beyond_high and beyond_low dies).
+

@@ -1,6 +1,6 @@
 # Sokvar
 
-Sokvar is a curvature-corrected 1.2 V bandgap reference macro for SKY130. It is the shared reference of the ADC, DAC and LDOs of a mixed-signal SoC that powers its analog down between bursts, so it wakes from power-down in microseconds, and a production tester reads its internal nodes through an analog test mux at one pad. The core is an op-amp bandgap whose feedback loop also holds a long-channel NMOS (Ncorr), its gate on a tap of a high-value divider of vbg, that draws a nonlinear current from the eight-unit PNP branch, which cancels most of the PNP's curvature. Every block is a SPICE subcircuit on the kit's devices.
+Sokvar is a curvature-corrected 1.2 V bandgap reference macro for SKY130. It is the shared reference of the ADC, DAC and LDOs of a mixed-signal SoC that powers its analog down between bursts, so it wakes from power-down in microseconds, and a production tester reads its internal nodes through an analog test mux at one pad. The core is an op-amp bandgap whose feedback loop also holds a long-channel NMOS (Ncorr), its gate on a tap of a high-value divider of vbg, that draws a nonlinear current from the eight-unit PNP branch, which cancels most of the PNP's curvature. A 5-bit slope trim, set from the tester's readings at -40 and 125 C, passes one of 32 taps of R2 to the output buffer, which brings every die under 15 ppm/C. Every block is a SPICE subcircuit on the kit's devices.
 
 ## 1 Block diagram
 
@@ -13,60 +13,66 @@ The signal path runs from the core through the output buffer to vref, and the te
    | beta-mult,|  P0 <-- gate line --> P1  P2  P3  |  NMOS in,      |  4 TG - bus - Rs - atest
    | kick -----+--> gate                           |  2-stage,      |  diodes, idle clamp
    | detector <+-- copy of I                       |  unity gain    |
-   +- bias ----+  va   vb    vbg ------------------+--> vref -------+--> ADC, DAC, LDOs, 2 pF
+   +- bias ----+  va   vb    taps --> trim tree ---+--> vref -------+--> ADC, DAC, LDOs, 2 pF
                |  Q1   R1    R2                    |                |
                |       ve2   vbe                   |                |
                |   Q2 x8 Ncorr Q3                  |                |
                +-> ea: lvt PMOS pair (va, vb), 2-stage Miller, sinks from P0
-   pd, tmux_en, tmux_sel1, tmux_sel0 --> ctrl (14 kit cells) --> pd_b, tg[3:0], tgb[3:0], idle
+   pd, tmux_en, tmux_sel[1:0], trim[4:0] --> ctrl (34 kit cells) --> pd_b, tg, tgb, idle, tr, trb
 ```
 
 ## 2 Results
 
-The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the corners at which it is judged. The macro's figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit 1a22947 (11 min 23 s on 5 cores), and the core's from `signoff run signoff/sokvar_core.toml` on commit 41a35d4, whose core is the same. The clean-clone CI run of commit 88f90ec (`bash .ci/run` in a fresh clone beside ../shared, empty HOME, 8 min 47 s on 8 cores) repeated both with the planted faults and gave the same values: signoff/sokvar.toml ended SIGNOFF OPEN with the five missed rows on signoff/pending and 4 of 4 faults caught, and signoff/sokvar_core.toml ended SIGNOFF PASS (zero DRC errors, LVS match, core_balance 1.1729 to 1.1744 V, 1 of 1 fault caught). The core is drawn, so every macro figure comes from the extracted core with the EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
+The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the corners at which it is judged, at trim code 0 unless it says otherwise. The macro's figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit b0263a6 (19 min 29 s of benches run one after another, each on 8 cores), and the core's from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. The clean-clone CI run (`bash .ci/run`) repeats both with the planted faults; it is not named here, since it runs on the finished commit. The core is drawn, so every macro figure comes from the extracted core with the trim tree, EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | 1.14 to 1.26 V | 1.174 V | typical | extracted core | met |
-| function_corners | 1.14 to 1.26 V | 1.172 to 1.174 V | all three | extracted core | met |
-| tc_typical | at most 15 ppm/C | 5.56 ppm/C | typical | extracted core | met |
-| tc_corners | at most 40 ppm/C | 10.8 ppm/C | slow_cold | extracted core | met |
-| tc_typical_stretch | at most 10 ppm/C | 5.56 ppm/C | typical | extracted core | met (stretch) |
-| vref_sigma | at most 10 mV | 5.50 mV | typical, 30 samples | extracted core | met |
-| vref_sigma_mismatch (project) | at most 5 mV | 5.50 mV | typical, 30 samples | extracted core | pending |
-| vref_window_mismatch (project) | 1140 to 1260 mV | 1159.8 to 1184.0 mV | typical and slow_cold, 30 samples | extracted core | met |
-| ea_offset_sigma (project) | at most 0.3 mV | 0.384 mV | typical, 30 samples | extracted core | pending |
-| psrr_1khz | at least 50 dB | 55.9 dB | fast_hot | extracted core | met |
-| psrr_1khz_ends (project) | at least 50 dB | 55.9 dB | fast_hot, 125 C, 1.98 V | extracted core | met |
-| wake | at most 10 us | 9.19 us | slow_cold | extracted core | met |
-| wake_overshoot_pct (project) | at most 1 % | 0.094 % | typical | extracted core | met |
+| function_corners | 1.14 to 1.26 V | 1.173 to 1.175 V | all three | extracted core | met |
+| tc_typical | at most 15 ppm/C | 4.75 ppm/C | typical | extracted core | met |
+| tc_corners | at most 40 ppm/C | 9.73 ppm/C | slow_cold | extracted core | met |
+| tc_typical_stretch | at most 10 ppm/C | 4.75 ppm/C | typical | extracted core | met (stretch) |
+| trim_tc (project) | at most 15 ppm/C | 6.40 ppm/C | typical, 30 samples | extracted core | met |
+| trim_tc_corners (project) | at most 15 ppm/C | 5.64 ppm/C | slow_cold | extracted core | met |
+| trim_tc_stretch (project) | at most 13 ppm/C | 6.40 ppm/C | typical, 30 samples | extracted core | met (stretch) |
+| trim_step_mv (project) | at most 1.0 mV | 0.858 mV | typical, 27 C | extracted core | met |
+| trim_dnl_lsb (project) | at most 0.5 LSB | 0.008 LSB | typical, 27 C | extracted core | met |
+| vref_sigma | at most 10 mV | 8.11 mV | typical, 30 samples | extracted core | met |
+| vref_sigma_mismatch (project) | at most 5 mV | 8.11 mV | typical, 30 samples | extracted core | pending |
+| vref_window_mismatch (project) | 1140 to 1260 mV | 1158 to 1188 mV | typical and slow_cold, 30 samples | extracted core | met |
+| ea_offset_sigma (project) | at most 0.3 mV | 0.658 mV | typical, 30 samples | extracted core | pending |
+| psrr_1khz | at least 50 dB | 55.6 dB | fast_hot | extracted core | met |
+| psrr_1khz_ends (project) | at least 50 dB | 53.8 dB | typical, 125 C, 1.62 V, code 15 | extracted core | met |
+| wake | at most 10 us | 9.48 us | slow_cold | extracted core | met |
+| wake_overshoot_pct (project) | at most 1 % | 0.096 % | typical | extracted core | met |
 | wake_fall_pct (project) | at most 1 % | 0.50 % | fast_hot | extracted core | met |
-| wake_mismatch (project) | at most 10 us | 10.43 us, 2 of 30 samples over | slow_cold, 30 samples | extracted core | pending |
-| wake_overshoot_mismatch (project) | at most 1 % | 0.50 % | three corners, 30 samples each | extracted core | met |
-| wake_fall_mismatch (project) | at most 1 % | 2.25 %, 6 of 90 samples over | three corners, 30 samples each | extracted core | pending |
-| ramp_overshoot_pct (project) | at most 1 % | 1.73 % | typical | extracted core | pending |
+| wake_mismatch (project) | at most 10 us | 10.47 us, 9 of 30 samples over | slow_cold, 30 samples | extracted core | pending |
+| wake_overshoot_mismatch (project) | at most 1 % | 0.45 % | three corners, 30 samples each | extracted core | met |
+| wake_fall_mismatch (project) | at most 1 % | 1.12 %, 3 of 90 samples over | three corners, 30 samples each | extracted core | pending |
+| ramp_overshoot_pct (project) | at most 1 % | 1.61 % | typical | extracted core | pending |
 | supply_current | at most 40 uA | 29.5 uA | typical | extracted core | met |
-| powerdown_current_stretch | at most 200 nA | 72 nA | fast_hot | extracted core | met (stretch) |
+| powerdown_current_stretch | at most 200 nA | 77 nA | fast_hot | extracted core | met (stretch) |
 | pad_error | at most 0.5 mV | 0.009 mV | 125 C | extracted core | met |
-| pm_core | at least 45 deg | 54.9 deg | fast_hot | extracted core | met |
-| pm_buffer | at least 45 deg | 55.2 deg | fast_hot | extracted core | met |
-| core_balance | 1.14 to 1.26 V | 1.173 to 1.174 V | all three | extracted core alone | met |
-| metal_r1_path (project) | at most 10 ohm | 3.3 ohm | drawn | layout script | met |
-| metal_r2_path (project) | at most 50 ohm | 37.8 ohm | drawn | layout script | met |
-| model_vref | at most 2 mV | 0.79 mV | slow_cold | model | met |
+| pm_core | at least 45 deg | 55.2 deg | fast_hot | extracted core | met |
+| pm_buffer | at least 45 deg | 54.9 deg | fast_hot | extracted core | met |
+| core_balance | 1.14 to 1.26 V | 1.173 to 1.175 V | all three | extracted core alone | met |
+| metal_r1_path (project) | at most 10 ohm | 3.2 ohm | drawn | layout script | met |
+| metal_r2_path (project) | at most 50 ohm | 43.3 ohm | drawn | layout script | met |
+| model_vref | at most 2 mV | 0.75 mV | slow_cold | model | met |
+| model_vref_ends (project) | at most 2 mV | 0.75 mV | slow_cold, codes -16 and 15 | model | met |
 | logic_bench | 0 failures | 0 | no corner | RTL, Icarus | met |
 | logic_reset | 0 unknowns | 0 | no corner | RTL, Icarus | met |
-| flow_setup_slack | at least 0 ns | 3.345 ns | ss, -40 C, 1.60 V | routed netlist | met |
-| flow_hold_slack | at least 0 ns | 0.112 ns | ff, -40 C, 1.95 V | routed netlist | met |
+| flow_setup_slack | at least 0 ns | 3.624 ns | ss, -40 C, 1.60 V | routed netlist | met |
+| flow_hold_slack | at least 0 ns | 0.061 ns | ff, -40 C, 1.95 V | routed netlist | met |
 | flow_violations | 0 | 0 | stock flow | routed netlist | met |
 
-Every locked row is met. The correction NMOS now takes its gate from a tap of a high-value divider of vbg, which flattens the hot end and lowers VREF to 1.174 V, so the TC fell from 13.1 to 5.6 ppm/C at typical and every one of 300 mismatch dies sits inside the VREF window (doc/design_notes.md, section 1.1, and doc/crossings.md, section 2.3). Five project rows are missed and listed in signoff/pending. The wake over mismatch overshoots at most 0.50 % on all 90 dies but falls by more than 1 % on 6 of them, and two dies at slow_cold take just over 10 us. The amplifier's offset (0.384 mV) and with it VREF's spread (5.50 mV) miss their rows; an amplifier with a larger pair and a degenerated mirror met both (0.239 and 4.64 mV) but broke the wake, so it was not taken. The supply-ramp peak (1.73 % at typical) has its analysis and attempts in the design notes. The attempts at all of these are recorded in doc/design_notes.md, rows 70 to 95.
+Every locked row is met. The slope trim brings all 30 fixed-seed dies from 4.7 to 33.6 ppm/C (5 of them above 15) to 3.38 to 6.40 ppm/C, with the code taken from the tester's two insertions (doc/datasheet.md, section 9). Five project rows are missed and listed in signoff/pending. The wake over mismatch overshoots at most 0.45 % on all 90 dies but falls by more than 1 % on 3 of them, and 9 dies at slow_cold take 10.05 to 10.47 us, since the trim string's units around vbg slow the core's start further. The amplifier's offset (0.658 mV over these 30 dies) and with it VREF's spread (8.11 mV) miss their rows; an amplifier with a larger pair and a degenerated mirror met both on the earlier dies but broke the wake, so it was not taken. The supply-ramp peak (1.61 % at typical) has its analysis and attempts in the design notes. The attempts at all of these are recorded in doc/design_notes.md, rows 70 to 114. The 30-sample figures moved against the earlier runs partly because the added devices change the mismatch that each fixed seed draws.
 
-Every planted fault is caught in the CI run: without the start assist's switch the wake takes over 10 us, without Cx the PSRR falls below 50 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro, with two select bits swapped in the decode of channel 2 the logic testbench fails, and a Q2 unit left off ve2 in the layout fails LVS. Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
+The CI run judges every planted fault: without the start assist's switch the wake takes over 10 us, without Cx the PSRR falls below 50 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro, with two select bits swapped in the decode of channel 2 or two trim bits swapped on their way to the tree the logic testbench fails, with the leaf switches of codes -10 and -9 wired to each other's taps the trim step deck reads 1.00 LSB off its line, and a Q2 unit left off ve2 in the layout fails LVS. The two trim faults were run on patched copies while they were written (128 logic failures, and 1.00 LSB with a 1.70 mV step). Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
 
 ## 3 Layout of the core
 
-The core is drawn by layout/sokvar_core.py, a klayout.db script, which writes build/layout/sokvar_core.gds (`make layout`). The PNP array is a 5 x 5 common centroid with Q1 in the centre, the eight Q2 units around it and Q3 with dummies in the outer ring. R1, R2, Rd1 and Rd2 are one interdigitated row of equal res_high_po units with a dummy at each end, and P0 to P3 are interleaved with dummies. The 56-unit divider of vbg that sets Ncorr's gate, and the unit in Ncorr's source, are one group of narrow units with a dummy at each end, below the row, and Ncorr sits beside Q2's emitter plate. The core measures 24,949 µm² (0.025 mm²). Extraction holds no wiring resistance, so the script sums the drawn metal of the R1 path (3.3 ohm) and the R2 path (37.8 ohm), and the metal rows of signoff/sokvar_core.toml hold them. The picture is made by layout/render.py (`make png`).
+The core is drawn by layout/sokvar_core.py, a klayout.db script, which writes build/layout/sokvar_core.gds (`make layout`). The PNP array is a 5 x 5 common centroid with Q1 in the centre, the eight Q2 units around it and Q3 with dummies in the outer ring. R1, R2, Rd1 and Rd2 are one interdigitated row of equal res_high_po units with a dummy at each end, and P0 to P3 are interleaved with dummies. The trim string's four coarse units and their parallel units sit in two blocks near the middle of the row, and every tap is a pin of the core. The 57-unit divider of P3's drain that sets Ncorr's gate, and the unit in Ncorr's source, are one group of narrow units with a dummy at each end, below the row, and Ncorr sits beside Q2's emitter plate. The core measures 29,667 µm² (0.030 mm²). Extraction holds no wiring resistance, so the script sums the drawn metal of the R1 path (3.2 ohm) and the R2 path from P3's drain (43.3 ohm), and the metal rows of signoff/sokvar_core.toml hold them. The picture is made by layout/render.py (`make png`).
 
 ![Layout of the bandgap core](doc/sokvar_core_layout.png)
 
@@ -83,6 +89,7 @@ The macro is the subcircuit `sokvar` in spice/sokvar.spice, with its ports in th
 | tmux_sel1, tmux_sel0 | in | test mux channel, binary |
 | vref | out | buffered reference, pulled to vss in power-down |
 | atest | inout | analog test pad, through 1 kohm and the secondary protection |
+| trim4 to trim0 | in | slope trim code, two's complement, -16 to 15; all low is the untrimmed die |
 
 `sokvar_open` in the same file is the macro with both loops open and the core and bias nodes brought out, for the operating-point and stability benches.
 
@@ -106,7 +113,7 @@ make sim      # draws the core, then the start-up of the whole macro at typical
 .ci/run       # installs what it needs, then make test: layout, unit tests, signoff run of both configurations
 ```
 
-`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. `make model` compiles the Verilog-A model with OpenVAF, and `make plots` draws the datasheet's curves from the last `signoff run` and a run of the noise bench (it installs matplotlib into a virtual environment under build/). `make rtl` runs the control's testbench in Icarus, and `make flow` takes the control through the stock OpenROAD flow and writes its netlist back to spice/sokvar_ctrl.spice. Four targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md), and `make tester-check`, which runs the tester procedure on the macro's own pad readings at -40 and 125 C, at the three corners and over 30 samples, and compares each estimate with the box TC of the same die.
+`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. `make model` compiles the Verilog-A model with OpenVAF, and `make plots` draws the datasheet's curves from the last `signoff run` and a run of the noise bench (it installs matplotlib into a virtual environment under build/). `make rtl` runs the control's testbench in Icarus, and `make flow` takes the control through the stock OpenROAD flow and writes its netlist back to spice/sokvar_ctrl.spice. Five targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md), `make tester-check`, which runs the tester procedure on the macro's own pad readings at -40 and 125 C, at the three corners and over 30 samples, and compares each estimate with the box TC of the same die, and `make trim-300`, the production trim flow through the pad over 300 dies. The last two have not been run on the circuits with the trim string.
 
 The project needs `signoff`, its sign-off command. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is listed in signoff/pending, which `make test` prints after the run.
 
@@ -122,7 +129,7 @@ The project needs `signoff`, its sign-off command. Only its last line decides, a
 | benches/measure/ | measurement fragments shared by the benches and their tests |
 | signoff/ | sokvar.toml (the macro), sokvar_core.toml (the drawn core), the locked limits, the pending list |
 | crossings/ | the configuration that adds the passive crossing corners, for make crossings |
-| tester/ | the tester procedure (`python3 -m tester`), its typical die data and the configuration of its benches |
+| tester/ | the tester procedure with the trim code (`python3 -m tester`), its typical die data and the configuration of its benches |
 | tests/cases/ | known-answer cases of the measurements |
 | tests/faults/ | planted faults |
 | tools/ | the Ncorr sweep, the crossing, 300-sample and tester runs, their summaries and the tester's data and cases |

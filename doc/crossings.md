@@ -119,3 +119,7 @@ The correction's gate moved from va to a tap of a divider of vbg (doc/design_not
 | Die TC, box method | 30, all printed | 10.7 ppm/C | 4.7 ppm/C | 4.8 ppm/C (sample 3) | 24.1 ppm/C (sample 21) | 6 of 30 above 15 ppm/C |
 
 Every die now sits in the VREF window, with the worst 15.5 mV from its lower edge. On that commit the 30 CI dies gave an offset sigma of 0.384 mV and a VREF sigma of 5.31 mV, so the 300-die figures are about a third higher: the rows ea_offset_sigma (0.3 mV) and vref_sigma_mismatch (5 mV) are missed on both. The die TC over the same 30 samples fell from 17.4 +- 4.0 to 10.7 +- 4.7 ppm/C, and 6 of 30 dies (4, 12, 20, 21, 22, 27) stay above 15 ppm/C, which the slope trim must bring down. The start-up detector's end of the assist (doc/design_notes.md, row 95) added one device after this run, so the CI run draws other dies (VREF sigma 5.50 mV over its 30).
+
+## 3 Trim over 300 dies
+
+`make trim-300` runs the production flow through the pad over 300 dies at typical: the readings bench at -40 and 125 C at code 0 (1 Gohm and 10 pF on the pad), the tester's code for each die, one sweep of each die at its code, and a summary of the trimmed TC and VREF. It was run on 4 dies only, on the core's schematic before the trim string was drawn (`SAMPLES=4 make trim-300` with the schematic view): all 4 ended at or under 15 ppm/C (mean 4.87, worst 5.96 ppm/C), none outside 1.14 to 1.26 V, and the codes from the pad readings equalled those from the nodes. One die costs about 90 s of one core, so the 300 dies take about 7.5 CPU hours. The whole run, the crossings and make mismatch-300 have not been repeated on the circuits with the trim string; the 30 CI dies of the trim bench are in doc/datasheet.md, section 9.

@@ -54,10 +54,13 @@ The table gives the best tilt of each point on the divider, schematic, typical, 
 | 21/56 | 2 | 8.5 um | 5 um | 46 1/6 units | 11.18 | 1.1754 to 1.1775 V | F |
 | 20/56 | 1 | 8.5 um | 5 um | 46 1/4 units | 7.27 | 1.1760 to 1.1774 V | F |
 | 21/56 | 1 | 8.5 um | 5 um | 45 3/4 units | 5.60 | 1.1724 to 1.1735 V | F |
+| 21/57 from r2_top | 1 | 8.5 um | 5 um | 45 3/4 units | 4.78 | 1.1726 to 1.1736 V | G |
 
 Near the best tilt the bow is about 1 mV, and one twelfth of an R2 unit moves tc_ppm by 0.7 to 4 ppm/C. The large W=34 L=20 device of run C lagged vbg by 3 to 4 µs on a wake, since its 680 µm² of gate sits on the tap's 1.3 Mohm (row 89), so W=8.5 L=5 (42 µm², the same W/L) was taken. One divider unit in Ncorr's source bounds the loop from vbg through the tap and Ncorr back to vbg, which is positive (row 91).
 
-The design uses the last row: tap 21/56, one unit in the source, Ncorr W=8.5 L=5, R2 = 45 3/4 units, and Rd1 and Rd2 at R2 - 1 2/3 units for the PSRR balance (row 90). On the extracted core the box TC is 5.56 / 10.86 / 10.14 ppm/C at typical / slow_cold / fast_hot, and VREF sits at 1.1725 to 1.1736 V over temperature at typical (`signoff sim signoff/sokvar.toml tc --corner typical,slow_cold,fast_hot`, commit 35ec9c7). At 45 5/6 units the extracted TC was 6.92 ppm/C.
+Run G, on the core with the trim string, is `tools/ncorr_sweep.py --jobs 2 --points "8.5:5:tap:57:21:1" --coarse 45.25:46.25 --rd-offset=-5/3 --run G`, with R2 below vbg swept from 45 1/4 to 46 1/4 units (18.81, 13.49, 8.54, 6.26, 4.78, 6.07, 7.93, 13.00 and 18.97 ppm/C). The divider there hangs from P3's drain (r2_top), two units above vbg, with one more unit, so that its tap stays near 0.44 V.
+
+The design used the last F row until the trim string came: tap 21/56, one unit in the source, Ncorr W=8.5 L=5, R2 = 45 3/4 units, and Rd1 and Rd2 at R2 - 1 2/3 units for the PSRR balance (row 90). On the extracted core the box TC is 5.56 / 10.86 / 10.14 ppm/C at typical / slow_cold / fast_hot, and VREF sits at 1.1725 to 1.1736 V over temperature at typical (`signoff sim signoff/sokvar.toml tc --corner typical,slow_cold,fast_hot`, commit 35ec9c7). At 45 5/6 units the extracted TC was 6.92 ppm/C.
 
 ## 2 Failures met and their fixes
 
@@ -163,6 +166,22 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 96 | `tools/ncorr_sweep.sh` printed no figure at any point | Its copies carried the core's layout key in signoff/sokvar.toml but no build/layout GDS | The copies drop the layout key and simulate the schematic core, as section 1 states | `JOBS=2 tools/ncorr_sweep.sh --points "20:20:tap:56:20"` before commit 4dca653 |
 | 97 | `make mismatch-300` stopped after the 300 VREF runs and printed no summary and no die TC | signoff sim exits non-zero when a row of its bench is missed (now vref_sigma_mismatch and ea_offset_sigma), and the script runs under set -e with pipefail | The script reports the exit and goes on to its summaries, which read every sample folder and list the samples without a figure | `JOBS=4 make mismatch-300` on commit 35ec9c7 |
 | 98 | The tester's generated-data test failed: r(T) 2.011 at -40 C, below the ln 8 it assumed as a lower bound | The divider of vbg takes about 7 % of Q3's current, which lowers vbe - ve2 below VT ln 8 where Ncorr draws little | The bound is ln 8 within 10 % either way, and r must rise from -40 to 125 C as Ncorr's share grows | `python3 -m unittest tests/test_tester.py` on commit bff413f |
+| 99 | Slope trim with 7 bits (128 taps, 254 PMOS switches): the wake bench ran 2.9 times as long as before (53 s against 18 s at typical, schematic core) | ngspice's load and LU factor times both grew with the tree, since each kit MOS brings internal body nodes (rbodymod=1) and drain and source series nodes; nrd=nrs=0 on the switches still left 42 s | 5 bits (32 taps, 62 switches), with the step and range rescaled from the hot-side core's bow (section 4): 1.47 times on the schematic core, 1.39 to 1.46 times on the extracted core | `signoff sim signoff/sokvar.toml wake --corner typical --schematic --samples 0` on scratch copies of the first cuts, against commit b17f6a2 |
+| 100 | Divider of Ncorr's gate on vbg with the trim string: it takes about 0.21 uA at vbg, so the string above vbg would carry 7 % more current than below and its steps would be 7 % larger, a bend at code 0 | Current drawn from a node inside the string | The divider hangs from r2_top with one more unit (57, tap 21 above vss), so every trim unit carries the same current; the step is 0.851 mV a code on either side of vbg on the extracted core | analysis of the first cut; psrr bench's operating point at codes -16, 0 and 15, extracted core, commit 137efaa |
+| 101 | Code 0 of the first trim cut: tc_typical 8.36 ppm/C | The 11 fine units beside each span unit lower it to 11/12 of a unit, so R2 below vbg was 45 7/12 units | The R2 string from r2_2 is 43 11/12 units (a half, a quarter and a sixth in parallel groups), which puts 45 3/4 below vbg: 4.78 ppm/C on the schematic, 4.75 on the extracted core | `signoff sim signoff/sokvar.toml tc --corner typical --schematic --samples 0` on commit 471647f; run G of section 1.1 |
+| 102 | `make layout`: a riser of the Rd1 lane crossed another lane | R2's jump lane now runs the whole row and was the lowest met3 lane, so Rd1's risers had to drop to met2 through Rd2's lane | Rd1's lane placed below R2's | `make layout` before commit 4e0e069 |
+| 103 | Wake bench 1.69 times as long as before with the flow's first netlist of the trim control (30.72 against 18.15 s at slow_cold, schematic) | The default mapping gave each trim output its own nand2b, nor2b or and2b and a buf_4 on tr0: 242 devices against 186 with hand-placed cells | `ABC_AREA = 1` and the delay cells in `DONT_USE_CELLS`: a nand2 on pd_b and an inverter a bit, 162 devices, 1.54 times on the schematic | `signoff sim signoff/sokvar.toml wake --corner slow_cold --samples 0 --schematic`, run side by side with the same on commit b17f6a2 |
+| 104 | `ABC_AREA = 1` alone | The placer's repair used five dlygate4sd1_1 and one clkdlybuf4s18_2 as buffers (202 devices) | dlygate and clkdlybuf cells in `DONT_USE_CELLS` | `python3 flow/run_flow.py --write-spice`, scratch runs |
+| 105 | nand2b, nor2b, and2b and or2b in `DONT_USE_CELLS` | The write-back refused an `assign pd_b = ...` in 6_final.v, and with and2 also left out each tr became nor2(pd, inv(trim)) with nand2_4 and nor2_4 on bit 0 (244 devices) | Not taken | same |
+| 106 | `GPL_TIMING_DRIVEN = 0` with area mapping | 138 devices but 8 flow violations | Not taken | same |
+| 107 | The control's testbench took 26 s | It traced each tap's path through the tree one by one over 66,048 vectors | Bit masks of each level's even taps: 4.4 s | `python3 rtl/run_bench.py` |
+| 108 | trim_step printed 1.182 mV and 0.262 LSB at typical, while vsel stepped evenly to 1 uV | `reset` reloads the circuit and drops the options set in the control block, so every code after the first ran at reltol 1e-3 (vref - vsel from -331 to +12 uV) | The options are set again after each reset: 0.858 mV and 0.008 LSB | `signoff sim signoff/sokvar.toml trim_step --corner typical --samples 0 --schematic` on a scratch configuration, with vsel and the taps printed |
+| 109 | The first trim_step printed no figure (`RHS "step_vref[step_k]" invalid`) | Each dc opens a new plot, and vectors made with let in the earlier plot, the loop counter among them, are not found | The levels are kept in lists of variables, in mV above 1 V since a variable holds six digits | same |
+| 110 | The first trim bench run stopped at `indexing a scalar (vref)` | A dc sweep of one point leaves a scalar | `mean(vref)` | `signoff sim ... trim --corner typical --samples 0 --schematic` |
+| 111 | The 30-die trim run printed VREF at 27 C to 10 uV only | `echo $&` prints six digits | `print`, with numdgt 10 | the 30-sample and corner runs of the trim bench on the schematic |
+| 112 | The trim bench took 77 s a die on the extracted core with two sweeps of 34 points, which over 30 dies and three corners would add about 40 CPU minutes to CI | In the HSPICE compatibility mode that signoff sets for sky130 (ngbehavior=hsa) each dc temperature point of the macro needs dynamic gmin stepping (22 of 34 points, 34,611 Newton iterations for the tc sweep against 6,030 without the mode), about 1 s a point. The mode cannot be left out, since it also changes the mismatch draws (sample 9 read 14.6 against 6.4 ppm/C) | The code-0 run reads the insertions from a sweep of four points (-40, 15, 70 and 125 C); 44 s a die of CPU with six runs side by side | `signoff sim signoff/sokvar.toml trim --corner typical --samples 30 -j 6` on commit 2815522 and after; `rusage all` on copies of the run decks |
+| 113 | wake_mismatch at slow_cold with the trim string: 4 of 30 dies over 10 us on commit 137efaa, 9 of 30 (10.05 to 10.47 us) with the flow's control on commit b0263a6, against 2 of 30 before; the nominal die 9.48 against 9.19 us | The core itself settles later: on sample 29 vbg reaches 99.5 % at 10.34 us and vref follows 0.14 us later, and on the nominal die vbg reaches 90 % 0.27 us later than on commit b17f6a2. The 48 units of the trim string and Rd1 and Rd2 around vbg add their parasitic capacitance where P3's 3 uA must charge it | Open, listed in signoff/pending | `signoff sim signoff/sokvar.toml wake --samples 30 -j 2 --corner slow_cold` on commit 137efaa; `signoff sim signoff/sokvar.toml wake -j 8` on commit b0263a6, wake_wave.txt of samples 23 and 29 and the nominal die |
+| 114 | vref's rise on a wake starts later through the switch tree: its 10 % point came 0.48 us later than on commit b17f6a2 on the nominal die at slow_cold | The tree's PMOS switches, gated from vss with their bulk at vdd, pass a tap only once it is well above their threshold, so vsel stays low while vbg rises through its first 0.6 V | Open. A bulk on each switch's tree side or a transmission gate would pass lower levels, at the cost of wells or of twice the devices and simulation time; neither was tried | same runs |
 
 ## 3 Spread over mismatch
 
@@ -184,3 +203,18 @@ The table gives the sigma of each group alone for the amplifier of commit a75ae7
 | Start-up and mux | 0.023 mV | 0.23 mV |
 
 The pair and the mirror give nearly all of the offset, and through it about 5.6 of the 7.6 mV of VREF. Their root sum of squares (0.546 and 6.71 mV) falls short of the whole because the pair's and the mirror's draws happen to be correlated over these 30 seeds. The buffer's 1.05 mV was left as it is.
+
+## 4 Slope trim
+
+The trim's step and range were set from the spread of the hot-side core. For each of the 30 fixed-seed dies of the tc bench at typical (extracted core, commit b17f6a2, `signoff sim signoff/sokvar.toml tc --corner typical --samples 30`), a PTAT shift of x (T / 300.15 K) was added to the swept VREF and x chosen for the lowest box TC. The shift that brings each die to its own floor is 3.11 mV sigma at 27 C, 8.1 mV at worst, and the floors are 5.73 ppm/C on average and 6.98 ppm/C at worst. With the shift quantised in PTAT steps and the best step taken, the worst die ends at the values below.
+
+| Step at 27 C | Codes for four sigma | Mean TC after trim | Worst TC after trim |
+|---|---|---|---|
+| none (ideal) | | 5.73 ppm/C | 6.98 ppm/C |
+| 0.26 mV | 96 | 5.82 ppm/C | 7.10 ppm/C |
+| 0.50 mV | 50 | 5.87 ppm/C | 7.17 ppm/C |
+| 1.06 mV | 24 | 6.12 ppm/C | 7.67 ppm/C |
+
+The bow of the hot-side core is about a third of the first core's, so a step of about 0.9 mV costs at most 0.7 ppm/C, and four sigma of the shift is 12.4 mV. A 5-bit word then covers the range with its own tap for every code, where 7 bits would have been needed for 0.3 mV steps. The 7-bit tree was built first and was too slow to simulate (row 99).
+
+The string divides a whole unit's drop into 12 equal steps: each of the four coarse units around vbg carries 11 whole units in parallel, so a tap sits at an exact fraction of the coarse unit's drop whatever the heads' TC, and all units are the W=1 L=10 unit of R2. The step is 0.851 mV a code at 27 C on the extracted core, and the tester's typical data give 0.642, 0.850 and 1.171 mV at -40, 27 and 125 C, 3 % below and 4 % above a PTAT step at the ends, which the tester and the model carry as step(T).
