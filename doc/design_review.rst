@@ -217,10 +217,10 @@ The landed macro of the third milestone was run beyond CI (the wake bench over 3
      - Left to a later design of the supply path. With the hot-side core the ramp peak is 0.92 % at fast_hot and 1.73 % at typical (full run).
      - ramp_overshoot_pct (missed, in signoff/pending, with its analysis in doc/design_notes.md, rows 35, 40, 41 and 63 to 68).
 
-6 Findings of the review of the trim work order
-================================================
+6 Findings of the review of the trim plan
+=========================================
 
-The work order of the slope trim was reviewed against the built macro before it was taken up. Each case below names its failing figure, the fix and the row or run that covers it. Figures marked full run come from ``signoff sim signoff/sokvar.toml`` of every bench at its rows' corners and samples on commit b0263a6 (extracted core).
+The findings below came from the review of the trim plan against the built macro of commit 6b56cf6, with short benches on scratch copies of it. Each case names its failing figure, the fix in this design and the row or run that covers it. Figures marked full run come from ``signoff sim signoff/sokvar.toml`` of every bench at its rows' corners and samples on commit b0263a6 (extracted core).
 
 .. list-table::
    :header-rows: 1
