@@ -251,8 +251,8 @@ def worst_error(model_temps, model_values, macro_temps, macro_values, grid=TEMPS
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_deck(name, work, replacements, text=None):
-    """Runs a deck from model/decks (or the text given) in work; returns its log."""
+def deck_text(name, replacements, text=None):
+    """A deck from model/decks (or the text given) with its fields filled in."""
     if text is None:
         text = (DECKS / name).read_text()
     for key, value in replacements.items():
@@ -260,20 +260,52 @@ def run_deck(name, work, replacements, text=None):
     left = re.findall(r"@[A-Z]+@", text)
     if left:
         raise FitError(f"{name}: {' '.join(sorted(set(left)))} not replaced")
-    deck = work / name
-    deck.write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(work))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, env=env,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, errors="replace")
-    log = done.stdout
-    deck.with_suffix(".log").write_text(log)
-    if done.returncode != 0:
-        raise FitError(f"{name}: ngspice exit code {done.returncode}")
+    return text
+
+
+def start_deck(name, folder, init, text):
+    """Starts ngspice on a deck written into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+    return subprocess.Popen(["ngspice", "-b", name], cwd=folder, env=env,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, errors="replace")
+
+
+def finish_deck(name, folder, process):
+    """Waits for a run of start_deck; returns its log."""
+    log, _ = process.communicate()
+    (folder / name).with_suffix(".log").write_text(log)
+    if process.returncode != 0:
+        raise FitError(f"{name}: ngspice exit code {process.returncode}")
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if errors:
         raise FitError(f"{name}: {errors[0]}")
     return log
+
+
+def run_deck(name, work, replacements, text=None):
+    """Runs a deck from model/decks (or the text given) in work; returns its log."""
+    process = start_deck(name, work, work, deck_text(name, replacements, text))
+    return finish_deck(name, work, process)
+
+
+def run_decks(decks, work):
+    """Runs decks side by side, each in a folder of its own under work, so
+    that their output files do not meet; returns their logs by name. Every
+    run is waited for before the first failure is raised."""
+    started = {name: start_deck(name, work / Path(name).stem, work, text)
+               for name, text in decks.items()}
+    logs, failures = {}, []
+    for name, process in started.items():
+        try:
+            logs[name] = finish_deck(name, work / Path(name).stem, process)
+        except FitError as error:
+            failures.append(error)
+    if failures:
+        raise failures[0]
+    return logs
 
 
 def compile_model(work):
@@ -309,19 +341,23 @@ def run_corner(environment):
     # Block runs. VREF(T) is fitted to the core alone, balanced by its driven
     # gate line as a perfect EA would hold it, so the offsets of the EA and
     # the buffer stay out of the fit and any slip in them shows in err_mv.
-    run_deck("core.sp", work, replacements)
-    core = core_vbg(read_table(work / "core.txt", ["v-sweep", "va", "vb", "vbg", "core"]))
-    macro = {}
+    # The six runs are independent and go side by side, since signoff runs
+    # the corners of a planted fault's model row one after another.
     steps = {code: TEMPS[1] - TEMPS[0] if code == 0 else END_TEMPS[1] - END_TEMPS[0]
              for code in (0,) + CODES}
+    decks = {"core.sp": deck_text("core.sp", replacements)}
     for code in (0,) + CODES:
-        run_deck(f"tc_code{code}.sp", work, dict(replacements, CODE=code, STEP=steps[code]),
-                 text=(DECKS / "tc.sp").read_text())
-        macro[code] = read_table(work / "tc.txt", ["temp-sweep", "vref", "vbg"])
-    run_deck("psrr.sp", work, replacements)
-    curve = read_table(work / "psrr.txt", ["frequency", "ripple", "ripple"])
-    log = run_deck("wake.sp", work, replacements)
-    t_wake = read_figures(log, ["t_wake_us"])["t_wake_us"] * 1e-6
+        decks[f"tc_code{code}.sp"] = deck_text(
+            f"tc_code{code}.sp", dict(replacements, CODE=code, STEP=steps[code]),
+            (DECKS / "tc.sp").read_text())
+    decks["psrr.sp"] = deck_text("psrr.sp", replacements)
+    decks["wake.sp"] = deck_text("wake.sp", replacements)
+    logs = run_decks(decks, work)
+    core = core_vbg(read_table(work / "core" / "core.txt", ["v-sweep", "va", "vb", "vbg", "core"]))
+    macro = {code: read_table(work / f"tc_code{code}" / "tc.txt", ["temp-sweep", "vref", "vbg"])
+             for code in (0,) + CODES}
+    curve = read_table(work / "psrr" / "psrr.txt", ["frequency", "ripple", "ripple"])
+    t_wake = read_figures(logs["wake.sp"], ["t_wake_us"])["t_wake_us"] * 1e-6
 
     # Fits
     (vref0, tc1, tc2, tc3), residual = fit_vref(TEMPS, core)
