@@ -13,11 +13,14 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "model")]
+from fit import ERROR, SPICEINIT  # noqa: E402
+from tester.procedure import box_ppm as tester_box_ppm  # noqa: E402
 
 TEMPS = tuple(range(-40, 126, 5))
 TESTER_C = (-40, 125)
 # The code-0 run only has to read the insertions, so it sweeps four points.
-# Each dc point of the macro costs about as much as its start transient.
+# Each dc point of the macro costs about a second (design notes, row 112).
 READ_TEMPS = (-40, 15, 70, 125)
 ROOM_C = 27
 SPAN_C = 165.0
@@ -31,16 +34,6 @@ CORE_LOW = 1.5e-6
 CORE_HIGH = 4.5e-6
 CORE_OHMS = 18.2e3
 
-# Same start-up file as the sign-off runs of the benches
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
-                   r"Timestep too small|no such command|failed!|Unable to open")
 COLUMNS = ["temp-sweep", "vref", "vbe", "ve2", "vbg", "core"]
 
 # ----------------------------------------------------------------------------
@@ -175,7 +168,7 @@ def running(columns, what):
 
 
 def box_ppm(curve):
-    return (max(curve) - min(curve)) / (sum(curve) / len(curve) * SPAN_C) * 1e6
+    return tester_box_ppm(curve, SPAN_C)
 
 
 # ----------------------------------------------------------------------------

@@ -158,15 +158,21 @@ def on_grid(temps, values, grid=TEMPS, what="sweep"):
     return temps, values
 
 
-def fit_vref(temps, values, tref=TREF, grid=TEMPS):
-    """Cubic in T - tref: (v0, tc1, tc2, tc3) and the largest residual."""
-    temps, values = on_grid(temps, values, grid, "VREF fit")
-    x = (temps - tref) / 100
-    basis = np.column_stack([x**k for k in range(4)])
+def fit_poly(temps, values, degree, tref=TREF):
+    """Least squares in T - tref, scaled by 100 C for conditioning: the
+    coefficients from order 0 up and the largest residual."""
+    x = (np.asarray(temps, dtype=float) - tref) / 100
+    basis = np.column_stack([x**k for k in range(degree + 1)])
     scaled = np.linalg.lstsq(basis, values, rcond=None)[0]
     coefficients = tuple(float(c) / 100**k for k, c in enumerate(scaled))
     residual = float(np.max(np.abs(basis @ scaled - values)))
     return coefficients, residual
+
+
+def fit_vref(temps, values, tref=TREF, grid=TEMPS):
+    """Cubic in T - tref: (v0, tc1, tc2, tc3) and the largest residual."""
+    temps, values = on_grid(temps, values, grid, "VREF fit")
+    return fit_poly(temps, values, 3, tref)
 
 
 def vref_poly(coefficients, temps, tref=TREF):
@@ -223,13 +229,7 @@ def fit_step(temps, low, high, codes=CODES, tref=TREF, grid=END_TEMPS):
         raise FitError("step fit: the two codes are equal")
     temps_low, low = on_grid(temps[0], low, grid, f"sweep at code {codes[0]}")
     temps_high, high = on_grid(temps[1], high, grid, f"sweep at code {codes[1]}")
-    step = (high - low) / (codes[1] - codes[0])
-    x = (temps_low - tref) / 100
-    basis = np.column_stack([x**k for k in range(3)])
-    scaled = np.linalg.lstsq(basis, step, rcond=None)[0]
-    coefficients = tuple(float(c) / 100**k for k, c in enumerate(scaled))
-    residual = float(np.max(np.abs(basis @ scaled - step)))
-    return coefficients, residual
+    return fit_poly(temps_low, (high - low) / (codes[1] - codes[0]), 2, tref)
 
 
 def wake_tau(t_wake):

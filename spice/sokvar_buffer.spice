@@ -54,8 +54,9 @@ XCC  cz vref sky130_fd_pr__cap_mim_m3_1 W=38 L=38    $ about 2.9 pF, PM at slow_
 * sink and vref reached 1.81 V at fast_hot.
 XMPD vref pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ discharges 2 pF fast, L=0.5 for low off leakage
 XMPU o1   pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ holds only a gate node
-* vbg floats at 0.2 to 0.64 V on leakage in pd, and the buffer would follow
-* it on release. L=1 for low off leakage at fast_hot.
+* The input (the trim tree's output) floats on leakage in pd, as vbg did at
+* 0.2 to 0.64 V, and the buffer would follow it on release. L=1 for low off
+* leakage at fast_hot.
 XMPG vbg  pd   vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1
 
 * ----------------------------------------------------------------------------

@@ -183,6 +183,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 113 | wake_mismatch at slow_cold with the trim string: 4 of 30 dies over 10 us on commit 137efaa, 9 of 30 (10.05 to 10.47 us) with the flow's control on commit b0263a6, against 2 of 30 before; the nominal die 9.48 against 9.19 us | The core itself settles later: on sample 29 vbg reaches 99.5 % at 10.34 us and vref follows 0.14 us later, and on the nominal die vbg reaches 90 % 0.27 us later than on commit b17f6a2. The 48 units of the trim string and Rd1 and Rd2 around vbg add their parasitic capacitance where P3's 3 uA must charge it | Open, listed in signoff/pending | `signoff sim signoff/sokvar.toml wake --samples 30 -j 2 --corner slow_cold` on commit 137efaa; `signoff sim signoff/sokvar.toml wake -j 8` on commit b0263a6, wake_wave.txt of samples 23 and 29 and the nominal die |
 | 114 | vref's rise on a wake starts later through the switch tree: its 10 % point came 0.48 us later than on commit b17f6a2 on the nominal die at slow_cold | The tree's PMOS switches, gated from vss with their bulk at vdd, pass a tap only once it is well above their threshold, so vsel stays low while vbg rises through its first 0.6 V | Open. A bulk on each switch's tree side or a transmission gate would pass lower levels, at the cost of wells or of twice the devices and simulation time; neither was tried | same runs |
 | 115 | The clean-clone CI run of commit fa5ed12 took 20 min 15 s on 8 cores (8 min 48 s before the trim), passing: the spec checks took 798 s and the planted faults 400 s | The faults' runs are mostly idle cores: signoff runs the three corners of the buffer-width fault's model row one after another, and the model bench had grown to about 130 s a corner with its sweeps at the end codes. In the spec checks the wake bench's 93 runs and the trim bench's 33 cost most | The model bench runs its six block decks side by side, each in its own folder: 44 s a corner alone against about 130 s, with the same figures at the three corners and the fault still caught (7.77 mV). The CI time was not measured again; the spec checks still take about 13 minutes | `bash .ci/run` in a clean clone of commit fa5ed12 beside ../shared, empty HOME; `signoff sim signoff/sokvar.toml model` at the three corners, and at typical on a copy with tests/faults/buffer_pair_width.patch |
+| 116 | Wake bench with a 20 ns step limit in place of 10 ns, to shorten CI: 22 s against 33 s at slow_cold, but the overshoot at typical read 0.053 % against 0.096 % and t_wake 6.38 against 6.46 us | The overshoot's peak is not resolved at 20 ns | Not taken; the bench keeps 10 ns | `signoff sim signoff/sokvar.toml wake --samples 0` at the three corners on a scratch copy of the merged trim design before commit b8c08c3, with the step changed |
 
 ## 3 Spread over mismatch
 
