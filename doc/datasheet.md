@@ -206,11 +206,11 @@ The trim corrects each die's slope, the PTAT part of its error, from the two ins
 | trim1 | 2 |
 | trim0 | 1 |
 
-Each code raises VREF by one step, a fixed fraction of R2's drop, so the step is nearly PTAT. On the typical die the step is 0.642, 0.850 and 1.171 mV at -40, 27 and 125 C (tester/typical.csv), 3 % below and 4 % above a PTAT step at the ends, and the tester and the model carry it as step(T). The largest step at 27 C is 0.858 mV and no code lies more than 0.008 steps off the line through the end codes (trim_step bench, run of section 3). The codes reach -13.6 to +12.8 mV at 27 C, more than four sigma of the PTAT shift that the 30 fixed-seed dies of the hot-side core needed (3.11 mV, doc/design_notes.md, section 4).
+Each code raises VREF by one step, a fixed fraction of R2's drop, so the step is nearly PTAT. On the typical die the step is 0.642, 0.850 and 1.171 mV at -40, 27 and 125 C (tester/typical.csv, generated on commit b0263a6), 3 % below and 4 % above a PTAT step at the ends, and the tester and the model carry it as step(T). The largest step at 27 C is 0.858 mV and no code lies more than 0.008 steps off the line through the end codes (trim_step bench, run of section 3). The codes reach -13.6 to +12.8 mV at 27 C (vref at codes -16, 0 and 15 from the psrr bench's operating point at typical, commit 137efaa), more than four sigma of the PTAT shift that the 30 fixed-seed dies of the hot-side core needed (3.11 mV, doc/design_notes.md, section 4).
 
 The production flow reads the die at -40 and 125 C at code 0 (section 8). The tester then predicts the die's curve at every code as its estimated curve plus code times step(T) and chooses the code whose predicted box TC is lowest, ties going to the smaller code. It prints the code, the predicted TC after trim and the predicted VREF at 27 C. A best code beyond -16 to 15 gives the nearest code, a FAIL line and exit status 3. The code is then programmed into the fuses that drive trim4 to trim0. A trim at one temperature would take the constant part of the die's error, the amplifier's offset, for a slope. On the test dies of tests/cases/tester it picks -4 and +5 where the slope needs +6 and -8.
 
-The trim bench (benches/trim.py) runs this flow on each die. It reads the insertions from the die's nodes (the pad path adds at most 0.009 mV, pad_error), runs the tester package, sweeps the die at the chosen code and prints its box TC and VREF at 27 C. The table gives its figures in the run of section 3.
+The trim bench (benches/trim.py) runs this flow on each die. It reads the insertions from the die's nodes (the pad path adds at most 0.009 mV, pad_error), runs the tester package, sweeps the die at the chosen code and prints its box TC and VREF at 27 C. The table gives its figures in the run of section 3; the TC before trim comes from `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit.
 
 | After trim | Dies | Mean | Sigma | Range |
 |---|---|---|---|---|
