@@ -219,4 +219,4 @@ The trim's step and range were set from the spread of the hot-side core. For eac
 
 The bow of the hot-side core is about a third of the first core's, so a step of about 0.9 mV costs at most 0.7 ppm/C, and four sigma of the shift is 12.4 mV. A 5-bit word then covers the range with its own tap for every code, where 7 bits would have been needed for 0.3 mV steps. The 7-bit tree was built first and was too slow to simulate (row 99).
 
-The string divides a whole unit's drop into 12 equal steps: each of the four coarse units around vbg carries 11 whole units in parallel, so a tap sits at an exact fraction of the coarse unit's drop whatever the heads' TC, and all units are the W=1 L=10 unit of R2. The step is 0.851 mV a code at 27 C on the extracted core, and the tester's typical data give 0.642, 0.850 and 1.171 mV at -40, 27 and 125 C, 3 % below and 4 % above a PTAT step at the ends, which the tester and the model carry as step(T).
+The string divides a whole unit's drop into 12 equal steps: each of the four coarse units around vbg carries 11 whole units in parallel, so a tap sits at an exact fraction of the coarse unit's drop whatever the heads' TC, and all units are the W=1 L=10 unit of R2. The step is 0.851 mV a code at 27 C on the extracted core (row 100), and the tester's typical data (commit b0263a6) give 0.642, 0.850 and 1.171 mV at -40, 27 and 125 C, 3 % below and 4 % above a PTAT step at the ends, which the tester and the model carry as step(T).
