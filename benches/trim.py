@@ -15,12 +15,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "model")]
 from fit import ERROR, SPICEINIT  # noqa: E402
-from tester.procedure import box_ppm as tester_box_ppm  # noqa: E402
 
-TEMPS = tuple(range(-40, 126, 5))
+# Each dc point of the macro costs about a second in the kit's HSPICE mode
+# (design notes, row 112), so the trimmed die is swept on a 15 C grid and its
+# box TC takes an interior extreme from the parabola through its neighbours.
+# The code-0 run only has to read the insertions and sweeps four points.
+TEMPS = tuple(range(-40, 126, 15))
 TESTER_C = (-40, 125)
-# The code-0 run only has to read the insertions, so it sweeps four points.
-# Each dc point of the macro costs about a second (design notes, row 112).
 READ_TEMPS = (-40, 15, 70, 125)
 ROOM_C = 27
 SPAN_C = 165.0
@@ -167,8 +168,25 @@ def running(columns, what):
                             f"core {core*1e6:.3f} uA)")
 
 
+def extremes(curve):
+    """Lowest and highest value of a curve on an even grid. An interior
+    sample that is a local extreme is replaced by the vertex of the parabola
+    through it and its two neighbours, which lies within half a step."""
+    if len(curve) < 3:
+        raise TrimError(f"a box TC needs at least 3 points, not {len(curve)}")
+    low, high = min(curve), max(curve)
+    for before, here, after in zip(curve, curve[1:], curve[2:]):
+        bend = before - 2 * here + after
+        if bend and (here >= max(before, after) or here <= min(before, after)):
+            vertex = here - (after - before) ** 2 / (8 * bend)
+            low, high = min(low, vertex), max(high, vertex)
+    return low, high
+
+
 def box_ppm(curve):
-    return tester_box_ppm(curve, SPAN_C)
+    """Box TC of a sweep over SPAN_C, against the mean of its samples."""
+    low, high = extremes(curve)
+    return (high - low) / (sum(curve) / len(curve) * SPAN_C) * 1e6
 
 
 # ----------------------------------------------------------------------------
@@ -221,9 +239,9 @@ def code_of(path, seed):
 
 
 def trimmed_figures(swept, room):
+    low, high = extremes(swept["vref"])
     return [("tc_ppm", box_ppm(swept["vref"]), ".4f"), ("vref_mv", room * 1e3, ".4f"),
-            ("vref_low_mv", min(swept["vref"]) * 1e3, ".4f"),
-            ("vref_high_mv", max(swept["vref"]) * 1e3, ".4f"),
+            ("vref_low_mv", low * 1e3, ".4f"), ("vref_high_mv", high * 1e3, ".4f"),
             ("vbe_cold_v", swept["vbe"][0], ".7f"), ("ve2_cold_v", swept["ve2"][0], ".7f"),
             ("vbe_hot_v", swept["vbe"][-1], ".7f"), ("ve2_hot_v", swept["ve2"][-1], ".7f")]
 

@@ -16,11 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 SOURCE = ROOT / "model" / "sokvar.va"
 
-TEMPS = tuple(range(-40, 126, 5))   # C, the grid of every temperature sweep
+TEMPS = tuple(range(-40, 126, 5))   # C, the grid of the core's fit
 CODES = (-16, 15)                   # trim codes at the ends of the range
-# The end codes are swept on a 15 C grid: each dc point of the macro costs
-# about a second, and the step per code is nearly linear in temperature.
-END_TEMPS = tuple(range(-40, 126, 15))
+# The macro is swept on a 15 C grid, since each of its dc points costs about
+# a second. Model and macro are smooth between the points, and the step per
+# code is nearly linear in temperature.
+MACRO_TEMPS = tuple(range(-40, 126, 15))
 TREF = 27.0                         # C, where vref0 is given
 CORE_FLOOR = 1e-6                   # A, below it the core is taken as dead
 WAKE_BAND = 0.005                   # wake bench's settling band
@@ -222,7 +223,7 @@ def supply_ripple(gain0, f_zero, f_pole, freq):
     return gain0 * (1 + s / f_zero) / (1 + s / f_pole)
 
 
-def fit_step(temps, low, high, codes=CODES, tref=TREF, grid=END_TEMPS):
+def fit_step(temps, low, high, codes=CODES, tref=TREF, grid=MACRO_TEMPS):
     """Quadratic in T - tref of VREF's step per code, from sweeps at two codes:
     (step0, step1, step2) and the largest residual."""
     if codes[1] == codes[0]:
@@ -239,7 +240,7 @@ def wake_tau(t_wake):
     return t_wake / math.log(1 / WAKE_BAND)
 
 
-def worst_error(model_temps, model_values, macro_temps, macro_values, grid=TEMPS):
+def worst_error(model_temps, model_values, macro_temps, macro_values, grid=MACRO_TEMPS):
     """Largest |model - macro| over the grid, and its temperature."""
     model_temps, model_values = on_grid(model_temps, model_values, grid, "model sweep")
     macro_temps, macro_values = on_grid(macro_temps, macro_values, grid, "macro sweep")
@@ -343,12 +344,11 @@ def run_corner(environment):
     # the buffer stay out of the fit and any slip in them shows in err_mv.
     # The six runs are independent and go side by side, since signoff runs
     # the corners of a planted fault's model row one after another.
-    steps = {code: TEMPS[1] - TEMPS[0] if code == 0 else END_TEMPS[1] - END_TEMPS[0]
-             for code in (0,) + CODES}
+    step = MACRO_TEMPS[1] - MACRO_TEMPS[0]
     decks = {"core.sp": deck_text("core.sp", replacements)}
     for code in (0,) + CODES:
         decks[f"tc_code{code}.sp"] = deck_text(
-            f"tc_code{code}.sp", dict(replacements, CODE=code, STEP=steps[code]),
+            f"tc_code{code}.sp", dict(replacements, CODE=code, STEP=step),
             (DECKS / "tc.sp").read_text())
     decks["psrr.sp"] = deck_text("psrr.sp", replacements)
     decks["wake.sp"] = deck_text("wake.sp", replacements)
@@ -374,13 +374,12 @@ def run_corner(environment):
     errors = {}
     for code in (0,) + CODES:
         log = run_deck(f"model_code{code}.sp", work,
-                       dict(replacements, CODE=code, STEP=steps[code], OSDI=osdi,
+                       dict(replacements, CODE=code, STEP=step, OSDI=osdi,
                             PARAMS=model_card(parameters)),
                        text=(DECKS / "model.sp").read_text())
         model = read_table(work / "model_tc.txt", ["temp-sweep", "vref"])
-        grid = TEMPS if code == 0 else END_TEMPS
         errors[code] = worst_error(model[:, 0], model[:, 1], macro[code][:, 0], macro[code][:, 1],
-                                   grid)
+                                   MACRO_TEMPS)
         if code == 0:
             own = read_figures(log, ["psrr_db", "tau_us", "pd_v"])
             if abs(own["pd_v"]) > 0.05:

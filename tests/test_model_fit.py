@@ -110,7 +110,7 @@ class StepFit(unittest.TestCase):
     KNOWN = (0.85e-3, 2.8e-6, -4e-9)
 
     def sweeps(self, low_code=-16, high_code=15):
-        temps = np.array(fit.END_TEMPS, dtype=float)
+        temps = np.array(fit.MACRO_TEMPS, dtype=float)
         base = fit.vref_poly(KNOWN_VREF, temps)
         step = fit.vref_poly(self.KNOWN, temps)
         return temps, base + low_code * step, base + high_code * step
@@ -249,11 +249,11 @@ class Wake(unittest.TestCase):
 
 class WorstError(unittest.TestCase):
     def test_both_orders(self):
-        temps = np.arange(-40, 126, 5.0)
+        temps = np.arange(-40, 126, 15.0)
         macro = 1.24 + 1e-6 * temps
         model = macro + 1e-4
-        model[30] -= 4e-4                   # 110 C, 0.3 mV low
-        model[2] += 1.5e-4                  # -30 C, 0.25 mV high
+        model[10] -= 4e-4                   # 110 C, 0.3 mV low
+        model[1] += 1.5e-4                  # -25 C, 0.25 mV high
         for order in (slice(None), slice(None, None, -1)):
             with self.subTest(order=order.step):
                 error, at = fit.worst_error(temps[order], model[order], temps[::-1], macro[::-1])
@@ -261,9 +261,9 @@ class WorstError(unittest.TestCase):
                 self.assertEqual(at, 110.0)
 
     def test_missing_point_fails(self):
-        temps = np.arange(-40, 126, 5.0)
+        temps = np.arange(-40, 126, 15.0)
         with self.assertRaises(fit.FitError):
-            fit.worst_error(temps[1:], np.ones(33), temps, np.ones(34))
+            fit.worst_error(temps[1:], np.ones(11), temps, np.ones(12))
 
 
 class Command(unittest.TestCase):

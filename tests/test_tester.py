@@ -285,7 +285,7 @@ class TrimBench(unittest.TestCase):
         rows = [[temp, 1.17, 0.7, 0.66, 1.17, 3e-6] for temp in trim_bench.TEMPS]
         with tempfile.TemporaryDirectory() as folder:
             columns = trim_bench.read_table(self.table(folder, rows))
-            self.assertEqual(len(columns["vref"]), 34)
+            self.assertEqual(len(columns["vref"]), 12)
             for label, changed in (("short", rows[:-1]),
                                    ("nan", rows[:5] + [[-15, "nan", 0.7, 0.66, 1.17, 3e-6]] + rows[6:]),
                                    ("garbled", rows[:5] + [[-15, "1.1O", 0.7, 0.66, 1.17, 3e-6]] + rows[6:])):
@@ -294,6 +294,44 @@ class TrimBench(unittest.TestCase):
                         trim_bench.read_table(self.table(folder, changed))
             with self.assertRaises(trim_bench.TrimError):
                 trim_bench.read_table(Path(folder) / "no_such.txt")
+
+    def test_box_of_a_bow(self):
+        # A parabola peaking at 28 C, between the grid's 20 and 35 C: the
+        # box runs from the vertex to the 125 C end
+        curvature = 2e-7
+        curve = [1.17 - curvature * (temp - 28) ** 2 for temp in trim_bench.TEMPS]
+        mean = sum(curve) / len(curve)
+        expected = curvature * 97 ** 2 / (mean * 165) * 1e6
+        self.assertAlmostEqual(trim_bench.box_ppm(curve), expected, delta=1e-9)
+        self.assertAlmostEqual(max(curve), 1.17 - curvature * 7 ** 2, delta=1e-12)
+        self.assertEqual(trim_bench.extremes(curve)[1], 1.17)
+        for label, changed, factor in (("dip", [2.34 - value for value in curve], 1.0),
+                                       ("reversed", curve[::-1], 1.0)):
+            with self.subTest(label=label):
+                self.assertAlmostEqual(trim_bench.box_ppm(changed) * sum(changed) / sum(curve),
+                                       expected * factor, delta=1e-9)
+        doubled = [1.17 - 2 * curvature * (temp - 28) ** 2 for temp in trim_bench.TEMPS]
+        self.assertAlmostEqual(trim_bench.box_ppm(doubled) * sum(doubled) / sum(curve),
+                               2 * expected, delta=1e-9)
+
+    def test_box_of_an_s(self):
+        # A cubic with its peak at -8.0 C and its dip at 93.0 C, both off the
+        # grid and above the ends, so both are refined; a line keeps its ends
+        def cubic(temp):
+            return 1.17 + 1e-9 * (temp + 45) * (temp - 42.5) * (temp - 130)
+        curve = [cubic(temp) for temp in trim_bench.TEMPS]
+        low, high = trim_bench.extremes(curve)
+        fine = [cubic(temp / 100) for temp in range(-4000, 12501)]
+        # the cubic's third-order term puts the parabola's vertex 0.5 uV past
+        # the true extreme, where the samples fall 0.6 uV short of it
+        self.assertTrue(max(fine) <= high <= max(fine) + 1e-6, high - max(fine))
+        self.assertTrue(min(fine) - 1e-6 <= low <= min(fine), low - min(fine))
+        self.assertLess(max(curve), max(fine) - 5e-7)
+        self.assertGreater(min(curve), min(fine) + 5e-7)
+        line = [1.17 + 1e-5 * temp for temp in trim_bench.TEMPS]
+        self.assertEqual(trim_bench.extremes(line), (line[0], line[-1]))
+        with self.assertRaises(trim_bench.TrimError):
+            trim_bench.box_ppm(line[:2])
 
     def test_tester_code(self):
         with tempfile.TemporaryDirectory() as folder:
