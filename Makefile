@@ -39,13 +39,18 @@ test: layout
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-# GDS of the drawn core, build/layout/sokvar_core.gds
+# GDS of the drawn core and trim tree, build/layout/sokvar_core.gds and
+# build/layout/sokvar_trim.gds
 layout:
 	$(PYTHON_EXE) layout/sokvar_core.py
+	$(PYTHON_EXE) layout/sokvar_trim.py
 
-# PNG of the drawn core for the datasheet, doc/sokvar_core_layout.png
+# PNGs of the drawn core and trim tree for the datasheet,
+# doc/sokvar_core_layout.png and doc/sokvar_trim_layout.png
 png: layout
 	$(PYTHON_EXE) layout/render.py
+	$(PYTHON_EXE) layout/render.py --gds build/layout/sokvar_trim.gds \
+	  --png doc/sokvar_trim_layout.png --width 1000
 
 # Datasheet curves from the last signoff run of the macro and a run of the
 # noise bench; matplotlib is installed into a virtual environment under
