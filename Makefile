@@ -100,9 +100,9 @@ tester-check: layout
 	tools/tester_check.sh
 
 # Production trim flow through the pad over 300 dies at typical, outside CI:
-# both insertions, the tester's codes and a trimmed sweep of every die. The
-# core's schematic is simulated until its layout carries the trim string
-# (VIEW= for the layout), and SAMPLES=4 runs a few dies.
+# both insertions, the tester's codes and a trimmed sweep of every die, on
+# the extracted core and trim tree (VIEW=--schematic for the schematics);
+# JOBS sets the cores and SAMPLES=4 runs a few dies.
 .PHONY: trim-300
 trim-300:
 	tools/trim300.sh
