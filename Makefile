@@ -104,7 +104,7 @@ tester-check: layout
 # the extracted core and trim tree (VIEW=--schematic for the schematics);
 # JOBS sets the cores and SAMPLES=4 runs a few dies.
 .PHONY: trim-300
-trim-300:
+trim-300: layout
 	tools/trim300.sh
 
 clean:
