@@ -23,7 +23,7 @@ The signal path runs from the core through the output buffer to vref, and the te
 
 ## 2 Results
 
-The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the corners at which it is judged, at trim code 0 unless it says otherwise. The macro's figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit b0263a6 (19 min 29 s of benches run one after another, each on 8 cores), and the core's from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. The clean-clone CI run (`bash .ci/run`) repeats both with the planted faults; it is not named here, since it runs on the finished commit. The core is drawn, so every macro figure comes from the extracted core with the trim tree, EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
+The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the corners at which it is judged, at trim code 0 unless it says otherwise. The macro's figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit b0263a6 (19 min 29 s of benches run one after another, each on 8 cores), and the core's from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. The clean-clone CI run (`bash .ci/run`) repeats both with the planted faults; it is not named here, since it runs on the finished commit. The core and the trim switch tree are drawn, so every macro figure comes from their extracted netlists with the EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, trim_path_kohm from the extracted tree alone (`signoff run signoff/sokvar_trim.toml` on commit c5fa93e), model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
@@ -58,6 +58,7 @@ The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below give
 | core_balance | 1.14 to 1.26 V | 1.173 to 1.175 V | all three | extracted core alone | met |
 | metal_r1_path (project) | at most 10 ohm | 3.2 ohm | drawn | layout script | met |
 | metal_r2_path (project) | at most 50 ohm | 43.3 ohm | drawn | layout script | met |
+| trim_path_kohm (project) | at most 100 kohm | 76.3 kohm | slow_cold, worst code | extracted tree alone | met |
 | model_vref | at most 2 mV | 0.75 mV | slow_cold | model | met |
 | model_vref_ends (project) | at most 2 mV | 0.75 mV | slow_cold, codes -16 and 15 | model | met |
 | logic_bench | 0 failures | 0 | no corner | RTL, Icarus | met |
@@ -68,13 +69,17 @@ The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below give
 
 Every locked row is met. The slope trim brings all 30 fixed-seed dies from 4.7 to 33.6 ppm/C (5 of them above 15) to 3.38 to 6.40 ppm/C, with the code taken from the tester's two insertions (doc/datasheet.md, section 9). Five project rows are missed and listed in signoff/pending. The wake over mismatch overshoots at most 0.45 % on all 90 dies but falls by more than 1 % on 3 of them, and 9 dies at slow_cold take 10.05 to 10.47 us, since the trim string's units around vbg slow the core's start further. The amplifier's offset (0.658 mV over these 30 dies) and with it VREF's spread (8.11 mV) miss their rows; an amplifier with a larger pair and a degenerated mirror met both on the earlier dies but broke the wake, so it was not taken. The supply-ramp peak (1.61 % at typical) has its analysis and attempts in the design notes. The attempts at all of these are recorded in doc/design_notes.md, rows 70 to 114. The 30-sample figures moved against the earlier runs partly because the added devices change the mismatch that each fixed seed draws.
 
-The CI run judges every planted fault: without the start assist's switch the wake takes over 10 us, without Cx the PSRR falls below 50 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro, with two select bits swapped in the decode of channel 2 or two trim bits swapped on their way to the tree the logic testbench fails, with the leaf switches of codes -10 and -9 wired to each other's taps the trim step deck reads 1.00 LSB off its line, and a Q2 unit left off ve2 in the layout fails LVS. The two trim faults were run on patched copies while they were written (128 logic failures, and 1.00 LSB with a 1.70 mV step). Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
+The CI run judges every planted fault: without the start assist's switch the wake takes over 10 us, without Cx the PSRR falls below 50 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro, with two select bits swapped in the decode of channel 2 or two trim bits swapped on their way to the tree the logic testbench fails, with the leaf switches of codes -10 and -9 wired to each other's taps in the drawn tree the trim step deck reads 1.00 LSB off its line, a Q2 unit left off ve2 in the core's layout fails LVS, and a level-1 switch of the tree drawn on the other gate line of its pair fails the tree's LVS. The two trim faults were run on patched copies while they were written (128 logic failures, and 1.00 LSB with a 1.70 mV step). Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
 
-## 3 Layout of the core
+## 3 Layout
 
 The core is drawn by layout/sokvar_core.py, a klayout.db script, which writes build/layout/sokvar_core.gds (`make layout`). The PNP array is a 5 x 5 common centroid with Q1 in the centre, the eight Q2 units around it and Q3 with dummies in the outer ring. R1, R2, Rd1 and Rd2 are one interdigitated row of equal res_high_po units with a dummy at each end, and P0 to P3 are interleaved with dummies. The trim string's four coarse units and their parallel units sit in two blocks near the middle of the row, and every tap is a pin of the core. The 57-unit divider of P3's drain that sets Ncorr's gate, and the unit in Ncorr's source, are one group of narrow units with a dummy at each end, below the row, and Ncorr sits beside Q2's emitter plate. The core measures 29,667 µm² (0.030 mm²). Extraction holds no wiring resistance, so the script sums the drawn metal of the R1 path (3.2 ohm) and the R2 path from P3's drain (43.3 ohm), and the metal rows of signoff/sokvar_core.toml hold them. The picture is made by layout/render.py (`make png`).
 
 ![Layout of the bandgap core](doc/sokvar_core_layout.png)
+
+The trim's switch tree is a block of its own, drawn by layout/sokvar_trim.py into build/layout/sokvar_trim.gds and judged by signoff/sokvar_trim.toml. Each of its five levels is a row of PMOS switches with the two gate lines of its bit, level 0 at a 1.4 um pitch and each level above at twice the pitch, so that every tap reaches vsel through five switches and about the same wire; the 32 tap pins leave its bottom edge in code order. It measures 1,140 µm². Its row trim_path_kohm holds the worst tap-to-vsel resistance over every code of the extracted tree at 100 kohm, since that resistance sits at the buffer's input.
+
+![Layout of the trim switch tree](doc/sokvar_trim_layout.png)
 
 ## 4 Ports
 
@@ -110,7 +115,7 @@ Two commands do all of the set-up and checking on a fresh machine.
 
 ```
 make sim      # draws the core, then the start-up of the whole macro at typical
-.ci/run       # installs what it needs, then make test: layout, unit tests, signoff run of both configurations
+.ci/run       # installs what it needs, then make test: layout, unit tests, signoff run of the three configurations
 ```
 
 `make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. `make model` compiles the Verilog-A model with OpenVAF, and `make plots` draws the datasheet's curves from the last `signoff run` and a run of the noise bench (it installs matplotlib into a virtual environment under build/). `make rtl` runs the control's testbench in Icarus, and `make flow` takes the control through the stock OpenROAD flow and writes its netlist back to spice/sokvar_ctrl.spice. Five targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md), `make tester-check`, which runs the tester procedure on the macro's own pad readings at -40 and 125 C, at the three corners and over 30 samples, and compares each estimate with the box TC of the same die, and `make trim-300`, the production trim flow through the pad over 300 dies. The last two have not been run on the circuits with the trim string.
@@ -122,12 +127,12 @@ The project needs `signoff`, its sign-off command. Only its last line decides, a
 | Folder | Content |
 |---|---|
 | spice/ | one block a file, and sokvar.spice |
-| layout/ | the core's klayout.db script, its metal sum and its picture script |
+| layout/ | the klayout.db scripts of the core and the trim tree, the core's metal sum and the picture script |
 | rtl/ | the control in SystemVerilog, its testbench and the script that runs it in Icarus |
 | flow/ | the control's flow settings, constraints, slack report and the netlist write-back |
 | benches/ | one ngspice deck a bench, and the transient start (start.inc, start.ctl) of the operating-point benches |
 | benches/measure/ | measurement fragments shared by the benches and their tests |
-| signoff/ | sokvar.toml (the macro), sokvar_core.toml (the drawn core), the locked limits, the pending list |
+| signoff/ | sokvar.toml (the macro), sokvar_core.toml (the drawn core), sokvar_trim.toml (the drawn trim tree), the locked limits, the pending list |
 | crossings/ | the configuration that adds the passive crossing corners, for make crossings |
 | tester/ | the tester procedure with the trim code (`python3 -m tester`), its typical die data and the configuration of its benches |
 | tests/cases/ | known-answer cases of the measurements |

@@ -261,9 +261,15 @@ tau_wake is the macro's wake time divided by ln 200, so that the model settles t
 
 ## 12 Layout
 
-The core is drawn by layout/sokvar_core.py, a klayout.db script (`make layout`). The PNPs form a 5 x 5 common-centroid array of the kit's fixed cell, with Q1 in the centre, the eight Q2 units around it and Q3 with dummies in the outer ring. R1, R2, Rd1 and Rd2 are one interdigitated row of equal res_high_po units with a dummy at each end, and P0 to P3 are interleaved with dummies. The trim string sits near the middle of that row, in two blocks, one on each side of R1: each block holds the two coarse units of one side of vbg with their 11 parallel units on either side, and every tap is a labelled pin of the core, so that a tap's share of R2 sees R2's gradient. The divider of P3's drain (57 narrow units) and the unit in Ncorr's source form one group below the row with a dummy at each end, and Ncorr sits beside Q2's emitter plate. The core measures 29,667 um2 (24,949 um2 before the trim string). The switch tree, amplifier, start-up, buffer and mux are not drawn yet, and the control's layout exists only as the flow's own run.
+The core is drawn by layout/sokvar_core.py, a klayout.db script (`make layout`). The PNPs form a 5 x 5 common-centroid array of the kit's fixed cell, with Q1 in the centre, the eight Q2 units around it and Q3 with dummies in the outer ring. R1, R2, Rd1 and Rd2 are one interdigitated row of equal res_high_po units with a dummy at each end, and P0 to P3 are interleaved with dummies. The trim string sits near the middle of that row, in two blocks, one on each side of R1: each block holds the two coarse units of one side of vbg with their 11 parallel units on either side, and every tap is a labelled pin of the core, so that a tap's share of R2 sees R2's gradient. The divider of P3's drain (57 narrow units) and the unit in Ncorr's source form one group below the row with a dummy at each end, and Ncorr sits beside Q2's emitter plate. The core measures 29,667 um2 (24,949 um2 before the trim string).
 
 ![Layout of the bandgap core](sokvar_core_layout.png)
+
+The switch tree is a block of its own, drawn by layout/sokvar_trim.py (`make layout`) and judged by signoff/sokvar_trim.toml. Each level of the tree is one row of PMOS switches in a shared n-well, the two gate lines of its bit running along the row from contacts at its left edge, with an n-tap strip above every row tied to the vdd strap at the right. Level 0 holds the 32 switches at a 1.4 um pitch, one per tap, and each higher level doubles the pitch, so every path from a tap to vsel has the same five switches and about the same wire. The 32 tap pins leave the bottom edge in code order, and the pull-down of the code-0 tap sits at the lower left. The block measures 1,140 um2. Extraction holds no wiring resistance, and the tree's row, trim_path_kohm, is the worst resistance from the selected tap to vsel over every code of the extracted tree: 66.7 kohm at typical, 76.3 kohm at slow_cold and 63.9 kohm at fast_hot, against 100 kohm (`signoff run signoff/sokvar_trim.toml` on commit c5fa93e, SIGNOFF PASS with LVS, DRC and its gate fault). Every macro bench simulates the tree's extracted netlist beside the extracted core.
+
+![Layout of the trim switch tree](sokvar_trim_layout.png)
+
+The amplifier, start-up, buffer and mux are not drawn yet, and the control's layout exists only as the flow's own run.
 
 ## 13 Open items
 
@@ -273,6 +279,5 @@ The following are missed or not yet built, and are listed in signoff/pending:
 - The wake over mismatch: 3 of 90 dies fall more than 1 % (row wake_fall_mismatch), and 9 of 30 dies at slow_cold take 10.05 to 10.47 us (row wake_mismatch), section 6.
 - The amplifier's offset, 0.658 mV sigma over the 30 dies against 0.3 mV (row ea_offset_sigma), and with it VREF's sigma, 8.11 against 5 mV (row vref_sigma_mismatch). A larger pair with a degenerated mirror met both on the earlier dies but broke the wake, so its start-up must be redesigned first (doc/design_notes.md, rows 82 to 88).
 - The wake at the crossing ff, 125 C and 1.62 V (1.12 % fall before the trim string).
-- The switch tree's layout and its own configuration.
 
 make trim-300 and make tester-check have not been run on the circuits with the trim string.
