@@ -50,32 +50,32 @@ The corners of every figure below are those of the locked specification.
 | slow_cold | ss | 1.62 V | -40 C | high |
 | fast_hot | ff | 1.98 V | 125 C | low |
 
-The next table gives every row of the specification with its minimum, typical and maximum over the corners at which it is judged. The figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit b0263a6 (extracted core, 8 cores), read from its values.csv by tools/datasheet_table.py, and from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. In the source column, "extracted core" means that the core is the netlist extracted from its layout while the trim tree, amplifier, start-up, buffer, mux and control are schematics. signoff labels these rows "schematic" in its own table, because the macro holds schematic blocks. Every row is judged at trim code 0 unless it says otherwise.
+The next table gives every row of the specification with its minimum, typical and maximum over the corners at which it is judged. The figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit c5fa93e (extracted core and trim tree, 3 cores), read from its values.csv by tools/datasheet_table.py, and from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. In the source column, "extracted core" means that the core and the trim tree are the netlists extracted from their layouts while the amplifier, start-up, buffer, mux and control are schematics. signoff labels these rows "schematic" in its own table, because the macro holds schematic blocks. Every row is judged at trim code 0 unless it says otherwise.
 
 | Parameter | Row | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | VREF after supply ramp and after pd release | function_corners | every corner | 1.173 V | 1.174 V | 1.175 V | 1.14 to 1.26 V | extracted core |
-| Temperature coefficient, box method | tc_typical, tc_corners | -40 to 125 C | 4.75 ppm/C | 4.75 ppm/C | 9.73 ppm/C | 15 (typical), 40 ppm/C | extracted core |
-| Temperature coefficient after trim | trim_tc, trim_tc_corners (project) | typical, 30 samples; every corner, nominal die | 3.38 ppm/C | 4.75 ppm/C | 6.40 ppm/C | 15 ppm/C, 13 ppm/C (stretch) | extracted core |
+| Temperature coefficient, box method | tc_typical, tc_corners | -40 to 125 C | 4.75 ppm/C | 4.75 ppm/C | 9.68 ppm/C | 15 (typical), 40 ppm/C | extracted core |
+| Temperature coefficient after trim | trim_tc, trim_tc_corners (project) | typical, 30 samples; every corner, nominal die | 3.38 ppm/C | 4.76 ppm/C | 6.40 ppm/C | 15 ppm/C, 13 ppm/C (stretch) | extracted core |
 | Trim step, largest | trim_step_mv (project) | typical, 27 C, every code | | 0.858 mV | | 1.0 mV | extracted core |
 | Trim linearity, deviation from the end-point line | trim_dnl_lsb (project) | typical, 27 C, every code | | 0.008 LSB | | 0.5 LSB | extracted core |
 | VREF sigma before trim | vref_sigma, vref_sigma_mismatch (project) | typical, 30 fixed-seed samples | | 8.11 mV | | 10 mV, 5 mV (project, missed) | extracted core |
 | VREF over mismatch | vref_window_mismatch (project) | typical and slow_cold, 30 samples each | 1158 mV | | 1188 mV | 1140 to 1260 mV | extracted core |
 | Amplifier input offset sigma, va - vb | ea_offset_sigma (project) | typical, 30 samples | | 0.658 mV | | 0.3 mV (missed) | extracted core |
-| PSRR at 1 kHz | psrr_1khz | every corner | 55.6 dB | 58.1 dB | 58.1 dB | 50 dB | extracted core |
-| PSRR at 1 kHz, supply, temperature and code ends | psrr_1khz_ends (project) | 1.62 and 1.98 V, -40 and 125 C, codes -16, 0 and 15, at each corner | 53.8 dB | | 60.3 dB | 50 dB | extracted core |
-| Wake, pd release to within 0.5 % | wake | 2 pF | 4.46 us | 6.46 us | 9.48 us | 10 us | extracted core |
-| Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 8.62 us | | 10.47 us | 10 us | extracted core, 9 of 30 over (section 6) |
-| Wake overshoot | wake_overshoot_pct, wake_overshoot_mismatch (project) | every corner; 30 samples at each | 0.0002 % | 0.096 % | 0.45 % | 1 % | extracted core |
-| Wake fall below running maximum | wake_fall_pct, wake_fall_mismatch (project) | every corner; 30 samples at each | 0.30 % | 0.48 % | 1.12 % | 1 % | extracted core, 3 of 90 samples over |
-| Overshoot on the supply ramp | ramp_overshoot_pct (project) | 20 us ramp | 0.006 % | 1.61 % | 1.61 % | 1 % | extracted core, missed |
+| PSRR at 1 kHz | psrr_1khz | every corner | 55.5 dB | 57.9 dB | 57.9 dB | 50 dB | extracted core |
+| PSRR at 1 kHz, supply, temperature and code ends | psrr_1khz_ends (project) | 1.62 and 1.98 V, -40 and 125 C, codes -16, 0 and 15, at each corner | 53.6 dB | | 60.0 dB | 50 dB | extracted core |
+| Wake, pd release to within 0.5 % | wake | 2 pF | 4.48 us | 6.48 us | 9.50 us | 10 us | extracted core |
+| Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 8.65 us | | 10.48 us | 10 us | extracted core, 10 of 30 over (section 6) |
+| Wake overshoot | wake_overshoot_pct, wake_overshoot_mismatch (project) | every corner; 30 samples at each | 0.0002 % | 0.102 % | 0.39 % | 1 % | extracted core |
+| Wake fall below running maximum | wake_fall_pct, wake_fall_mismatch (project) | every corner; 30 samples at each | 0.30 % | 0.51 % | 1.08 % | 1 % | extracted core, 3 of 90 samples over |
+| Overshoot on the supply ramp | ramp_overshoot_pct (project) | 20 us ramp | 0.005 % | 1.68 % | 1.68 % | 1 % | extracted core, missed |
 | Supply current, mux off | supply_current | typical, 1.8 V, 27 C | | 29.5 uA | | 40 uA | extracted core |
 | Power-down current | powerdown_current_stretch | fast_hot | | | 77 nA | 200 nA (stretch) | extracted core |
 | Test-pad error, 1 Gohm and 10 pF | pad_error | 125 C, every code | 0.0004 mV | | 0.009 mV | 0.5 mV | extracted core |
 | Phase margin, core loop | pm_core | mux off and on ve2 | 55.2 deg | 62.4 deg | 71.3 deg | 45 deg | extracted core |
-| Phase margin, buffer | pm_buffer | 2 pF, with and without the pad | 54.9 deg | 60.9 deg | 92.5 deg | 45 deg | extracted core |
+| Phase margin, buffer | pm_buffer | 2 pF, with and without the pad | 55.3 deg | 61.2 deg | 92.2 deg | 45 deg | extracted core |
 | Core balance, vbg where va = vb | core_balance | core alone | 1.173 V | | 1.175 V | 1.14 to 1.26 V | extracted core alone |
-| Model against the macro | model_vref, model_vref_ends (project) | -40 to 125 C; codes 0, -16 and 15 | 0.203 mV | 0.469 mV | 0.748 mV | 2 mV | model |
+| Model against the macro | model_vref, model_vref_ends (project) | -40 to 125 C; codes 0, -16 and 15 | 0.203 mV | 0.461 mV | 0.739 mV | 2 mV | model |
 | Logic testbench failures, unknowns after reset | logic_bench, logic_reset | Icarus | | 0, 0 | | 0 | RTL |
 | Setup and hold slack | flow_setup_slack, flow_hold_slack | slow and fast, 5 % derate | | 3.624 ns, 0.061 ns | | 0 ns | routed netlist |
 | Routing and DRC violations | flow_violations | stock flow | | 0 | | 0 | routed netlist |
@@ -84,14 +84,14 @@ The 10 ppm/C stretch row is met (4.75 ppm/C at typical). The layout rows of sign
 
 ## 4 Figures for the converter designer
 
-The output noise of vref comes from the noise bench (benches/noise.sp), which the CI run leaves out because no row holds it. It was run as `signoff sim signoff/sokvar.toml noise` at the three corners on commit b0263a6, in the run of section 3. The bench first checks that one unit of the core's poly resistor gives the same thermal noise per ohm as an ideal resistor (ratio 1.00 at every corner), since a silent resistor model would make the core read quiet.
+The output noise of vref comes from the noise bench (benches/noise.sp), which the CI run leaves out because no row holds it. It was run as `signoff sim signoff/sokvar.toml noise` at the three corners on commit c5fa93e, beside the run of section 3. The bench first checks that one unit of the core's poly resistor gives the same thermal noise per ohm as an ideal resistor (ratio 1.00 at every corner), since a silent resistor model would make the core read quiet.
 
 | Noise of vref | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Density at 1 kHz | 1.53 uV/rtHz | 1.51 uV/rtHz | 1.56 uV/rtHz |
 | Density at 100 kHz | 0.73 uV/rtHz | 0.67 uV/rtHz | 0.79 uV/rtHz |
 | Integrated, 0.1 to 10 Hz | 77.3 uV rms | 77.2 uV rms | 76.8 uV rms |
-| Integrated, 10 Hz to 100 kHz | 259 uV rms | 246 uV rms | 277 uV rms |
+| Integrated, 10 Hz to 100 kHz | 259 uV rms | 245 uV rms | 277 uV rms |
 
 The five switches between the tap and the buffer add about 35 nV/rtHz of thermal noise, against 1.5 uV/rtHz at vref.
 
@@ -101,26 +101,26 @@ PSRR above 1 kHz is set by the core loop (UGF 170 to 310 kHz) and the buffer. Th
 
 | PSRR | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| 1 kHz | 58.1 dB | 55.8 dB | 55.6 dB |
-| 10 kHz | 39.3 dB | 35.6 dB | 41.4 dB |
-| 100 kHz | 6.5 dB | 2.5 dB | 10.5 dB |
-| 1 MHz | 6.4 dB | 14.3 dB | 1.8 dB |
+| 1 kHz | 57.9 dB | 55.5 dB | 55.5 dB |
+| 10 kHz | 39.0 dB | 35.3 dB | 41.0 dB |
+| 100 kHz | 6.4 dB | 2.4 dB | 10.4 dB |
+| 1 MHz | 7.4 dB | 16.6 dB | 2.4 dB |
 
-Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` on commit 35ec9c7, before the trim string (doc/crossings.md, section 2.3, extracted core), and from the 30-sample runs on commit b0263a6. The trim string and the tree change the mismatch that each fixed seed draws, so the two sets of dies differ, and make mismatch-300 was not rerun on commit b0263a6.
+Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` on commit 35ec9c7, before the trim string (doc/crossings.md, section 2.3, extracted core), and from the 30-sample runs on commit c5fa93e (the run of section 3, and `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit). The trim string and the tree change the mismatch that each fixed seed draws, so the two sets of dies differ, and make mismatch-300 was not rerun with the trim string.
 
 | Spread before trim | Samples | Mean | Sigma | Range |
 |---|---|---|---|---|
 | VREF at typical, commit 35ec9c7 | 300 | 1173.5 mV | 6.24 mV | 1155.5 to 1188.2 mV, none outside 1140 to 1260 mV |
 | Amplifier input offset, va - vb, commit 35ec9c7 | 300 | 0.014 mV | 0.528 mV | -1.237 to 1.467 mV |
-| VREF at typical, commit b0263a6 | 30 | | 8.11 mV | 1158 to 1188 mV |
-| Amplifier input offset, commit b0263a6 | 30 | | 0.658 mV | |
-| Die TC, box method, typical, commit b0263a6 | 30 | 11.3 ppm/C | 6.8 ppm/C | 4.7 to 33.6 ppm/C, 5 of 30 above 15 ppm/C |
+| VREF at typical, commit c5fa93e | 30 | | 8.11 mV | 1158 to 1188 mV |
+| Amplifier input offset, commit c5fa93e | 30 | | 0.658 mV | |
+| Die TC, box method, typical, commit c5fa93e | 30 | 11.3 ppm/C | 6.8 ppm/C | 4.6 to 33.7 ppm/C, 6 of 30 above 15 ppm/C |
 
 The slope trim of section 9 brings every one of these 30 dies to 3.38 to 6.40 ppm/C.
 
 ## 5 Typical curves
 
-VREF over temperature follows the residual bow of the corrected core, about 1.1 mV from -40 to 125 C at typical (tc bench, same run as section 3).
+VREF over temperature follows the residual bow of the corrected core, 0.92 mV from -40 to 125 C at typical (tc bench, same run as section 3).
 
 ![VREF over temperature at the three corners](sokvar_vref_tc.png)
 
@@ -146,15 +146,15 @@ When pd falls, the bias generator starts in about 0.4 us. The kick, one bias uni
 
 | Wake into 2 pF | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| To within 0.5 % | 6.46 us | 9.48 us | 4.46 us |
-| Overshoot | 0.096 % | 0.010 % | 0.0011 % |
-| Fall below running maximum | 0.48 % | 0.32 % | 0.50 % |
+| To within 0.5 % | 6.48 us | 9.50 us | 4.48 us |
+| Overshoot | 0.102 % | 0.009 % | 0.0012 % |
+| Fall below running maximum | 0.51 % | 0.32 % | 0.50 % |
 
 The assist and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. With the hot-side correction the start at slow_cold takes about 0.7 us longer than with the correction's gate on va, for a reason not yet traced, and the trim string adds about 0.3 us more: the units around vbg add capacitance that P3's current must charge, and the tree's PMOS switches pass a tap only once it is well above their threshold (doc/design_notes.md, rows 113 and 114). At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake fell 1.12 % before the trim string; the crossings were not rerun on it (doc/crossings.md, section 1.2).
 
-Over 30 mismatch samples at each corner the overshoot stays under 0.45 %, but the wake does not yet behave like the nominal die on every die. On 3 of the 90 dies vref falls more than 1 % below its running maximum, at most 1.12 %: on fast_hot sample 15 vbg rings after the assist ends, and on typical samples 15 and 3 (1.10 and 1.02 %) vref dips while it rises. At slow_cold 9 of the 30 dies take 10.05 to 10.47 us against the 10 us of the project row wake_mismatch (the others 8.62 to 9.99 us). On the slowest, sample 29, vbg itself reaches 99.5 % of its level only 10.34 us after release. These project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
+Over 30 mismatch samples at each corner the overshoot stays under 0.40 %, but the wake does not yet behave like the nominal die on every die (run of section 3, waveforms of the worst dies read). On 3 of the 90 dies vref falls more than 1 % below its running maximum, at most 1.08 %: on typical samples 15 and 3 (1.08 and 1.01 %) vref dips while it rises, near 0.84 V, and on fast_hot sample 15 (1.07 %) vbg rings after the assist ends. At slow_cold 10 of the 30 dies take 10.00 to 10.48 us against the 10 us of the project row wake_mismatch (the others 8.65 to 9.86 us). On the slowest, sample 29, vbg itself settles only about 10 us after release, and vref follows it. These project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
 
-On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.006 % above its level at slow_cold, 1.61 % at typical and 0.98 % at fast_hot (macro bench, same run as section 3). The peak at typical follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
+On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.005 % above its level at slow_cold, 1.68 % at typical and 1.04 % at fast_hot (macro bench, same run as section 3). The peak at typical follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
 
 ## 7 Test mux
 
@@ -167,7 +167,7 @@ The mux connects one node at a time to atest through a transmission gate, a 1 ko
 | 2 | ve2 | 0.65 V | emitter node of Q2; vbe - ve2 is the PTAT term |
 | 3 | vss | 0 V | zero of the pad path |
 
-Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.009 mV at 125 C (pad_error). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.5 to 5.4 us to recover to within 0.5 % (tmux bench, same run as section 3). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). Entering code 2 from idle or from code 3 pulls ve2 down, which raises the core current, and vbg and vref rise to about 1.52 V before they recover; entering code 0 from idle or code 3 drags vref to 0.37 V for a moment (waveforms of a scratch copy of the tmux bench, slow_cold process and supply at 125 C, commit 1234e53). The buffer's output hold is set once after release and does not act again during these steps. A converter must not use vref while the mux switches.
+Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.009 mV at 125 C (pad_error). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.5 to 6.2 us to recover to within 0.5 %, the longest at slow_cold (tmux bench, same run as section 3). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). Entering code 2 from idle or from code 3 pulls ve2 down, which raises the core current, and vbg and vref rise to about 1.52 V before they recover; entering code 0 from idle or code 3 drags vref to 0.37 V for a moment (waveforms of a scratch copy of the tmux bench, slow_cold process and supply at 125 C, commit 1234e53). The buffer's output hold is set once after release and does not act again during these steps. A converter must not use vref while the mux switches.
 
 ## 8 Production test of the temperature coefficient
 
@@ -210,15 +210,15 @@ Each code raises VREF by one step, a fixed fraction of R2's drop, so the step is
 
 The production flow reads the die at -40 and 125 C at code 0 (section 8). The tester then predicts the die's curve at every code as its estimated curve plus code times step(T) and chooses the code whose predicted box TC is lowest, ties going to the smaller code. It prints the code, the predicted TC after trim and the predicted VREF at 27 C. A best code beyond -16 to 15 gives the nearest code, a FAIL line and exit status 3. The code is then programmed into the fuses that drive trim4 to trim0. A trim at one temperature would take the constant part of the die's error, the amplifier's offset, for a slope. On the test dies of tests/cases/tester it picks -4 and +5 where the slope needs +6 and -8.
 
-The trim bench (benches/trim.py) runs this flow on each die. It reads the insertions from the die's nodes (the pad path adds at most 0.009 mV, pad_error), runs the tester package, sweeps the die at the chosen code and prints its box TC and VREF at 27 C. The table gives its figures in the run of section 3; the TC before trim comes from `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit.
+The trim bench (benches/trim.py) runs this flow on each die. It reads the insertions from the die's nodes (the pad path adds at most 0.009 mV, pad_error), runs the tester package, sweeps the die at the chosen code from -40 to 125 C in 15 C steps and prints its box TC and VREF at 27 C. An extreme of the trimmed curve that falls inside the sweep is taken from the vertex of the parabola through that point and its two neighbours, since the 15 C points alone read the TC up to 0.03 ppm/C low (doc/design_notes.md, row 117). The table gives its figures in the run of section 3; the TC before trim comes from `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit.
 
 | After trim | Dies | Mean | Sigma | Range |
 |---|---|---|---|---|
-| TC, typical | 30 | 4.78 ppm/C | 0.75 ppm/C | 3.38 to 6.40 ppm/C |
-| TC before trim, the same dies | 30 | 11.3 ppm/C | 6.8 ppm/C | 4.7 to 33.6 ppm/C |
-| VREF at 27 C, typical | 30 | 1173.6 mV | 7.7 mV | 1157.7 to 1188.4 mV |
+| TC, typical | 30 | 4.77 ppm/C | 0.75 ppm/C | 3.38 to 6.40 ppm/C |
+| TC before trim, the same dies | 30 | 11.3 ppm/C | 6.8 ppm/C | 4.6 to 33.7 ppm/C |
+| VREF at 27 C, typical | 30 | 1173.6 mV | 7.8 mV | 1156.8 to 1188.4 mV |
 | Codes chosen | 30 | | | -12 to +8 |
-| TC, nominal die at typical / slow_cold / fast_hot | 1 each | | | 4.75 / 5.64 / 4.54 ppm/C at codes 0 / +3 / -3 |
+| TC, nominal die at typical / slow_cold / fast_hot | 1 each | | | 4.76 / 5.65 / 4.54 ppm/C at codes 0 / +3 / -3 |
 
 Every die ends under 15 ppm/C and under the 13 ppm/C stretch row, and inside 1.14 to 1.26 V. The trimmed VREF keeps the constant part of each die's error, mostly the amplifier's offset, and the level change of its code. `make trim-300` runs the same flow through the pad path over 300 dies; it has been run on 4 dies of the schematic core only.
 
@@ -248,14 +248,14 @@ The model bench (model/fit.py) fits VREF(T) to the core alone, balanced where va
 | tc3 | third order | 6.6771e-10 V/K3 | 9.4349e-10 V/K3 | 3.8253e-10 V/K3 |
 | step0 | trim step at 27 C | 0.85053 mV | 0.84782 mV | 0.85348 mV |
 | step1 | its first order | 3.1721e-6 V/K | 3.1541e-6 V/K | 3.1908e-6 V/K |
-| step2 | its second order | 9.9922e-10 V/K2 | 9.7279e-10 V/K2 | 1.0073e-9 V/K2 |
+| step2 | its second order | 9.9967e-10 V/K2 | 9.7327e-10 V/K2 | 1.0078e-9 V/K2 |
 | vdd_nom | supply of the corner | 1.80 V | 1.62 V | 1.98 V |
-| gain0 | ripple below the zero | 8.0588e-4 | 8.5026e-4 | 1.4592e-3 |
-| f_zero | zero of the ripple | 854.99 Hz | 612.49 Hz | 1875.7 Hz |
-| f_pole | pole of the ripple | 2.4948 MHz | 1.6303 MHz | 3.2138 MHz |
-| tau_wake | wake time constant | 1.220 us | 1.789 us | 0.842 us |
-| err_mv | worst error against the macro, code 0 | 0.469 mV | 0.748 mV | 0.203 mV |
-| err_ends_mv | the same at codes -16 and 15 | 0.470 mV | 0.748 mV | 0.204 mV |
+| gain0 | ripple below the zero | 8.0589e-4 | 8.5027e-4 | 1.4593e-3 |
+| f_zero | zero of the ripple | 811.77 Hz | 589.41 Hz | 1766.3 Hz |
+| f_pole | pole of the ripple | 2.3505 MHz | 1.5594 MHz | 3.0078 MHz |
+| tau_wake | wake time constant | 1.224 us | 1.793 us | 0.846 us |
+| err_mv | worst error against the macro, code 0 | 0.461 mV | 0.739 mV | 0.203 mV |
+| err_ends_mv | the same at codes -16 and 15 | 0.462 mV | 0.739 mV | 0.204 mV |
 
 tau_wake is the macro's wake time divided by ln 200, so that the model settles to 0.5 % at the same time. Its PSRR at 1 kHz equals the macro's by construction.
 
@@ -275,8 +275,8 @@ The amplifier, start-up, buffer and mux are not drawn yet, and the control's lay
 
 The following are missed or not yet built, and are listed in signoff/pending:
 
-- The overshoot on a supply ramp (1.61 % at typical, 0.98 % at fast_hot, row ramp_overshoot_pct).
-- The wake over mismatch: 3 of 90 dies fall more than 1 % (row wake_fall_mismatch), and 9 of 30 dies at slow_cold take 10.05 to 10.47 us (row wake_mismatch), section 6.
+- The overshoot on a supply ramp (1.68 % at typical, 1.04 % at fast_hot, row ramp_overshoot_pct).
+- The wake over mismatch: 3 of 90 dies fall more than 1 % (row wake_fall_mismatch), and 10 of 30 dies at slow_cold take 10.00 to 10.48 us (row wake_mismatch), section 6.
 - The amplifier's offset, 0.658 mV sigma over the 30 dies against 0.3 mV (row ea_offset_sigma), and with it VREF's sigma, 8.11 against 5 mV (row vref_sigma_mismatch). A larger pair with a degenerated mirror met both on the earlier dies but broke the wake, so its start-up must be redesigned first (doc/design_notes.md, rows 82 to 88).
 - The wake at the crossing ff, 125 C and 1.62 V (1.12 % fall before the trim string).
 
