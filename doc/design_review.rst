@@ -135,7 +135,7 @@ The plans for the corners, the drawn core and the tester procedure were reviewed
      - Tester temperature: (vbe - ve2)/(kT/q) is 2.129, 2.106 and 2.102 at -40, 27 and 125 C rather than ln 8, because Ncorr draws part of Q2's current, so the textbook constant reads the die 4 to 6 K hot.
      - moderate
      - The tester procedure (tester/) takes r(T), 2.141 at -40 C to 2.115 at 125 C, and the typical VREF(T) from the simulated typical die, and states their residuals at the corners (0.55 ppm/C at most).
-     - tests/test_tester.py (known answers with the Ncorr term, swapped insertions, missing and garbled readings) in make test; make tester-check (three corners within 0.69 ppm/C, 28 of 30 samples within 2 ppm/C, two samples without a box TC listed, commit 3989f02).
+     - tests/test_tester.py (known answers with the Ncorr term, swapped insertions, missing and garbled readings) in make test; make tester-check (three corners within 0.69 ppm/C, 28 of 30 samples within 2 ppm/C, two samples without a box TC listed, commit 3989f02; three corners within 0.50 ppm/C and 30 of 30 samples within 0.88 ppm/C on commit c5fa93e).
 
 4 Repairs to the first built macro
 ==================================

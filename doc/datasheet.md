@@ -192,7 +192,7 @@ r(T), the typical VREF(T) and the step per code step(T) are in tester/typical.cs
 | slow_cold | -0.19 / -1.10 K | 133 uV | -0.53 ppm/C | -0.30 ppm/C |
 | fast_hot | +0.23 / +1.09 K | 77 uV | -0.01 ppm/C | -1.08 ppm/C |
 
-`make tester-check` reads the macro itself through the pad at -40 and 125 C and compares each estimate with the box TC of the same die's temperature sweep (`JOBS=3 make tester-check` on commit 2e855a5, whose circuits are those of commit 35ec9c7, extracted core). The three corners agree within 0.49 ppm/C (typical -0.01, slow_cold -0.49, fast_hot +0.02), and all 30 mismatch samples at typical within -1.06 to +1.12 ppm/C (0.56 ppm/C rms). The residual comes mostly from the die-to-die bow, which no two-point procedure can see. The check was not rerun on the circuits with the trim string, whose added devices change the dies that the fixed seeds draw.
+`make tester-check` reads the macro itself through the pad at -40 and 125 C at code 0 and compares each estimate with the box TC of the same die's temperature sweep (`JOBS=3 make tester-check` on commit c5fa93e, extracted core and trim tree). The three corners agree within 0.50 ppm/C (typical -0.00, slow_cold -0.50, fast_hot -0.02), and all 30 mismatch samples at typical within -0.88 to +0.80 ppm/C (0.41 ppm/C rms); the readings of each die differ from its own sweep by at most 9.8 uV and from any other die's by at least 203 uV. The residual comes mostly from the die-to-die bow, which no two-point procedure can see. On commit 2e855a5, before the trim string, the same check gave -1.06 to +1.12 ppm/C over the dies that the fixed seeds drew then.
 
 ## 9 Slope trim
 
