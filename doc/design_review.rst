@@ -250,7 +250,7 @@ The findings below came from the review of the trim plan against the built macro
      - A 4 mV VREF sigma cannot come from the offset alone; 0 of 300 dies outside the window then needs the trimmed VREF.
      - serious
      - Row at 5 mV; the trim moves each die's level by its code times the step, so the trimmed VREF keeps the constant part and the level change of its code.
-     - vref_sigma_mismatch (missed, pending); trim.vref_mv over 30 dies (1156.8 to 1188.4 mV after trim, every bench on commit c5fa93e); make trim-300, run on 4 dies only so far.
+     - vref_sigma_mismatch (missed, pending); trim.vref_mv over 30 dies (1156.8 to 1188.4 mV after trim, every bench on commit c5fa93e); make trim-300 (0 of 300 dies outside 1.14 to 1.26 V after trim, commit c5fa93e).
    * - 26
      - A 0.3 mV step of one 100 ohm segment would be mostly contact head, with its own TC.
      - serious

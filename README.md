@@ -67,7 +67,7 @@ The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below give
 | flow_hold_slack | at least 0 ns | 0.061 ns | ff, -40 C, 1.95 V | routed netlist | met |
 | flow_violations | 0 | 0 | stock flow | routed netlist | met |
 
-Every locked row is met. The slope trim brings all 30 fixed-seed dies from 4.6 to 33.7 ppm/C (6 of them above 15) to 3.38 to 6.40 ppm/C, with the code taken from the tester's two insertions (doc/datasheet.md, section 9). Five project rows are missed and listed in signoff/pending. The wake over mismatch overshoots at most 0.39 % on all 90 dies but falls by more than 1 % on 3 of them, and 10 dies at slow_cold take 10.00 to 10.48 us, since the trim string's units around vbg slow the core's start further. The amplifier's offset (0.658 mV over these 30 dies) and with it VREF's spread (8.11 mV) miss their rows; an amplifier with a larger pair and a degenerated mirror met both on the earlier dies but broke the wake, so it was not taken. The supply-ramp peak (1.68 % at typical) has its analysis and attempts in the design notes. The attempts at all of these are recorded in doc/design_notes.md, rows 70 to 118. The 30-sample figures moved against the earlier runs partly because the added devices change the mismatch that each fixed seed draws.
+Every locked row is met. The slope trim brings all 300 dies of make trim-300 to 6.64 ppm/C or under (doc/crossings.md, section 3), and all 30 fixed-seed dies of CI from 4.6 to 33.7 ppm/C (6 of them above 15) to 3.38 to 6.40 ppm/C, with the code taken from the tester's two insertions (doc/datasheet.md, section 9). Five project rows are missed and listed in signoff/pending. The wake over mismatch overshoots at most 0.39 % on all 90 dies but falls by more than 1 % on 3 of them, and 10 dies at slow_cold take 10.00 to 10.48 us, since the trim string's units around vbg slow the core's start further. The amplifier's offset (0.658 mV over these 30 dies) and with it VREF's spread (8.11 mV) miss their rows; an amplifier with a larger pair and a degenerated mirror met both on the earlier dies but broke the wake, so it was not taken. The supply-ramp peak (1.68 % at typical) has its analysis and attempts in the design notes. The attempts at all of these are recorded in doc/design_notes.md, rows 70 to 118. The 30-sample figures moved against the earlier runs partly because the added devices change the mismatch that each fixed seed draws.
 
 The CI run judges every planted fault: without the start assist's switch the wake takes over 10 us, without Cx the PSRR falls below 50 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro, with two select bits swapped in the decode of channel 2 or two trim bits swapped on their way to the tree the logic testbench fails, with the leaf switches of codes -10 and -9 wired to each other's taps in the drawn tree the trim step deck reads 1.00 LSB off its line, a Q2 unit left off ve2 in the core's layout fails LVS, and a level-1 switch of the tree drawn on the other gate line of its pair fails the tree's LVS. The two trim faults were run on patched copies while they were written (128 logic failures, and 1.00 LSB with a 1.70 mV step). Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
 
@@ -118,7 +118,7 @@ make sim      # draws the core, then the start-up of the whole macro at typical
 .ci/run       # installs what it needs, then make test: layout, unit tests, signoff run of the three configurations
 ```
 
-`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. `make model` compiles the Verilog-A model with OpenVAF, and `make plots` draws the datasheet's curves from the last `signoff run` and a run of the noise bench (it installs matplotlib into a virtual environment under build/). `make rtl` runs the control's testbench in Icarus, and `make flow` takes the control through the stock OpenROAD flow and writes its netlist back to spice/sokvar_ctrl.spice. Five targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md), `make tester-check`, which runs the tester procedure on the macro's own pad readings at -40 and 125 C, at the three corners and over 30 samples, and compares each estimate with the box TC of the same die, and `make trim-300`, the production trim flow through the pad over 300 dies. The last two have not been run on the circuits with the trim string.
+`make bench BENCH=tc CORNER=slow_cold` runs one bench at one corner. `make model` compiles the Verilog-A model with OpenVAF, and `make plots` draws the datasheet's curves from the last `signoff run` and a run of the noise bench (it installs matplotlib into a virtual environment under build/). `make rtl` runs the control's testbench in Icarus, and `make flow` takes the control through the stock OpenROAD flow and writes its netlist back to spice/sokvar_ctrl.spice. Five targets run outside CI and record their results in the docs: `make ncorr-sweep` (the correction sweep of doc/design_notes.md), `make crossings` and `make mismatch-300` (doc/crossings.md), `make tester-check`, which runs the tester procedure on the macro's own pad readings at -40 and 125 C, at the three corners and over 30 samples, and compares each estimate with the box TC of the same die, and `make trim-300`, the production trim flow through the pad over 300 dies. On commit c5fa93e, with the extracted core and trim tree, `JOBS=3 make tester-check` put every estimate within 0.88 ppm/C of the swept TC, and `JOBS=5 make trim-300` brought 300 of 300 dies to 15 ppm/C or under (mean 4.83, worst 6.64 ppm/C), none outside 1.14 to 1.26 V.
 
 The project needs `signoff`, its sign-off command. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is listed in signoff/pending, which `make test` prints after the run.
 

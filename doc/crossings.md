@@ -122,4 +122,14 @@ Every die now sits in the VREF window, with the worst 15.5 mV from its lower edg
 
 ## 3 Trim over 300 dies
 
-`make trim-300` runs the production flow through the pad over 300 dies at typical: the readings bench at -40 and 125 C at code 0 (1 Gohm and 10 pF on the pad), the tester's code for each die, one sweep of each die at its code, and a summary of the trimmed TC and VREF. It was run on 4 dies only, on the core's schematic before the trim string was drawn (`SAMPLES=4 make trim-300` with the schematic view): all 4 ended at or under 15 ppm/C (mean 4.87, worst 5.96 ppm/C), none outside 1.14 to 1.26 V, and the codes from the pad readings equalled those from the nodes. One die costs about 90 s of one core, so the 300 dies take about 7.5 CPU hours. The whole run, the crossings and make mismatch-300 have not been repeated on the circuits with the trim string; the 30 CI dies of the trim bench are in doc/datasheet.md, section 9.
+`make trim-300` runs the production flow through the pad over 300 dies at typical: the readings bench at -40 and 125 C at code 0 (1 Gohm and 10 pF on the pad), the tester's code for each die, one sweep of each die at its code, and a summary of the trimmed TC and VREF. `JOBS=5 make trim-300` on commit c5fa93e ran it on the extracted core and trim tree in about 2 h 10 min on 5 cores, beside other runs on the other 3, and printed TRIM 300 MET (build/trim300/summary.md):
+
+| 300 dies at typical | Before trim | After trim |
+|---|---|---|
+| Box TC at or under 15 ppm/C | 247 of 300 (the tester's estimate from the pad) | 300 of 300 (trimmed sweep) |
+| Box TC, mean | 10.49 ppm/C | 4.83 ppm/C |
+| Box TC, worst | 33.29 ppm/C | 6.64 ppm/C (sample 160, code +10) |
+| VREF outside 1.14 to 1.26 V at some temperature | | 0 of 300 |
+| VREF at 27 C | | 1173.8 mV mean, 6.69 mV sigma, 1155.2 to 1197.7 mV |
+
+Every die got a code, from -12 to +10 (codes: -12 x2, -10 x3, -9 x3, -7 x5, -6 x11, -5 x19, -4 x25, -3 x17, -2 x20, -1 x30, +0 x30, +1 x41, +2 x25, +3 x20, +4 x15, +5 x13, +6 x8, +7 x5, +8 x4, +9 x2, +10 x2), so no die came near the ends of -16 to 15. The TC before trim is the tester's box-method estimate from the two pad readings of each die (tools/tester_check.py's comparison put that estimate within 0.88 ppm/C of the swept TC on 30 dies of the same commit), read from the tester logs of the run; the dies were not swept at code 0. The vbe and ve2 read through the pad differ from the trimmed sweep of the same sample by at most 9.7 uV and from that of any other sample by at least 22.4 uV, so every reading belongs to its own die. An earlier run on 4 dies of the schematic core before the trim string was drawn gave 4 of 4 at or under 15 ppm/C. The crossings and make mismatch-300 have not been repeated on the circuits with the trim string.

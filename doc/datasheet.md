@@ -220,7 +220,7 @@ The trim bench (benches/trim.py) runs this flow on each die. It reads the insert
 | Codes chosen | 30 | | | -12 to +8 |
 | TC, nominal die at typical / slow_cold / fast_hot | 1 each | | | 4.76 / 5.65 / 4.54 ppm/C at codes 0 / +3 / -3 |
 
-Every die ends under 15 ppm/C and under the 13 ppm/C stretch row, and inside 1.14 to 1.26 V. The trimmed VREF keeps the constant part of each die's error, mostly the amplifier's offset, and the level change of its code. `make trim-300` runs the same flow through the pad path over 300 dies; it has been run on 4 dies of the schematic core only.
+Every die ends under 15 ppm/C and under the 13 ppm/C stretch row, and inside 1.14 to 1.26 V. The trimmed VREF keeps the constant part of each die's error, mostly the amplifier's offset, and the level change of its code. `make trim-300` runs the same flow through the pad path, 1 Gohm and 10 pF, over 300 dies at typical (`JOBS=5 make trim-300` on commit c5fa93e, extracted core and trim tree; doc/crossings.md, section 3). All 300 dies end at or under 15 ppm/C, mean 4.83 ppm/C and worst 6.64 ppm/C, against 53 of 300 above 15 ppm/C and a mean of 10.49 ppm/C in the tester's estimate before trim, and none sits outside 1.14 to 1.26 V at any temperature after trim (VREF at 27 C 1173.8 mV mean, 6.69 mV sigma). The codes chosen run from -12 to +10.
 
 The curves of the 30 dies before and after trim are drawn from the tc and trim benches of the same run.
 
