@@ -10,6 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cuts import (LICON_RULE, MCON_RULE, VIA1_RULE, VIA2_RULE, cut_boxes,  # noqa: E402
+                  snap)
 from wire_ohm import path_ohm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,13 +130,6 @@ DIVIDER_PITCH = 0.75
 DIVIDER_HEAD  = 2.2    # one 2 um slot, 0.18 of poly beyond it
 DIVIDER_GAP   = 3.25   # divider's heads to the PNP array
 
-GRID = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def other_side(side):
     return "bottom" if side == "top" else "top"
 
@@ -166,38 +161,26 @@ class Core:
     def label(self, layer, text, x, y):
         self.shapes(LABEL[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def cuts(self, layer, x0, y0, x1, y1, size, space, draw=True):
-        """Fills a box with an array of cuts, centred; returns the count."""
-        columns = int((x1 - x0 + space + 1e-9) // (size + space))
-        rows = int((y1 - y0 + space + 1e-9) // (size + space))
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no {layer} cut fits in {x1 - x0:.3f} x {y1 - y0:.3f} um")
-        # centred, rounded down to the grid so that no enclosure shrinks
-        slack_x = x1 - x0 - columns * size - (columns - 1) * space
-        slack_y = y1 - y0 - rows * size - (rows - 1) * space
-        left = snap(x0) + int(slack_x / 2 / GRID + 1e-6) * GRID
-        bottom = snap(y0) + int(slack_y / 2 / GRID + 1e-6) * GRID
-        if not draw:
-            return columns * rows
-        for column in range(columns):
-            for row in range(rows):
-                x = snap(left + column * (size + space))
-                y = snap(bottom + row * (size + space))
-                self.box(layer, x, y, x + size, y + size)
-        return columns * rows
+    # Cut arrays with the kit's enclosures, inside a box of both metals;
+    # draw=False only counts them
+    def cuts(self, layer, rule, x0, y0, x1, y1, draw=True):
+        boxes = cut_boxes(rule, x0, y0, x1, y1, str(layer))
+        if draw:
+            for box in boxes:
+                self.box(layer, *box)
+        return len(boxes)
 
-    # Cut arrays with the kit's enclosures, inside a box of both metals
     def mcons(self, x0, y0, x1, y1):
-        return self.cuts(MCON, x0 + 0.03, y0 + 0.06, x1 - 0.03, y1 - 0.06, 0.17, 0.19)
+        return self.cuts(MCON, MCON_RULE, x0, y0, x1, y1)
 
     def via1s(self, x0, y0, x1, y1, draw=True):
-        return self.cuts(VIA1, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.15, 0.17, draw)
+        return self.cuts(VIA1, VIA1_RULE, x0, y0, x1, y1, draw)
 
     def via2s(self, x0, y0, x1, y1, draw=True):
-        return self.cuts(VIA2, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.2, 0.2, draw)
+        return self.cuts(VIA2, VIA2_RULE, x0, y0, x1, y1, draw)
 
     def licons(self, x0, y0, x1, y1):
-        return self.cuts(LICON, x0, y0, x1, y1, 0.17, 0.17)
+        return self.cuts(LICON, LICON_RULE, x0, y0, x1, y1)
 
     def stack(self, x0, y0, x1, y1):
         """met1 to met3 on one box; returns the via1 and via2 counts."""

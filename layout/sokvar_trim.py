@@ -8,6 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cuts import LICON_RULE, MCON_RULE, VIA1_RULE, cut_boxes, snap  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------------------
@@ -54,8 +57,6 @@ PIN_DROP   = 2.5      # tap wires below the first row
 PULL_W     = 1.0
 PULL_L     = 1.0
 
-GRID = 0.005
-
 # Heights inside a row, from the bottom of a line-A switch's diffusion
 A_SOURCE  = (0.0, SD)
 LINE_A    = (SD, SD + L)
@@ -65,10 +66,6 @@ LINE_B    = (B_SOURCE[1], B_SOURCE[1] + L)
 B_DRAIN   = (LINE_B[1], LINE_B[1] + SD)
 ROW_H     = B_DRAIN[1]
 ROW_PITCH = ROW_H + 2 * TAP_GAP + TAP_H
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 def column_x(level, index):
@@ -94,31 +91,21 @@ class Tree:
         self.top.shapes(self.layout.layer(*LABEL[layer])).insert(
             db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """Fills a box with an array of cuts, centred; returns the count."""
-        columns = int((x1 - x0 + space + 1e-9) // (size + space))
-        rows = int((y1 - y0 + space + 1e-9) // (size + space))
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no {layer} cut fits in {x1 - x0:.3f} x {y1 - y0:.3f} um")
-        slack_x = x1 - x0 - columns * size - (columns - 1) * space
-        slack_y = y1 - y0 - rows * size - (rows - 1) * space
-        left = snap(x0) + int(slack_x / 2 / GRID + 1e-6) * GRID
-        bottom = snap(y0) + int(slack_y / 2 / GRID + 1e-6) * GRID
-        for column in range(columns):
-            for row in range(rows):
-                x = snap(left + column * (size + space))
-                y = snap(bottom + row * (size + space))
-                self.box(layer, x, y, x + size, y + size)
-        return columns * rows
+    def cuts(self, layer, rule, x0, y0, x1, y1):
+        """Centred cut array inside a box of both layers; returns the count."""
+        boxes = cut_boxes(rule, x0, y0, x1, y1, str(layer))
+        for box in boxes:
+            self.box(layer, *box)
+        return len(boxes)
 
     def mcons(self, x0, y0, x1, y1):
-        return self.cuts(MCON, x0 + 0.03, y0 + 0.06, x1 - 0.03, y1 - 0.06, 0.17, 0.19)
+        return self.cuts(MCON, MCON_RULE, x0, y0, x1, y1)
 
     def via1s(self, x0, y0, x1, y1):
-        return self.cuts(VIA1, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.15, 0.17)
+        return self.cuts(VIA1, VIA1_RULE, x0, y0, x1, y1)
 
     def licons(self, x0, y0, x1, y1):
-        return self.cuts(LICON, x0, y0, x1, y1, 0.17, 0.17)
+        return self.cuts(LICON, LICON_RULE, x0, y0, x1, y1)
 
     def contact(self, x0, y0, x1, y1):
         """Source or drain strip from diffusion up to met1."""

@@ -127,7 +127,7 @@ The project needs `signoff`, its sign-off command. Only its last line decides, a
 | Folder | Content |
 |---|---|
 | spice/ | one block a file, and sokvar.spice |
-| layout/ | the klayout.db scripts of the core and the trim tree, the core's metal sum and the picture script |
+| layout/ | the klayout.db scripts of the core and the trim tree, their shared cut arrays, the core's metal sum and the picture script |
 | rtl/ | the control in SystemVerilog, its testbench and the script that runs it in Icarus |
 | flow/ | the control's flow settings, constraints, slack report and the netlist write-back |
 | benches/ | one ngspice deck a bench, and the transient start (start.inc, start.ctl) of the operating-point benches |
