@@ -40,10 +40,16 @@ XPc  det   gl    vdd  vdd sky130_fd_pr__pfet_01v8 W=20 L=14 ad=5.8 as=5.8 pd=40.
 XNc  det   nbias vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * preset armed in power-down
 XNdp det   pd    vss  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-* Latch. Once det trips and the kick falls, XPl1 holds det high until pd, so
-* the kick fires once a wake. Without it the kick toggled five times at
-* slow_cold while the core current hovered at the threshold. XPl0 opens in
-* pd so the preset draws no current.
+* Preset also while the bias generator is off (st high). On a supply ramp
+* with pd low nbias stays near 0 V, XNc sinks nothing and det latched high
+* before the core ran. st rises whenever the bias must start, so the latch
+* is cleared before the kick can act. W/L = 1 outdrives XPl0 and XPl1 in
+* series; L=0.5 keeps its gate load on st's 0.1 uA pull-up to about 2 fF.
+XNds det   st    vss  vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* Latch. Once det trips and the kick falls, XPl1 holds det high until pd or
+* a bias restart, so the kick fires once a wake. Without it the kick toggled
+* five times at slow_cold while the core current hovered at the threshold.
+* XPl0 opens in pd so the preset draws no current.
 XPl0 dl    pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XPl1 det   kick  dl   vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
