@@ -38,6 +38,9 @@ Rref  ref 0 10k
 source $ROOT/benches/start.ctl
 
 option reltol=1e-5
+* The macro's configuration selects KLU, which ngspice's noise analysis does
+* not support (every noise run aborted); Sparse 1.3 from here on
+option sparse
 
 op
 let window_vbg  = v(vbg)
