@@ -39,6 +39,13 @@ class Figure(unittest.TestCase):
         self.assertEqual(crossings_table.figure(text, "wake", "t_wake_us", None), "5.9")
         self.assertEqual(crossings_table.figure(text, "idd", "idd_ua", None), "none")
 
+    def test_worst_over_every_condition_line(self):
+        lines = ["ramp_pdlow typical tramp=2u: vref_v=1.17..1.18",
+                 "ramp_pdlow typical tramp=3u: vref_v=0.36"]
+        for text in ("\n".join(lines), "\n".join(reversed(lines))):
+            self.assertEqual(crossings_table.figure(text, "ramp_pdlow", "vref_v", "low"), "0.36")
+            self.assertEqual(crossings_table.figure(text, "ramp_pdlow", "vref_v", None), "1.18")
+
     def test_garbled_value_fails(self):
         with self.assertRaises(ValueError):
             crossings_table.figure("tmux typical: err_mv=0.0x2", "tmux", "err_mv", "high")

@@ -18,19 +18,26 @@ COLUMNS = [
     ("macro", "ramp_overshoot_pct", None), ("idd", "idd_ua", None),
     ("idd", "ipd_na", None), ("tmux", "err_mv", "high"),
     ("stab_core", "pm_deg", "low"), ("stab_buffer", "pm_deg", "low"),
+    ("ramp_pdlow", "vref_v", "low"),
 ]
 
 
 def figure(text, bench, name, end):
-    """First value of name on the bench's own summary line, or 'none'."""
+    """Worst value of name over the bench's own summary lines, or 'none'.
+
+    A bench prints one summary line for each condition that its rows set
+    (ramp_pdlow: each ramp time, supply and temperature).
+    """
+    values = []
     for line in text.splitlines():
         if not line.startswith(bench + " "):
             continue
         match = re.search(rf"\b{name}=([^,\s]+)", line)
         if match:
-            values = [float(part) for part in match.group(1).split("..")]
-            return f"{min(values) if end == 'low' else max(values):.4g}"
-    return "none"
+            values += [float(part) for part in match.group(1).split("..")]
+    if not values:
+        return "none"
+    return f"{min(values) if end == 'low' else max(values):.4g}"
 
 
 def main(folder):
