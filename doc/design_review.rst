@@ -272,3 +272,20 @@ The findings below came from the review of the trim plan against the built macro
      - Every code from -16 to 15 has its own tap; the tester flags a best code beyond the range with its own exit status.
      - trim_step_mv and trim_dnl_lsb at typical (0.858 mV and 0.008 LSB, full run); the fault trim_taps_swapped (1.00 LSB); tests/test_tester.py (beyond_high and beyond_low dies).
 
+7 Faults found in the built macro
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Supply ramp with pd held low: the detector latched before the bias ran; vref 0.36 V 60 us later at ff, -40 C.
+     - serious
+     - XNds presets det while the bias start device senses no bias.
+     - start_pdlow, start_pdlow_ff_cold_1v62 and _1v98; fault no_det_preset.

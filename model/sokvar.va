@@ -21,7 +21,7 @@ electrical ripple, wake;
 // ----------------------------------------------------------------------------
 // VREF(T) is fitted to the core alone, balanced at each temperature. Values
 // from the model bench at typical (signoff sim signoff/sokvar.toml model
-// --corner typical, commit c5fa93e).
+// --corner typical, commit 7849cb4).
 parameter real vref0    = 1.1738629   from (0:inf);   // V at tref
 parameter real tref     = 27;                         // C
 parameter real tc1      = 2.189e-6;                   // V/K
@@ -29,9 +29,9 @@ parameter real tc2      = -1.4286e-7;                 // V/K^2
 parameter real tc3      = 6.6771e-10;                 // V/K^3
 
 // Trim step per code, fitted from the macro at the two ends of the code range
-parameter real step0    = 0.85053e-3;                 // V at tref
+parameter real step0    = 0.85052e-3;                 // V at tref
 parameter real step1    = 3.1721e-6;                  // V/K
-parameter real step2    = 9.9967e-10;                 // V/K^2
+parameter real step2    = 9.9969e-10;                 // V/K^2
 
 // Supply ripple to vref, around vdd_nom
 parameter real vdd_nom  = 1.8         from (0:inf);   // V
@@ -40,7 +40,7 @@ parameter real f_zero   = 811.77      from (0:inf);   // Hz
 parameter real f_pole   = 2.3505e6    from (0:inf);   // Hz
 
 // Wake and power-down
-parameter real tau_wake = 1.2238e-6   from (0:inf);   // s
+parameter real tau_wake = 1.2252e-6   from (0:inf);   // s
 parameter real tau_pd   = 20e-9       from (0:inf);   // s
 parameter real v_smooth = 0.05        from (0:inf);   // V, width of the pd threshold
 

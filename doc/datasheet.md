@@ -50,29 +50,30 @@ The corners of every figure below are those of the locked specification.
 | slow_cold | ss | 1.62 V | -40 C | high |
 | fast_hot | ff | 1.98 V | 125 C | low |
 
-The next table gives every row of the specification with its minimum, typical and maximum over the corners at which it is judged. The figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit c5fa93e (extracted core and trim tree, 3 cores), read from its values.csv by tools/datasheet_table.py, and from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. In the source column, "extracted core" means that the core and the trim tree are the netlists extracted from their layouts while the amplifier, start-up, buffer, mux and control are schematics. signoff labels these rows "schematic" in its own table, because the macro holds schematic blocks. Every row is judged at trim code 0 unless it says otherwise.
+The next table gives every row of the specification with its minimum, typical and maximum over the corners at which it is judged. The figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit 7849cb4 (extracted core and trim tree; three runs: ramp_pdlow, wake and macro on 4 cores, mismatch and trim on 7, and the other benches on 5), read from their values.csv by tools/datasheet_table.py, and from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. The logic and flow rows come from the run on commit c5fa93e, whose RTL and flow are the same. In the source column, "extracted core" means that the core and the trim tree are the netlists extracted from their layouts while the amplifier, start-up, buffer, mux and control are schematics. signoff labels these rows "schematic" in its own table, because the macro holds schematic blocks. Every row is judged at trim code 0 unless it says otherwise.
 
 | Parameter | Row | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | VREF after supply ramp and after pd release | function_corners | every corner | 1.173 V | 1.174 V | 1.175 V | 1.14 to 1.26 V | extracted core |
 | Temperature coefficient, box method | tc_typical, tc_corners | -40 to 125 C | 4.75 ppm/C | 4.75 ppm/C | 9.68 ppm/C | 15 (typical), 40 ppm/C | extracted core |
-| Temperature coefficient after trim | trim_tc, trim_tc_corners (project) | typical, 30 samples; every corner, nominal die | 3.38 ppm/C | 4.76 ppm/C | 6.40 ppm/C | 15 ppm/C, 13 ppm/C (stretch) | extracted core |
-| Trim step, largest | trim_step_mv (project) | typical, 27 C, every code | | 0.858 mV | | 1.0 mV | extracted core |
-| Trim linearity, deviation from the end-point line | trim_dnl_lsb (project) | typical, 27 C, every code | | 0.008 LSB | | 0.5 LSB | extracted core |
-| VREF sigma before trim | vref_sigma, vref_sigma_mismatch (project) | typical, 30 fixed-seed samples | | 8.11 mV | | 10 mV, 5 mV (project, missed) | extracted core |
-| VREF over mismatch | vref_window_mismatch (project) | typical and slow_cold, 30 samples each | 1158 mV | | 1188 mV | 1140 to 1260 mV | extracted core |
-| Amplifier input offset sigma, va - vb | ea_offset_sigma (project) | typical, 30 samples | | 0.658 mV | | 0.3 mV (missed) | extracted core |
+| Temperature coefficient after trim | trim_tc, trim_tc_corners (project) | typical, 30 samples; every corner, nominal die | 3.99 ppm/C | 4.76 ppm/C | 6.34 ppm/C | 15 ppm/C, 13 ppm/C (stretch) | extracted core |
+| Trim step, largest | trim_step_mv (project) | typical, 27 C, every code | | 0.851 mV | | 1.0 mV | extracted core |
+| Trim linearity, deviation from the end-point line | trim_dnl_lsb (project) | typical, 27 C, every code | | 0.001 LSB | | 0.5 LSB | extracted core |
+| VREF sigma before trim | vref_sigma, vref_sigma_mismatch (project) | typical, 30 fixed-seed samples | | 5.91 mV | | 10 mV, 5 mV (project, missed) | extracted core |
+| VREF over mismatch | vref_window_mismatch (project) | typical and slow_cold, 30 samples each | 1162 mV | | 1184 mV | 1140 to 1260 mV | extracted core |
+| Amplifier input offset sigma, va - vb | ea_offset_sigma (project) | typical, 30 samples | | 0.557 mV | | 0.3 mV (missed) | extracted core |
 | PSRR at 1 kHz | psrr_1khz | every corner | 55.5 dB | 57.9 dB | 57.9 dB | 50 dB | extracted core |
 | PSRR at 1 kHz, supply, temperature and code ends | psrr_1khz_ends (project) | 1.62 and 1.98 V, -40 and 125 C, codes -16, 0 and 15, at each corner | 53.6 dB | | 60.0 dB | 50 dB | extracted core |
-| Wake, pd release to within 0.5 % | wake | 2 pF | 4.48 us | 6.48 us | 9.50 us | 10 us | extracted core |
-| Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 8.65 us | | 10.48 us | 10 us | extracted core, 10 of 30 over (section 6) |
-| Wake overshoot | wake_overshoot_pct, wake_overshoot_mismatch (project) | every corner; 30 samples at each | 0.0002 % | 0.102 % | 0.39 % | 1 % | extracted core |
-| Wake fall below running maximum | wake_fall_pct, wake_fall_mismatch (project) | every corner; 30 samples at each | 0.30 % | 0.51 % | 1.08 % | 1 % | extracted core, 3 of 90 samples over |
-| Overshoot on the supply ramp | ramp_overshoot_pct (project) | 20 us ramp | 0.005 % | 1.68 % | 1.68 % | 1 % | extracted core, missed |
+| Wake, pd release to within 0.5 % | wake | 2 pF | 4.48 us | 6.49 us | 9.45 us | 10 us | extracted core |
+| Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 8.59 us | | 10.51 us | 10 us | extracted core, 7 of 30 over (section 6) |
+| Wake overshoot | wake_overshoot_pct, wake_overshoot_mismatch (project) | every corner; 30 samples at each | 0.0001 % | 0.109 % | 0.30 % | 1 % | extracted core |
+| Wake fall below running maximum | wake_fall_pct, wake_fall_mismatch (project) | every corner; 30 samples at each | 0.29 % | 0.59 % | 1.10 % | 1 % | extracted core, 1 of 90 samples over |
+| Overshoot on the supply ramp | ramp_overshoot_pct (project) | 20 us ramp | 0.006 % | 1.56 % | 1.56 % | 1 % | extracted core, missed |
+| VREF 60 us after a supply ramp with every pin low | start_pdlow, start_pdlow_ff_cold_1v62 and _1v98 (project) | 2, 3 and 5 us ramps from 0 V, every corner; ff, -40 C, low passives, 1.62 and 1.98 V | 1.173 V | 1.174 V | 1.175 V | 1.14 to 1.26 V | extracted core |
 | Supply current, mux off | supply_current | typical, 1.8 V, 27 C | | 29.5 uA | | 40 uA | extracted core |
 | Power-down current | powerdown_current_stretch | fast_hot | | | 77 nA | 200 nA (stretch) | extracted core |
-| Test-pad error, 1 Gohm and 10 pF | pad_error | 125 C, every code | 0.0004 mV | | 0.009 mV | 0.5 mV | extracted core |
-| Phase margin, core loop | pm_core | mux off and on ve2 | 55.2 deg | 62.4 deg | 71.3 deg | 45 deg | extracted core |
+| Test-pad error, 1 Gohm and 10 pF | pad_error | 125 C, every code | 0.0004 mV | | 0.021 mV | 0.5 mV | extracted core |
+| Phase margin, core loop | pm_core | mux off and on ve2 | 55.1 deg | 62.4 deg | 71.3 deg | 45 deg | extracted core |
 | Phase margin, buffer | pm_buffer | 2 pF, with and without the pad | 55.3 deg | 61.2 deg | 92.2 deg | 45 deg | extracted core |
 | Core balance, vbg where va = vb | core_balance | core alone | 1.173 V | | 1.175 V | 1.14 to 1.26 V | extracted core alone |
 | Model against the macro | model_vref, model_vref_ends (project) | -40 to 125 C; codes 0, -16 and 15 | 0.203 mV | 0.461 mV | 0.739 mV | 2 mV | model |
@@ -80,11 +81,11 @@ The next table gives every row of the specification with its minimum, typical an
 | Setup and hold slack | flow_setup_slack, flow_hold_slack | slow and fast, 5 % derate | | 3.624 ns, 0.061 ns | | 0 ns | routed netlist |
 | Routing and DRC violations | flow_violations | stock flow | | 0 | | 0 | routed netlist |
 
-The 10 ppm/C stretch row is met (4.75 ppm/C at typical). The layout rows of signoff/sokvar_core.toml hold the drawn metal of the R1 path at 3.2 ohm (limit 10) and of the R2 path, from P3's drain through the trim span to the Q3 emitter, at 43.3 ohm (limit 50). That configuration ended SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's decks and an LVS match. The 30-sample figures (VREF sigma, the amplifier's offset and the wake over mismatch) moved against the earlier runs partly because the added devices change the mismatch that each fixed seed draws.
+The 10 ppm/C stretch row is met (4.75 ppm/C at typical). The layout rows of signoff/sokvar_core.toml hold the drawn metal of the R1 path at 3.2 ohm (limit 10) and of the R2 path, from P3's drain through the trim span to the Q3 emitter, at 43.3 ohm (limit 50). That configuration ended SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's decks and an LVS match. The 30-sample figures (VREF sigma, the amplifier's offset, the trimmed TC and the wake over mismatch) moved against the runs on commit c5fa93e because the start-up's added device changes the mismatch that each fixed seed draws, so the 30 dies are new draws. The trim step and linearity, and the pad error, moved by a few microvolts with the solution of the operating point.
 
 ## 4 Figures for the converter designer
 
-The output noise of vref comes from the noise bench (benches/noise.sp), which the CI run leaves out because no row holds it. It was run as `signoff sim signoff/sokvar.toml noise` at the three corners on commit c5fa93e, beside the run of section 3. The bench first checks that one unit of the core's poly resistor gives the same thermal noise per ohm as an ideal resistor (ratio 1.00 at every corner), since a silent resistor model would make the core read quiet.
+The output noise of vref comes from the noise bench (benches/noise.sp), which the CI run leaves out because no row holds it. It was run as `signoff sim signoff/sokvar.toml noise` at the three corners on commit 547a501, whose circuit is that of section 3; the deck solves on Sparse 1.3, since ngspice's noise analysis does not run with the KLU solver of the other benches. The bench first checks that one unit of the core's poly resistor gives the same thermal noise per ohm as an ideal resistor (ratio 1.00 at every corner), since a silent resistor model would make the core read quiet.
 
 | Noise of vref | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -106,17 +107,17 @@ PSRR above 1 kHz is set by the core loop (UGF 170 to 310 kHz) and the buffer. Th
 | 100 kHz | 6.4 dB | 2.4 dB | 10.4 dB |
 | 1 MHz | 7.4 dB | 16.6 dB | 2.4 dB |
 
-Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` on commit 35ec9c7, before the trim string (doc/crossings.md, section 2.3, extracted core), and from the 30-sample runs on commit c5fa93e (the run of section 3, and `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit). The trim string and the tree change the mismatch that each fixed seed draws, so the two sets of dies differ, and make mismatch-300 was not rerun with the trim string.
+Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` on commit 35ec9c7, before the trim string (doc/crossings.md, section 2.3, extracted core), and from the 30-sample runs on commit 7849cb4 (the run of section 3, and `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit). Every added device changes the mismatch that each fixed seed draws, so the two sets of dies differ, and make mismatch-300 was not rerun with the trim string.
 
 | Spread before trim | Samples | Mean | Sigma | Range |
 |---|---|---|---|---|
 | VREF at typical, commit 35ec9c7 | 300 | 1173.5 mV | 6.24 mV | 1155.5 to 1188.2 mV, none outside 1140 to 1260 mV |
 | Amplifier input offset, va - vb, commit 35ec9c7 | 300 | 0.014 mV | 0.528 mV | -1.237 to 1.467 mV |
-| VREF at typical, commit c5fa93e | 30 | | 8.11 mV | 1158 to 1188 mV |
-| Amplifier input offset, commit c5fa93e | 30 | | 0.658 mV | |
-| Die TC, box method, typical, commit c5fa93e | 30 | 11.3 ppm/C | 6.8 ppm/C | 4.6 to 33.7 ppm/C, 6 of 30 above 15 ppm/C |
+| VREF at typical, commit 7849cb4 | 30 | | 5.91 mV | 1162.1 to 1183.5 mV |
+| Amplifier input offset, commit 7849cb4 | 30 | | 0.557 mV | -1.446 to 1.030 mV |
+| Die TC, box method, typical, commit 7849cb4 | 30 | 9.81 ppm/C | 3.53 ppm/C | 4.83 to 17.62 ppm/C, 2 of 30 above 15 ppm/C |
 
-The slope trim of section 9 brings every one of these 30 dies to 3.38 to 6.40 ppm/C.
+The slope trim of section 9 brings every one of these 30 dies to 3.99 to 6.34 ppm/C.
 
 ## 5 Typical curves
 
@@ -142,19 +143,21 @@ The curves are drawn by tools/datasheet_plots.py (`make plots`) from the bench o
 
 With pd high every block is off: the gate line is pulled to vdd, the bias generator stops, the kick detector is preset, the amplifier's first-stage output and the Miller plate sit at vss, and vref is pulled to vss. In power-down the control forces code 0 and vbg and the buffer's input are pulled to vss. The power-down current is 77 nA at fast_hot and 2.0 nA at typical (idd bench).
 
-When pd falls, the bias generator starts in about 0.4 us. The kick, one bias unit on the gate line, lifts the core out of its zero-current state and is latched off once a copy of the core current passes half its running value. Meanwhile a start assist charges the amplifier's Miller capacitor from four bias units, with its nulling resistor shorted, until the core draws a quarter of its running current, and at the latest until the kick's detector latches at half of it, so the gate line reaches its level with the loop closed. The assist's output is clamped at the gate voltage of a copy of the second stage that carries the four units, so the second stage never sinks more than about 24 uA. The buffer holds vref at vss until a replica of its output device conducts, which means that o1 has reached its running level and the output is driven. The hold is latched once a wake. vref then slews to the selected tap without overshoot or dip.
+When pd falls, the bias generator starts in about 0.4 us. The kick, one bias unit on the gate line, lifts the core out of its zero-current state and is latched off once a copy of the core current passes half its running value. Its detector is preset while pd is high and also while the bias generator's start device senses no bias current, so it is armed at every release and on a supply ramp with pd low. Meanwhile a start assist charges the amplifier's Miller capacitor from four bias units, with its nulling resistor shorted, until the core draws a quarter of its running current, and at the latest until the kick's detector latches at half of it, so the gate line reaches its level with the loop closed. The assist's output is clamped at the gate voltage of a copy of the second stage that carries the four units, so the second stage never sinks more than about 24 uA. The buffer holds vref at vss until a replica of its output device conducts, which means that o1 has reached its running level and the output is driven. The hold is latched once a wake. vref then slews to the selected tap without overshoot or dip.
 
 | Wake into 2 pF | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| To within 0.5 % | 6.48 us | 9.50 us | 4.48 us |
-| Overshoot | 0.102 % | 0.009 % | 0.0012 % |
-| Fall below running maximum | 0.51 % | 0.32 % | 0.50 % |
+| To within 0.5 % | 6.49 us | 9.45 us | 4.48 us |
+| Overshoot | 0.109 % | 0.009 % | 0.0012 % |
+| Fall below running maximum | 0.59 % | 0.31 % | 0.49 % |
 
-The assist and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. With the hot-side correction the start at slow_cold takes about 0.7 us longer than with the correction's gate on va, for a reason not yet traced, and the trim string adds about 0.3 us more: the units around vbg add capacitance that P3's current must charge, and the tree's PMOS switches pass a tap only once it is well above their threshold (doc/design_notes.md, rows 113 and 114). At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake fell 1.12 % before the trim string; the crossings were not rerun on it (doc/crossings.md, section 1.2).
+The assist and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. With the hot-side correction the start at slow_cold takes about 0.7 us longer than with the correction's gate on va, for a reason not yet traced, and the trim string adds about 0.3 us more: the units around vbg add capacitance that P3's current must charge, and the tree's PMOS switches pass a tap only once it is well above their threshold (doc/design_notes.md, rows 113 and 114). At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake falls 0.72 %, and it falls less than 1 % at every crossing (doc/crossings.md, section 1.3).
 
-Over 30 mismatch samples at each corner the overshoot stays under 0.40 %, but the wake does not yet behave like the nominal die on every die (run of section 3, waveforms of the worst dies read). On 3 of the 90 dies vref falls more than 1 % below its running maximum, at most 1.08 %: on typical samples 15 and 3 (1.08 and 1.01 %) vref dips while it rises, near 0.84 V, and on fast_hot sample 15 (1.07 %) vbg rings after the assist ends. At slow_cold 10 of the 30 dies take 10.00 to 10.48 us against the 10 us of the project row wake_mismatch (the others 8.65 to 9.86 us). On the slowest, sample 29, vbg itself settles only about 10 us after release, and vref follows it. These project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
+Over 30 mismatch samples at each corner the overshoot stays under 0.30 %, but the wake does not yet behave like the nominal die on every die (run of section 3, waveforms of the worst dies read). On 1 of the 90 dies vref falls more than 1 % below its running maximum: on typical sample 23 (1.10 %) vref dips near 0.86 V while it rises, as vbg falls back from 0.98 to 0.87 V. At slow_cold 7 of the 30 dies take 10.01 to 10.51 us against the 10 us of the project row wake_mismatch (the others 8.59 to 9.99 us). On the slowest, sample 7, vbg stays near 0 V for about 5 us after release before the core starts, and vref follows it. These project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
 
-On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.005 % above its level at slow_cold, 1.68 % at typical and 1.04 % at fast_hot (macro bench, same run as section 3). The peak at typical follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
+On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.006 % above its level at slow_cold, 1.56 % at typical and 1.02 % at fast_hot (macro bench, same run as section 3). The peak at typical follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
+
+With pd held low from the first moment of a supply ramp, no pd edge arms the detector, and its preset while the bias is off does. 60 us after ramps of 2, 3 and 5 us from 0 V, with every pin held low by sky130_fd_sc_hd__buf_2 cells on vdd, vref is 1.173 to 1.175 V at the three corners and at ff, -40 C, low passives, with 1.62 and 1.98 V (ramp_pdlow bench, same run as section 3), and at every crossing of doc/crossings.md, section 1.3. It stays in its window from 1.8 to 3.7 us after the ramp ends, and within 0.5 % from 3.1 to 6.3 us. Before the core runs, while the buffer is still unbiased, vref follows vdd up to 0.89 to 1.65 V (1.65 V at fast_hot with a 2 us ramp), and once in its window it can still peak up to 5.7 % above its level (ff, -40 C, 1.62 V, 3 us ramp); the converters should not use vref during the first 7 us after the supply is up (waveforms of the same run).
 
 ## 7 Test mux
 
@@ -167,7 +170,7 @@ The mux connects one node at a time to atest through a transmission gate, a 1 ko
 | 2 | ve2 | 0.65 V | emitter node of Q2; vbe - ve2 is the PTAT term |
 | 3 | vss | 0 V | zero of the pad path |
 
-Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.009 mV at 125 C (pad_error). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.5 to 6.2 us to recover to within 0.5 %, the longest at slow_cold (tmux bench, same run as section 3). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). Entering code 2 from idle or from code 3 pulls ve2 down, which raises the core current, and vbg and vref rise to about 1.52 V before they recover; entering code 0 from idle or code 3 drags vref to 0.37 V for a moment (waveforms of a scratch copy of the tmux bench, slow_cold process and supply at 125 C, commit 1234e53). The buffer's output hold is set once after release and does not act again during these steps. A converter must not use vref while the mux switches.
+Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.021 mV at 125 C (pad_error). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.5 to 6.2 us to recover to within 0.5 %, the longest at slow_cold (tmux bench, same run as section 3). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). Entering code 2 from idle or from code 3 pulls ve2 down, which raises the core current, and vbg and vref rise to about 1.52 V before they recover; entering code 0 from idle or code 3 drags vref to 0.37 V for a moment (waveforms of a scratch copy of the tmux bench, slow_cold process and supply at 125 C, commit 1234e53). The buffer's output hold is set once after release and does not act again during these steps. A converter must not use vref while the mux switches.
 
 ## 8 Production test of the temperature coefficient
 
@@ -206,18 +209,18 @@ The trim corrects each die's slope, the PTAT part of its error, from the two ins
 | trim1 | 2 |
 | trim0 | 1 |
 
-Each code raises VREF by one step, a fixed fraction of R2's drop, so the step is nearly PTAT. On the typical die the step is 0.642, 0.850 and 1.171 mV at -40, 27 and 125 C (tester/typical.csv, generated on commit b0263a6), 3 % below and 4 % above a PTAT step at the ends, and the tester and the model carry it as step(T). The largest step at 27 C is 0.858 mV and no code lies more than 0.008 steps off the line through the end codes (trim_step bench, run of section 3). The codes reach -13.6 to +12.8 mV at 27 C (vref at codes -16, 0 and 15 from the psrr bench's operating point at typical, commit 137efaa), more than four sigma of the PTAT shift that the 30 fixed-seed dies of the hot-side core needed (3.11 mV, doc/design_notes.md, section 4).
+Each code raises VREF by one step, a fixed fraction of R2's drop, so the step is nearly PTAT. On the typical die the step is 0.642, 0.850 and 1.171 mV at -40, 27 and 125 C (tester/typical.csv, generated on commit b0263a6), 3 % below and 4 % above a PTAT step at the ends, and the tester and the model carry it as step(T). The largest step at 27 C is 0.851 mV and no code lies more than 0.002 steps off the line through the end codes (trim_step bench, run of section 3). The codes reach -13.6 to +12.8 mV at 27 C (vref at codes -16, 0 and 15 from the psrr bench's operating point at typical, commit 137efaa), more than four sigma of the PTAT shift that the 30 fixed-seed dies of the hot-side core needed (3.11 mV, doc/design_notes.md, section 4).
 
 The production flow reads the die at -40 and 125 C at code 0 (section 8). The tester then predicts the die's curve at every code as its estimated curve plus code times step(T) and chooses the code whose predicted box TC is lowest, ties going to the smaller code. It prints the code, the predicted TC after trim and the predicted VREF at 27 C. A best code beyond -16 to 15 gives the nearest code, a FAIL line and exit status 3. The code is then programmed into the fuses that drive trim4 to trim0. A trim at one temperature would take the constant part of the die's error, the amplifier's offset, for a slope. On the test dies of tests/cases/tester it picks -4 and +5 where the slope needs +6 and -8.
 
-The trim bench (benches/trim.py) runs this flow on each die. It reads the insertions from the die's nodes (the pad path adds at most 0.009 mV, pad_error), runs the tester package, sweeps the die at the chosen code from -40 to 125 C in 15 C steps and prints its box TC and VREF at 27 C. An extreme of the trimmed curve that falls inside the sweep is taken from the vertex of the parabola through that point and its two neighbours, since the 15 C points alone read the TC up to 0.03 ppm/C low (doc/design_notes.md, row 117). The table gives its figures in the run of section 3; the TC before trim comes from `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit.
+The trim bench (benches/trim.py) runs this flow on each die. It reads the insertions from the die's nodes (the pad path adds at most 0.021 mV, pad_error), runs the tester package, sweeps the die at the chosen code from -40 to 125 C in 15 C steps and prints its box TC and VREF at 27 C. An extreme of the trimmed curve that falls inside the sweep is taken from the vertex of the parabola through that point and its two neighbours, since the 15 C points alone read the TC up to 0.03 ppm/C low (doc/design_notes.md, row 117). The table gives its figures in the run of section 3; the TC before trim comes from `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit.
 
 | After trim | Dies | Mean | Sigma | Range |
 |---|---|---|---|---|
-| TC, typical | 30 | 4.77 ppm/C | 0.75 ppm/C | 3.38 to 6.40 ppm/C |
-| TC before trim, the same dies | 30 | 11.3 ppm/C | 6.8 ppm/C | 4.6 to 33.7 ppm/C |
-| VREF at 27 C, typical | 30 | 1173.6 mV | 7.8 mV | 1156.8 to 1188.4 mV |
-| Codes chosen | 30 | | | -12 to +8 |
+| TC, typical | 30 | 5.00 ppm/C | 0.62 ppm/C | 3.99 to 6.34 ppm/C |
+| TC before trim, the same dies | 30 | 9.81 ppm/C | 3.53 ppm/C | 4.83 to 17.62 ppm/C |
+| VREF at 27 C, typical | 30 | 1172.9 mV | 5.77 mV | 1161.2 to 1187.4 mV |
+| Codes chosen | 30 | | | -5 to +6 |
 | TC, nominal die at typical / slow_cold / fast_hot | 1 each | | | 4.76 / 5.65 / 4.54 ppm/C at codes 0 / +3 / -3 |
 
 Every die ends under 15 ppm/C and under the 13 ppm/C stretch row, and inside 1.14 to 1.26 V. The trimmed VREF keeps the constant part of each die's error, mostly the amplifier's offset, and the level change of its code. `make trim-300` runs the same flow through the pad path, 1 Gohm and 10 pF, over 300 dies at typical (`JOBS=5 make trim-300` on commit c5fa93e, extracted core and trim tree; doc/crossings.md, section 3). All 300 dies end at or under 15 ppm/C, mean 4.83 ppm/C and worst 6.64 ppm/C, against 53 of 300 above 15 ppm/C and a mean of 10.49 ppm/C in the tester's estimate before trim, and none sits outside 1.14 to 1.26 V at any temperature after trim (VREF at 27 C 1173.8 mV mean, 6.69 mV sigma). The codes chosen run from -12 to +10.
@@ -230,7 +233,7 @@ The curves of the 30 dies before and after trim are drawn from the tc and trim b
 
 The control block turns the mux pins into the four transmission-gate selects and their complements, buffers pd into pd_b for the analog blocks, drives idle, which clamps the mux bus when no channel is on, and passes the trim bits and their complements to the switch tree (tr and trb), forced to code 0 while pd is high. It is combinational, and pd acts as its reset: with pd high every output is known, every channel is off and the code is 0, whatever tmux_en, tmux_sel and trim hold. The block is written in SystemVerilog (rtl/sokvar_ctrl.sv) and checked by a self-checking Icarus testbench (logic bench). The testbench models the switch tree as spice/sokvar_trim.spice wires it and checks that every code selects its own tap and no other, with the mux pins in every state, and a reset test drives pd high with 0, 1, X and Z on the other inputs, 66,048 vectors in all.
 
-It goes through the stock OpenROAD flow on sky130hd (flow/), timed against a 10 ns virtual clock with 2 ns of input and output delay and a 5 % derate, at ss, -40 C, 1.60 V and at ff, -40 C, 1.95 V. It routes as 34 sky130_fd_sc_hd cells with no routing, antenna, electrical or DRC violation, 3.624 ns of setup slack and 0.061 ns of hold slack (flow bench, same run as section 3). The flow maps for area, so each trim bit costs a nand2 and an inverter, because every device of the control is simulated in every macro bench. The routed netlist, with its extracted wire capacitance, is written back by flow/write_spice.py as spice/sokvar_ctrl.spice, which every macro bench simulates.
+It goes through the stock OpenROAD flow on sky130hd (flow/), timed against a 10 ns virtual clock with 2 ns of input and output delay and a 5 % derate, at ss, -40 C, 1.60 V and at ff, -40 C, 1.95 V. It routes as 34 sky130_fd_sc_hd cells with no routing, antenna, electrical or DRC violation, 3.624 ns of setup slack and 0.061 ns of hold slack (flow bench on commit c5fa93e, whose RTL and flow are those of section 3). The flow maps for area, so each trim bit costs a nand2 and an inverter, because every device of the control is simulated in every macro bench. The routed netlist, with its extracted wire capacitance, is written back by flow/write_spice.py as spice/sokvar_ctrl.spice, which every macro bench simulates.
 
 ## 11 Behavioural model
 
@@ -246,14 +249,14 @@ The model bench (model/fit.py) fits VREF(T) to the core alone, balanced where va
 | tc1 | first order | 2.189e-6 V/K | -7.9606e-6 V/K | 1.3015e-5 V/K |
 | tc2 | second order | -1.4286e-7 V/K2 | -1.661e-7 V/K2 | -1.3208e-7 V/K2 |
 | tc3 | third order | 6.6771e-10 V/K3 | 9.4349e-10 V/K3 | 3.8253e-10 V/K3 |
-| step0 | trim step at 27 C | 0.85053 mV | 0.84782 mV | 0.85348 mV |
+| step0 | trim step at 27 C | 0.85052 mV | 0.84782 mV | 0.85348 mV |
 | step1 | its first order | 3.1721e-6 V/K | 3.1541e-6 V/K | 3.1908e-6 V/K |
-| step2 | its second order | 9.9967e-10 V/K2 | 9.7327e-10 V/K2 | 1.0078e-9 V/K2 |
+| step2 | its second order | 9.9969e-10 V/K2 | 9.7328e-10 V/K2 | 1.0078e-9 V/K2 |
 | vdd_nom | supply of the corner | 1.80 V | 1.62 V | 1.98 V |
-| gain0 | ripple below the zero | 8.0589e-4 | 8.5027e-4 | 1.4593e-3 |
+| gain0 | ripple below the zero | 8.0589e-4 | 8.5027e-4 | 1.4592e-3 |
 | f_zero | zero of the ripple | 811.77 Hz | 589.41 Hz | 1766.3 Hz |
 | f_pole | pole of the ripple | 2.3505 MHz | 1.5594 MHz | 3.0078 MHz |
-| tau_wake | wake time constant | 1.224 us | 1.793 us | 0.846 us |
+| tau_wake | wake time constant | 1.225 us | 1.784 us | 0.846 us |
 | err_mv | worst error against the macro, code 0 | 0.461 mV | 0.739 mV | 0.203 mV |
 | err_ends_mv | the same at codes -16 and 15 | 0.462 mV | 0.739 mV | 0.204 mV |
 
@@ -275,9 +278,8 @@ The amplifier, start-up, buffer and mux are not drawn yet, and the control's lay
 
 The following are missed or not yet built, and are listed in signoff/pending:
 
-- The overshoot on a supply ramp (1.68 % at typical, 1.04 % at fast_hot, row ramp_overshoot_pct).
-- The wake over mismatch: 3 of 90 dies fall more than 1 % (row wake_fall_mismatch), and 10 of 30 dies at slow_cold take 10.00 to 10.48 us (row wake_mismatch), section 6.
-- The amplifier's offset, 0.658 mV sigma over the 30 dies against 0.3 mV (row ea_offset_sigma), and with it VREF's sigma, 8.11 against 5 mV (row vref_sigma_mismatch). A larger pair with a degenerated mirror met both on the earlier dies but broke the wake, so its start-up must be redesigned first (doc/design_notes.md, rows 82 to 88).
-- The wake at the crossing ff, 125 C and 1.62 V (1.12 % fall before the trim string).
+- The overshoot on a supply ramp (1.56 % at typical, 1.02 % at fast_hot, row ramp_overshoot_pct).
+- The wake over mismatch: 1 of 90 dies falls more than 1 % (row wake_fall_mismatch), and 7 of 30 dies at slow_cold take 10.01 to 10.51 us (row wake_mismatch), section 6.
+- The amplifier's offset, 0.557 mV sigma over the 30 dies against 0.3 mV (row ea_offset_sigma), and with it VREF's sigma, 5.91 against 5 mV (row vref_sigma_mismatch). A larger pair with a degenerated mirror met both on earlier dies but broke the wake, so its start-up must be redesigned first (doc/design_notes.md, rows 82 to 88).
 
-make trim-300 and make tester-check have not been run on the circuits with the trim string.
+make trim-300 and make tester-check were last run on commit c5fa93e; the start-up's added device of commit 7849cb4 changes the dies that their fixed seeds draw, and neither was run again.

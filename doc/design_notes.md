@@ -188,6 +188,7 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 118 | With the drawn trim tree's extracted netlist in the macro in place of its schematic, the wake at slow_cold took 9.50 against 9.48 us on the nominal die and 10 of 30 dies went over 10 us against 9 (sample 20 at 10.004 us); the supply-ramp peak rose from 1.61 to 1.68 % at typical and from 0.98 to 1.04 % at fast_hot | The tree is the only circuit that changed between the two runs, and the amplifier's offset and VREF's sigma came out the same, so the dies are the same draws. The extracted tree carries its drawn diffusion and wire capacitance at the taps and vsel; which of these slows the start was not separated | Open: wake_mismatch and ramp_overshoot_pct stay in signoff/pending with the new figures | `signoff sim signoff/sokvar.toml` of every bench on commit c5fa93e (3 cores) against the same on commit b0263a6 |
 | 119 | The clean-clone CI run of commit d8bfdde took 20 min 2 s on 8 cores, passing, over the 15-minute aim: the spec checks took 1005 s and the planted faults 164 s | The wake bench's 93 runs cost about 4,500 of the spec checks' 7,800 core-seconds: each steps 100 us at 10 ns, about 10,000 points, and ngspice solved each point with its default Sparse 1.3 solver. The trim dies started only after the last wake run, at 824 s, and ran on a tail | ngspice's KLU solver in the macro's [spice] options: the wake bench at typical ran in 21.9 s against 48 s with t_wake, overshoot and fall equal to six digits, and every bench on 8 cores took 754 s against 1005 s, with every figure within 0.06 % of the Sparse run but six wake excursions: five overshoots of 0.009 to 0.11 % moved by up to 4 % of themselves (fast_hot sample 22, 0.0095 to 0.0091 %), and the fall of typical sample 2 read 0.568 against 0.577 %; the same rows were met and missed, with the same worst figures. The trim rows now come first among the project rows. Rejected: a 100 ns step limit with a 10 ns breakpoint pulse from the release, since ngspice kept about 1,100 points and the wake at slow_cold read 8.88 against 9.50 us | `bash .ci/run` in a clean clone of commit d8bfdde beside ../shared, empty HOME; `signoff sim signoff/sokvar.toml` of every bench -j 8 on a copy with KLU, against the same -j 3 on commit c5fa93e; `signoff sim ... wake --corner typical,slow_cold --samples 0` with the step changes |
 | 120 | Read in the wake waveforms of all 93 dies: vbg dips to -0.09 to -0.11 V, 1.5 to 4.5 us after pd falls, while the gate line is still coming down (slow_cold sample 23 the lowest, -0.107 V) | With pd released, vbg, va and vb lose their pull-down and have no conducting path yet: Q1 to Q3 need about 0.5 V. The gate line falls from 1.73 to 0.35 V over about 4 us, and P1 to P3, still off, most likely couple that fall into their drains through their gate-drain capacitance (not separated by a run). vbg rises as soon as the sources conduct. The dip is the same with the tree's schematic (-0.104 V against -0.102 V, nominal die at slow_cold), so it came before this tree | Not changed: at 0.1 V below vss no junction on these nodes conducts measurably (the pull-down's drain diode carries about 10^-8 of its current at 0.6 V), and no row depends on it | `bash .ci/run` on commit 2dfcf96, wake_wave.txt of every die; a plain ngspice copy of the nominal slow_cold wake deck, saving gl, va, vb, vsel and det; `signoff sim ... wake --corner slow_cold --samples 0` with and without the tree's layout |
+| 121 | With pd held low from the start of a supply ramp of 2, 3 or 5 us (every pin driven low by kit buffers on vdd), vref was 0.360 to 0.361 V 60 us after the supply was up at ff, -40 C on three of six runs (1.62 V after 2 and 3 us, 1.98 V after 3 us), and at typical it entered its window only 16.9 to 18.3 us after the ramp. det rose 0.85 to 3.5 us into the ramp, with vbg at 0.17 to 0.25 V, at every corner but slow_cold | The detector was preset only while pd was high. With pd low from power-up nbias stays near 0 V during the ramp, so XNc sank nothing while XPc and the latch's pull-up raised det, and the latch held it: the kick never fired and XNsx held the start assist off, so the core crept up on the amplifier's own currents | XNds (W=0.5 L=0.5) pulls det low while st, the sense node of the bias generator's start device, is high. st rises whenever the bias must start, so a latch set during the ramp is cleared before the kick can act (read in the waveforms: det still rises on the ramp at every corner but slow_cold; at ff, -40 C, 1.98 V with a 3 us ramp it latched at 1.85 us and was cleared at 2.7 us, when st rose, and the kick then acted). All 15 runs of start_pdlow and start_pdlow_ff_cold_1v62 and _1v98 then met (1.1726 to 1.1746 V), vref in its window 1.8 to 3.7 us after the ramp, and 1 and 20 us ramps started too. The nominal wakes moved from 6.48, 9.50 and 4.48 us to 6.49, 9.45 and 4.48 us. The added device changes the mismatch that each fixed seed draws, so the 30-die figures moved with new dies | `signoff sim signoff/sokvar.toml ramp_pdlow -j 4` on commits 1cf9903 and 7849cb4; a plain ngspice copy of the ff, -40 C, 1.98 V, 3 us deck saving st, nbias, det, the kick and run; copies of four decks with 1 and 20 us ramps; `signoff sim ... wake macro ramp_pdlow -j 4`, `... mismatch trim -j 7` and the other benches on commit 7849cb4 |
 | 122 | The noise bench stopped at every corner with `Noise simulation is not (yet) supported with 'option KLU'` | The macro's configuration selects KLU for every bench since commit 2dfcf96, and ngspice's noise analysis runs only with Sparse 1.3. The CI run leaves the noise bench out, as no row holds it, so no run showed it until the datasheet's figures were rerun | The noise deck selects Sparse 1.3 (`option sparse`) in its control block. Its figures then match the datasheet's from commit c5fa93e to their printed digits: 1525.3, 1505.5 and 1558.5 nV/rtHz at 1 kHz and 259.0, 245.5 and 277.4 uV rms from 10 Hz to 100 kHz at typical, slow_cold and fast_hot | `signoff sim signoff/sokvar.toml noise` at the three corners on commit 7849cb4, failing, and with the deck's change; a plain ngspice copy of the typical deck with `option sparse` |
 
 ## 3 Spread over mismatch
