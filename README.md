@@ -44,7 +44,7 @@ The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below give
 | psrr_1khz | at least 50 dB | 55.5 dB | fast_hot | extracted core | met |
 | psrr_1khz_ends (project) | at least 50 dB | 53.6 dB | typical, 125 C, 1.62 V, code 15 | extracted core | met |
 | wake | at most 10 us | 9.45 us | slow_cold | extracted core | met |
-| wake_overshoot_pct (project) | at most 1 % | 0.109 % | typical | extracted core | met |
+| wake_overshoot_pct (project) | at most 1 % | 0.109 % | typical, after 20 us of power-down | extracted core | met after 20 us of power-down; fails after a long power-down |
 | wake_fall_pct (project) | at most 1 % | 0.59 % | typical | extracted core | met |
 | wake_mismatch (project) | at most 10 us | 10.51 us, 7 of 30 samples over | slow_cold, 30 samples | extracted core | pending |
 | wake_overshoot_mismatch (project) | at most 1 % | 0.30 % | three corners, 30 samples each | extracted core | met |

@@ -64,10 +64,10 @@ The next table gives every row of the specification with its minimum, typical an
 | Amplifier input offset sigma, va - vb | ea_offset_sigma (project) | typical, 30 samples | | 0.557 mV | | 0.3 mV (missed) | extracted core |
 | PSRR at 1 kHz | psrr_1khz | every corner | 55.5 dB | 57.9 dB | 57.9 dB | 50 dB | extracted core |
 | PSRR at 1 kHz, supply, temperature and code ends | psrr_1khz_ends (project) | 1.62 and 1.98 V, -40 and 125 C, codes -16, 0 and 15, at each corner | 53.6 dB | | 60.0 dB | 50 dB | extracted core |
-| Wake, pd release to within 0.5 % | wake | 2 pF | 4.48 us | 6.49 us | 9.45 us | 10 us | extracted core |
+| Wake, pd release to within 0.5 % | wake | 2 pF, after 20 us of power-down | 4.48 us | 6.49 us | 9.45 us | 10 us | extracted core |
 | Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 8.59 us | | 10.51 us | 10 us | extracted core, 7 of 30 over (section 6) |
-| Wake overshoot | wake_overshoot_pct, wake_overshoot_mismatch (project) | every corner; 30 samples at each | 0.0001 % | 0.109 % | 0.30 % | 1 % | extracted core |
-| Wake fall below running maximum | wake_fall_pct, wake_fall_mismatch (project) | every corner; 30 samples at each | 0.29 % | 0.59 % | 1.10 % | 1 % | extracted core, 1 of 90 samples over |
+| Wake overshoot | wake_overshoot_pct, wake_overshoot_mismatch (project) | every corner; 30 samples at each; after 20 us of power-down | 0.0001 % | 0.109 % | 0.30 % | 1 % | extracted core |
+| Wake fall below running maximum | wake_fall_pct, wake_fall_mismatch (project) | every corner; 30 samples at each; after 20 us of power-down | 0.29 % | 0.59 % | 1.10 % | 1 % | extracted core, 1 of 90 samples over |
 | Overshoot on the supply ramp | ramp_overshoot_pct (project) | 20 us ramp | 0.006 % | 1.56 % | 1.56 % | 1 % | extracted core, missed |
 | VREF 60 us after a supply ramp with every pin low | start_pdlow, start_pdlow_ff_cold_1v62 and _1v98 (project) | 2, 3 and 5 us ramps from 0 V, every corner; ff, -40 C, low passives, 1.62 and 1.98 V | 1.173 V | 1.174 V | 1.175 V | 1.14 to 1.26 V | extracted core |
 | Supply current, mux off | supply_current | typical, 1.8 V, 27 C | | 29.5 uA | | 40 uA | extracted core |
@@ -80,6 +80,8 @@ The next table gives every row of the specification with its minimum, typical an
 | Logic testbench failures, unknowns after reset | logic_bench, logic_reset | Icarus | | 0, 0 | | 0 | RTL |
 | Setup and hold slack | flow_setup_slack, flow_hold_slack | slow and fast, 5 % derate | | 3.624 ns, 0.061 ns | | 0 ns | routed netlist |
 | Routing and DRC violations | flow_violations | stock flow | | 0 | | 0 | routed netlist |
+
+After a long power-down vref overshoots well above its window before it settles, and wake_overshoot_pct fails there.
 
 The 10 ppm/C stretch row is met (4.75 ppm/C at typical). The layout rows of signoff/sokvar_core.toml hold the drawn metal of the R1 path at 3.2 ohm (limit 10) and of the R2 path, from P3's drain through the trim span to the Q3 emitter, at 43.3 ohm (limit 50). That configuration ended SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's decks and an LVS match. The 30-sample figures (VREF sigma, the amplifier's offset, the trimmed TC and the wake over mismatch) moved against the runs on commit c5fa93e because the start-up's added device changes the mismatch that each fixed seed draws, so the 30 dies are new draws. The trim step and linearity, and the pad error, moved by a few microvolts with the solution of the operating point.
 
@@ -133,7 +135,7 @@ The noise density falls as 1/f up to about 3 kHz (noise bench, run named in sect
 
 ![Output noise density of vref](sokvar_noise.png)
 
-The wake is monotonic: vref is held at vss until the buffer drives it, then slews to its level (wake bench, same run).
+After 20 us of power-down the wake is monotonic: vref is held at vss until the buffer drives it, then slews to its level (wake bench, same run).
 
 ![Wake from power-down](sokvar_wake.png)
 
@@ -143,7 +145,9 @@ The curves are drawn by tools/datasheet_plots.py (`make plots`) from the bench o
 
 With pd high every block is off: the gate line is pulled to vdd, the bias generator stops, the kick detector is preset, the amplifier's first-stage output and the Miller plate sit at vss, and vref is pulled to vss. In power-down the control forces code 0 and vbg and the buffer's input are pulled to vss. The power-down current is 77 nA at fast_hot and 2.0 nA at typical (idd bench).
 
-When pd falls, the bias generator starts in about 0.4 us. The kick, one bias unit on the gate line, lifts the core out of its zero-current state and is latched off once a copy of the core current passes half its running value. Its detector is preset while pd is high and also while the bias generator's start device senses no bias current, so it is armed at every release and on a supply ramp with pd low. Meanwhile a start assist charges the amplifier's Miller capacitor from four bias units, with its nulling resistor shorted, until the core draws a quarter of its running current, and at the latest until the kick's detector latches at half of it, so the gate line reaches its level with the loop closed. The assist's output is clamped at the gate voltage of a copy of the second stage that carries the four units, so the second stage never sinks more than about 24 uA. The buffer holds vref at vss until a replica of its output device conducts, which means that o1 has reached its running level and the output is driven. The hold is latched once a wake. vref then slews to the selected tap without overshoot or dip.
+When pd falls, the bias generator starts in about 0.4 us. The kick, one bias unit on the gate line, lifts the core out of its zero-current state and is latched off once a copy of the core current passes half its running value. Its detector is preset while pd is high and also while the bias generator's start device senses no bias current, so it is armed at every release and on a supply ramp with pd low. Meanwhile a start assist charges the amplifier's Miller capacitor from four bias units, with its nulling resistor shorted, until the core draws a quarter of its running current, and at the latest until the kick's detector latches at half of it, so the gate line reaches its level with the loop closed. The assist's output is clamped at the gate voltage of a copy of the second stage that carries the four units, so the second stage never sinks more than about 24 uA. The buffer holds vref at vss until a replica of its output device conducts, which means that o1 has reached its running level and the output is driven. The hold is latched once a wake. vref then slews to the selected tap without overshoot or dip after a power-down of 20 us. After a long power-down, when the emitters of Q1 and Q2 have settled on leakage, vref overshoots well above its window before it settles.
+
+The wake after 20 us of power-down:
 
 | Wake into 2 pF | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -153,7 +157,7 @@ When pd falls, the bias generator starts in about 0.4 us. The kick, one bias uni
 
 The assist and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. With the hot-side correction the start at slow_cold takes about 0.7 us longer than with the correction's gate on va, for a reason not yet traced, and the trim string adds about 0.3 us more: the units around vbg add capacitance that P3's current must charge, and the tree's PMOS switches pass a tap only once it is well above their threshold (doc/design_notes.md, rows 113 and 114). At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake falls 0.72 %, and it falls less than 1 % at every crossing (doc/crossings.md, section 1.3).
 
-Over 30 mismatch samples at each corner the overshoot stays under 0.30 %, but the wake does not yet behave like the nominal die on every die (run of section 3, waveforms of the worst dies read). On 1 of the 90 dies vref falls more than 1 % below its running maximum: on typical sample 23 (1.10 %) vref dips near 0.86 V while it rises, as vbg falls back from 0.98 to 0.87 V. At slow_cold 7 of the 30 dies take 10.01 to 10.51 us against the 10 us of the project row wake_mismatch (the others 8.59 to 9.99 us). On the slowest, sample 7, vbg stays near 0 V for about 5 us after release before the core starts, and vref follows it. These project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
+Over 30 mismatch samples at each corner, after 20 us of power-down, the overshoot stays under 0.30 %, but the wake does not yet behave like the nominal die on every die (run of section 3, waveforms of the worst dies read). On 1 of the 90 dies vref falls more than 1 % below its running maximum: on typical sample 23 (1.10 %) vref dips near 0.86 V while it rises, as vbg falls back from 0.98 to 0.87 V. At slow_cold 7 of the 30 dies take 10.01 to 10.51 us against the 10 us of the project row wake_mismatch (the others 8.59 to 9.99 us). On the slowest, sample 7, vbg stays near 0 V for about 5 us after release before the core starts, and vref follows it. These project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
 
 On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.006 % above its level at slow_cold, 1.56 % at typical and 1.02 % at fast_hot (macro bench, same run as section 3). The peak at typical follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
 
