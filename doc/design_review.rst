@@ -289,3 +289,8 @@ The findings below came from the review of the trim plan against the built macro
      - serious
      - XNds presets det while the bias start device senses no bias.
      - start_pdlow, start_pdlow_ff_cold_1v62 and _1v98; fault no_det_preset.
+   * - 31
+     - Wake after 2 us of power-down at slow_cold, 1.98 V: 10.24 us, as o1 steps down when the assist hands over.
+     - moderate
+     - Open; three attempts at the handover broke met rows.
+     - wake_short_pd (pending).

@@ -18,7 +18,7 @@ COLUMNS = [
     ("macro", "ramp_overshoot_pct", None), ("idd", "idd_ua", None),
     ("idd", "ipd_na", None), ("tmux", "err_mv", "high"),
     ("stab_core", "pm_deg", "low"), ("stab_buffer", "pm_deg", "low"),
-    ("ramp_pdlow", "vref_v", "low"),
+    ("ramp_pdlow", "vref_v", "low"), ("wake_short", "t_wake_us", None),
 ]
 
 

@@ -89,6 +89,22 @@ The start-up detector is now also preset while the bias generator is off (doc/de
 
 Every crossing starts from the ramp with pd held low (1.172 to 1.174 V 60 us after it). The wake falls by less than 1 % at every crossing: at fast_hot_1v62 it falls 0.72 %, against 1.12 % in section 1.2, so that crossing is no longer listed in signoff/pending. The ramp overshoot, missed at the locked corners, reaches 6.2 % at ss_rc_low_1v98. The other benches were not rerun at the crossings.
 
+### 1.4 Wake after a short power-down
+
+The wake_short bench, the wake after 2 us of power-down with 2.5 ns steps, was run at every crossing by `BENCHES="wake_short" JOBS=7 make crossings` on commit 3838cea, and tools/crossings_table.py wrote the table below. Its row sets 1.98 V, so the crossings that set no supply of their own (slow_cold, ss_rc_low_cold, ff_rc_high_hot) ran at 1.98 V too and repeat their 1.98 V neighbours.
+
+| Crossing | wake_short t_wake_us |
+|---|---|
+| slow_cold | 10.23 |
+| fast_hot_1v62 | 4.857 |
+| slow_hot_1v98 | 6.933 |
+| ss_rc_low_cold | 7.065 |
+| ss_rc_low_1v98 | 7.065 |
+| ff_rc_high_hot | 6.911 |
+| ff_rc_high_1v98 | 6.911 |
+
+Only slow_cold, that is slow transistors with high passives at -40 C, misses the 10 us (10.23 us, row wake_short_pd, listed in signoff/pending); with low passives the same wake takes 7.06 us.
+
 ## 2 Mismatch
 
 `make mismatch-300` (tools/mismatch300.sh) ran the mismatch bench over 300 fixed-seed samples and the tc bench over 30 samples at typical, on commit 8482697 with the extracted core. tools/samples.py summarises the samples.

@@ -65,6 +65,7 @@ The next table gives every row of the specification with its minimum, typical an
 | PSRR at 1 kHz | psrr_1khz | every corner | 55.5 dB | 57.9 dB | 57.9 dB | 50 dB | extracted core |
 | PSRR at 1 kHz, supply, temperature and code ends | psrr_1khz_ends (project) | 1.62 and 1.98 V, -40 and 125 C, codes -16, 0 and 15, at each corner | 53.6 dB | | 60.0 dB | 50 dB | extracted core |
 | Wake, pd release to within 0.5 % | wake | 2 pF, after 20 us of power-down | 4.48 us | 6.49 us | 9.45 us | 10 us | extracted core |
+| Wake after a short power-down | wake_short_pd (project) | slow_cold, 1.98 V, 2 us of power-down, pd from a kit buffer | | | 10.24 us | 10 us | extracted core, missed (commit 3838cea) |
 | Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 8.59 us | | 10.51 us | 10 us | extracted core, 7 of 30 over (section 6) |
 | Wake overshoot | wake_overshoot_pct, wake_overshoot_mismatch (project) | every corner; 30 samples at each; after 20 us of power-down | 0.0001 % | 0.109 % | 0.30 % | 1 % | extracted core |
 | Wake fall below running maximum | wake_fall_pct, wake_fall_mismatch (project) | every corner; 30 samples at each; after 20 us of power-down | 0.29 % | 0.59 % | 1.10 % | 1 % | extracted core, 1 of 90 samples over |
@@ -158,6 +159,8 @@ The wake after 20 us of power-down:
 The assist and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. With the hot-side correction the start at slow_cold takes about 0.7 us longer than with the correction's gate on va, for a reason not yet traced, and the trim string adds about 0.3 us more: the units around vbg add capacitance that P3's current must charge, and the tree's PMOS switches pass a tap only once it is well above their threshold (doc/design_notes.md, rows 113 and 114). At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake falls 0.72 %, and it falls less than 1 % at every crossing (doc/crossings.md, section 1.3).
 
 Over 30 mismatch samples at each corner, after 20 us of power-down, the overshoot stays under 0.30 %, but the wake does not yet behave like the nominal die on every die (run of section 3, waveforms of the worst dies read). On 1 of the 90 dies vref falls more than 1 % below its running maximum: on typical sample 23 (1.10 %) vref dips near 0.86 V while it rises, as vbg falls back from 0.98 to 0.87 V. At slow_cold 7 of the 30 dies take 10.01 to 10.51 us against the 10 us of the project row wake_mismatch (the others 8.59 to 9.99 us). On the slowest, sample 7, vbg stays near 0 V for about 5 us after release before the core starts, and vref follows it. These project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
+
+After a short power-down the wake misses its 10 us at slow_cold with a high supply. After 2, 5 and 20 us of power-down it takes 10.24, 10.19 and 9.90 us at 1.98 V and 10.10, 10.12 and 9.92 us at 1.8 V (wake_short bench, pd from a sky130_fd_sc_hd__buf_2, 2.5 ns steps, commit 3838cea, whose circuit is that of section 3). va and vb then still hold about 0.31 V at release; when the start-up detector ends the assist, the amplifier's output falls by about 0.2 V through its zero resistor, the gate line rises back and vbg dips from 1.05 to 0.87 V before the core loop recovers. At the crossings of doc/crossings.md, section 1.4, this wake misses only at slow_cold, and takes 7.06 us with low passives. The project row wake_short_pd is listed in signoff/pending.
 
 On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.006 % above its level at slow_cold, 1.56 % at typical and 1.02 % at fast_hot (macro bench, same run as section 3). The peak at typical follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
 
@@ -283,6 +286,7 @@ The amplifier, start-up, buffer and mux are not drawn yet, and the control's lay
 The following are missed or not yet built, and are listed in signoff/pending:
 
 - The overshoot on a supply ramp (1.56 % at typical, 1.02 % at fast_hot, row ramp_overshoot_pct).
+- The wake after a short power-down: 10.24 us after 2 us of power-down at slow_cold and 1.98 V (row wake_short_pd), section 6.
 - The wake over mismatch: 1 of 90 dies falls more than 1 % (row wake_fall_mismatch), and 7 of 30 dies at slow_cold take 10.01 to 10.51 us (row wake_mismatch), section 6.
 - The amplifier's offset, 0.557 mV sigma over the 30 dies against 0.3 mV (row ea_offset_sigma), and with it VREF's sigma, 5.91 against 5 mV (row vref_sigma_mismatch). A larger pair with a degenerated mirror met both on earlier dies but broke the wake, so its start-up must be redesigned first (doc/design_notes.md, rows 82 to 88).
 
