@@ -164,7 +164,7 @@ After a short power-down the wake misses its 10 us at slow_cold with a high supp
 
 On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.006 % above its level at slow_cold, 1.56 % at typical and 1.02 % at fast_hot (macro bench, same run as section 3). The peak at typical follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
 
-With pd held low from the first moment of a supply ramp, no pd edge arms the detector, and its preset while the bias is off does. 60 us after ramps of 2, 3 and 5 us from 0 V, with every pin held low by sky130_fd_sc_hd__buf_2 cells on vdd, vref is 1.173 to 1.175 V at the three corners and at ff, -40 C, low passives, with 1.62 and 1.98 V (ramp_pdlow bench, same run as section 3), and at every crossing of doc/crossings.md, section 1.3. It stays in its window from 1.8 to 3.7 us after the ramp ends, and within 0.5 % from 3.1 to 6.3 us. Before the core runs, while the buffer is still unbiased, vref follows vdd up to 0.89 to 1.65 V (1.65 V at fast_hot with a 2 us ramp), and once in its window it can still peak up to 5.7 % above its level (ff, -40 C, 1.62 V, 3 us ramp); the converters should not use vref during the first 7 us after the supply is up (waveforms of the same run).
+With pd held low from the first moment of a supply ramp, no pd edge arms the detector, and its preset while the bias is off does. 60 us after ramps of 2, 3 and 5 us from 0 V, with every pin held low by sky130_fd_sc_hd__buf_2 cells on vdd, vref is 1.173 to 1.175 V at the three corners and at ff, -40 C, low passives, with 1.62 and 1.98 V (ramp_pdlow bench, same run as section 3), and at every crossing of doc/crossings.md, section 1.3. It stays in its window from 1.8 to 3.7 us after the ramp ends, and within 0.5 % from 3.1 to 6.3 us. Before the core runs, vref follows vdd up to 0.89 to 1.65 V (1.65 V at fast_hot with a 2 us ramp), and once in its window it can still peak up to 5.7 % above its level (ff, -40 C, 1.62 V, 3 us ramp); the converters should not use vref during the first 7 us after the supply is up (waveforms of the same run).
 
 ## 7 Test mux
 
