@@ -292,5 +292,5 @@ The findings below came from the review of the trim plan against the built macro
    * - 31
      - Wake after 2 us of power-down at slow_cold, 1.98 V: 10.24 us, as o1 steps down when the assist hands over.
      - moderate
-     - Open; three attempts at the handover broke met rows.
+     - Open; four attempts broke met rows or the ramp peak.
      - wake_short_pd (pending).

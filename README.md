@@ -71,7 +71,7 @@ The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below give
 | flow_hold_slack | at least 0 ns | 0.061 ns | ff, -40 C, 1.95 V | routed netlist | met |
 | flow_violations | 0 | 0 | stock flow | routed netlist | met |
 
-Every locked row is met. The slope trim brings all 300 dies of make trim-300 (commit c5fa93e) to 6.64 ppm/C or under (doc/crossings.md, section 3), and all 30 fixed-seed dies of CI from 4.83 to 17.62 ppm/C (2 of them above 15) to 3.99 to 6.34 ppm/C, with the code taken from the tester's two insertions (doc/datasheet.md, section 9). The macro starts from a supply ramp of 2 to 5 us with every pin held low at every corner and crossing, since the start-up's detector is also preset while the bias generator is off (doc/design_notes.md, row 121). Six project rows are missed and listed in signoff/pending. After a short power-down the wake misses its 10 us at slow_cold with a high supply: 10.24 us after 2 us of power-down at 1.98 V (wake_short_pd, commit 3838cea), since the amplifier's output steps down when the assist hands over and vbg dips; three attempts at that handover broke met rows or slowed the wake (doc/design_notes.md, rows 123 to 126). The wake over mismatch overshoots at most 0.30 % on all 90 dies but falls by more than 1 % on 1 of them, and 7 dies at slow_cold take 10.01 to 10.51 us, since the trim string's units around vbg slow the core's start further. The amplifier's offset (0.557 mV over these 30 dies) and with it VREF's spread (5.91 mV) miss their rows; an amplifier with a larger pair and a degenerated mirror met both on earlier dies but broke the wake, so it was not taken. The supply-ramp peak (1.56 % at typical) has its analysis and attempts in the design notes. The attempts at all of these are recorded in doc/design_notes.md, rows 70 to 118. The 30-sample figures moved against the runs on commit c5fa93e because the start-up's added device changes the mismatch that each fixed seed draws.
+Every locked row is met. The slope trim brings all 300 dies of make trim-300 (commit c5fa93e) to 6.64 ppm/C or under (doc/crossings.md, section 3), and all 30 fixed-seed dies of CI from 4.83 to 17.62 ppm/C (2 of them above 15) to 3.99 to 6.34 ppm/C, with the code taken from the tester's two insertions (doc/datasheet.md, section 9). The macro starts from a supply ramp of 2 to 5 us with every pin held low at every corner and crossing, since the start-up's detector is also preset while the bias generator is off (doc/design_notes.md, row 121). Six project rows are missed and listed in signoff/pending. After a short power-down the wake misses its 10 us at slow_cold with a high supply: 10.24 us after 2 us of power-down at 1.98 V (wake_short_pd, commit 3838cea), since the amplifier's output steps down when the assist hands over and vbg dips; three attempts at that handover and one at the assist's slew broke met rows, worsened the listed ramp peak by more than a tenth or slowed the wake (doc/design_notes.md, rows 123 to 127). The wake over mismatch overshoots at most 0.30 % on all 90 dies but falls by more than 1 % on 1 of them, and 7 dies at slow_cold take 10.01 to 10.51 us, since the trim string's units around vbg slow the core's start further. The amplifier's offset (0.557 mV over these 30 dies) and with it VREF's spread (5.91 mV) miss their rows; an amplifier with a larger pair and a degenerated mirror met both on earlier dies but broke the wake, so it was not taken. The supply-ramp peak (1.56 % at typical) has its analysis and attempts in the design notes. The attempts at all of these are recorded in doc/design_notes.md, rows 70 to 118. The 30-sample figures moved against the runs on commit c5fa93e because the start-up's added device changes the mismatch that each fixed seed draws.
 
 The CI run judges every planted fault: without the start assist's switch the wake takes over 10 us, without the detector's preset while the bias generator is off vref is 0.36 V 60 us after a 2 or 3 us ramp with pd low at ff, -40 C and 1.62 V, without Cx the PSRR falls below 50 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro, with two select bits swapped in the decode of channel 2 or two trim bits swapped on their way to the tree the logic testbench fails, with the leaf switches of codes -10 and -9 wired to each other's taps in the drawn tree the trim step deck reads 1.00 LSB off its line, a Q2 unit left off ve2 in the core's layout fails LVS, and a level-1 switch of the tree drawn on the other gate line of its pair fails the tree's LVS. The two trim faults were run on patched copies while they were written (128 logic failures, and 1.00 LSB with a 1.70 mV step). Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
 

@@ -190,10 +190,11 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 120 | Read in the wake waveforms of all 93 dies: vbg dips to -0.09 to -0.11 V, 1.5 to 4.5 us after pd falls, while the gate line is still coming down (slow_cold sample 23 the lowest, -0.107 V) | With pd released, vbg, va and vb lose their pull-down and have no conducting path yet: Q1 to Q3 need about 0.5 V. The gate line falls from 1.73 to 0.35 V over about 4 us, and P1 to P3, still off, most likely couple that fall into their drains through their gate-drain capacitance (not separated by a run). vbg rises as soon as the sources conduct. The dip is the same with the tree's schematic (-0.104 V against -0.102 V, nominal die at slow_cold), so it came before this tree | Not changed: at 0.1 V below vss no junction on these nodes conducts measurably (the pull-down's drain diode carries about 10^-8 of its current at 0.6 V), and no row depends on it | `bash .ci/run` on commit 2dfcf96, wake_wave.txt of every die; a plain ngspice copy of the nominal slow_cold wake deck, saving gl, va, vb, vsel and det; `signoff sim ... wake --corner slow_cold --samples 0` with and without the tree's layout |
 | 121 | With pd held low from the start of a supply ramp of 2, 3 or 5 us (every pin driven low by kit buffers on vdd), vref was 0.360 to 0.361 V 60 us after the supply was up at ff, -40 C on three of six runs (1.62 V after 2 and 3 us, 1.98 V after 3 us), and at typical it entered its window only 16.9 to 18.3 us after the ramp. det rose 0.85 to 3.5 us into the ramp, with vbg at 0.17 to 0.25 V, at every corner but slow_cold | The detector was preset only while pd was high. With pd low from power-up nbias stays near 0 V during the ramp, so XNc sank nothing while XPc and the latch's pull-up raised det, and the latch held it: the kick never fired and XNsx held the start assist off, so the core crept up on the amplifier's own currents | XNds (W=0.5 L=0.5) pulls det low while st, the sense node of the bias generator's start device, is high. st rises whenever the bias must start, so a latch set during the ramp is cleared before the kick can act (read in the waveforms: det still rises on the ramp at every corner but slow_cold; at ff, -40 C, 1.98 V with a 3 us ramp it latched at 1.85 us and was cleared at 2.7 us, when st rose, and the kick then acted). All 15 runs of start_pdlow and start_pdlow_ff_cold_1v62 and _1v98 then met (1.1726 to 1.1746 V), vref in its window 1.8 to 3.7 us after the ramp, and 1 and 20 us ramps started too. The nominal wakes moved from 6.48, 9.50 and 4.48 us to 6.49, 9.45 and 4.48 us. The added device changes the mismatch that each fixed seed draws, so the 30-die figures moved with new dies | `signoff sim signoff/sokvar.toml ramp_pdlow -j 4` on commits 1cf9903 and 7849cb4; a plain ngspice copy of the ff, -40 C, 1.98 V, 3 us deck saving st, nbias, det, the kick and run; copies of four decks with 1 and 20 us ramps; `signoff sim ... wake macro ramp_pdlow -j 4`, `... mismatch trim -j 7` and the other benches on commit 7849cb4 |
 | 122 | The noise bench stopped at every corner with `Noise simulation is not (yet) supported with 'option KLU'` | The macro's configuration selects KLU for every bench since commit 2dfcf96, and ngspice's noise analysis runs only with Sparse 1.3. The CI run leaves the noise bench out, as no row holds it, so no run showed it until the datasheet's figures were rerun | The noise deck selects Sparse 1.3 (`option sparse`) in its control block. Its figures then match the datasheet's from commit c5fa93e to their printed digits: 1525.3, 1505.5 and 1558.5 nV/rtHz at 1 kHz and 259.0, 245.5 and 277.4 uV rms from 10 Hz to 100 kHz at typical, slow_cold and fast_hot | `signoff sim signoff/sokvar.toml noise` at the three corners on commit 7849cb4, failing, and with the deck's change; a plain ngspice copy of the typical deck with `option sparse` |
-| 123 | The wake after a short power-down missed 10 us at slow_cold with a high supply: 10.235 us after 2 us of power-down at 1.98 V, 10.185 us after 5 us and 9.903 us after 20 us; 10.097, 10.118 and 9.921 us at 1.8 V (row wake_short_pd, pd from a kit buffer, 2.5 ns steps) | After 2 us of power-down va and vb still hold 0.31 V at release. The assist's 0.6 V step on o1 and cc pulls va to -0.17 V and vb to +0.06 V, so when the detector ends the assist 5.3 us after release vb still leads va by about 80 mV. The pair sinks about 1 uA, o1 falls from 0.54 to 0.34 V through Rz, the gate line rises back from 0.70 to 0.77 V and vbg dips from 1.05 to 0.87 V; the core loop needs about 4 us more | Open: three attempts at the handover (rows 124 to 126) broke met rows or slowed the wake, so the circuit is unchanged and wake_short_pd stays in signoff/pending with 10.235 us | `signoff sim signoff/sokvar.toml wake_short --corner slow_cold -j 6 --at vdd=1.8,1.98 --at tpd=2u,5u,20u` on commit 3838cea; a plain ngspice copy of the 1.98 V, 2 us deck saving va, vb, gl, o1, cc, run and det |
+| 123 | The wake after a short power-down missed 10 us at slow_cold with a high supply: 10.235 us after 2 us of power-down at 1.98 V, 10.185 us after 5 us and 9.903 us after 20 us; 10.097, 10.118 and 9.921 us at 1.8 V (row wake_short_pd, pd from a kit buffer, 2.5 ns steps) | After 2 us of power-down va and vb still hold 0.31 V at release. The assist's 0.6 V step on o1 and cc pulls va to -0.17 V and vb to +0.06 V, so when the detector ends the assist 5.3 us after release vb still leads va by about 80 mV. The pair sinks about 1 uA, o1 falls from 0.54 to 0.34 V through Rz, the gate line rises back from 0.70 to 0.77 V and vbg dips from 1.05 to 0.87 V; the core loop needs about 4 us more | Open: three attempts at the handover and one at the assist's slew (rows 124 to 127) broke met rows, worsened a listed miss by more than a tenth or slowed the wake, so the circuit is unchanged and wake_short_pd stays in signoff/pending with 10.235 us | `signoff sim signoff/sokvar.toml wake_short --corner slow_cold -j 6 --at vdd=1.8,1.98 --at tpd=2u,5u,20u` on commit 3838cea; a plain ngspice copy of the 1.98 V, 2 us deck saving va, vb, gl, o1, cc, run and det |
 | 124 | Attempt 1 at row 123: va and vb shorted by an NMOS gated by run for the whole assist. The wake after 2 us of power-down at slow_cold took 6.57, 7.89 and 7.98 us at 1.62, 1.8 and 1.98 V, and the nominal wakes 5.85, 6.40 and 4.08 us, but at fast_hot vref overshot 11.8 % and fell 17.6 % (wake_overshoot_pct and wake_fall_pct, met before), and the supply-ramp peak rose to 4.47 % at typical and 9.58 % at fast_hot | With its inputs shorted the amplifier most likely could not brake the core during the assist (not separated by a run); at fast_hot vbg peaked 23 % high | Not taken | `signoff sim signoff/sokvar.toml wake macro --samples 0 -j 3` and `... wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u,20u` on a scratch copy of commit 3838cea with the change |
 | 125 | Attempt 2: va and vb shorted in power-down and for about 1 us after release (a node held at vss in power-down, charged from a tenth of a bias unit into 0.1 pF, through a long-channel inverter). The wake after 2 us of power-down at slow_cold took 8.99, 9.88 and 9.54 us at 1.98, 1.8 and 1.62 V, but the wake at fast_hot fell 1.39 % (0.49 % before) and the nominal wake at slow_cold rose from 9.45 to 9.57 us | At fast_hot the equaliser had already ended 0.4 us after release, so only the equal start of va and vb acted. o1 then stayed at 0.46 V at the handover instead of falling to 0.40 V, vbg ran to 1.186 V and rang down to 1.157 V, and vref followed | Not taken | the same runs with this change; plain ngspice copies of the fast_hot wake deck with and without it, saving the same nodes |
 | 126 | Attempt 3: the Rz bypass kept on for about 0.5 us after the assist ends (its gate on a node that follows run up through an NMOS diode and down through 262 kohm and 2 pF). The wakes took 14.2, 22.4 and 7.5 us at typical, slow_cold and fast_hot, and 21.5 to 22.0 us after 2 us of power-down at slow_cold | Not traced | Not taken | `signoff sim signoff/sokvar.toml wake macro --samples 0 -j 4` and `... wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u` on a scratch copy with the change |
+| 127 | Attempt 4: a faster slew of the gate line during the assist, with the clamp's replica XNrp narrowed from W=10 to 8 or 6, so that XN2 carries 7.5 or 10 times the assist's four units in place of 6. With W=6 the wake after 2 us of power-down at slow_cold took 9.96, 9.79 and 9.05 us at 1.98, 1.8 and 1.62 V and the nominal wakes 6.33, 9.05 and 4.33 us, but the supply-ramp peak at typical rose from 1.56 to 1.75 %; with W=8 the wake at 1.98 V still took 10.11 us (ramp peak 1.65 %) | The same clamp bounds how far o1 winds up while the supply ramp holds the core off (row 65), so a higher clamp raises the ramp peak as it speeds the wake | Not taken: W=6 worsens the listed ramp_overshoot_pct by more than a tenth of its figure, and W=8 does not meet the wake | `signoff sim signoff/sokvar.toml wake macro --samples 0 -j 2` and `... wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u -j 2` on two scratch copies of commit c2c2d80 with the change |
 
 ## 3 Spread over mismatch
 
