@@ -13,18 +13,9 @@ Rsup  sup  vdd 1
 * Marker that steps 60 us after the supply is up, where vref is read
 Vmark mark 0 pwl(0 0 {tramp+60u} 0 {tramp+60.001u} 1)
 
-* ----------------------------------------------------------------------------
-* Pins held low from the start by buffers on the ramping supply
-* ----------------------------------------------------------------------------
-Xbpd  0 0 0 vdd vdd pd        sky130_fd_sc_hd__buf_2
-Xben  0 0 0 vdd vdd tmux_en   sky130_fd_sc_hd__buf_2
-Xbs1  0 0 0 vdd vdd tmux_sel1 sky130_fd_sc_hd__buf_2
-Xbs0  0 0 0 vdd vdd tmux_sel0 sky130_fd_sc_hd__buf_2
-Xbt4  0 0 0 vdd vdd trim4     sky130_fd_sc_hd__buf_2
-Xbt3  0 0 0 vdd vdd trim3     sky130_fd_sc_hd__buf_2
-Xbt2  0 0 0 vdd vdd trim2     sky130_fd_sc_hd__buf_2
-Xbt1  0 0 0 vdd vdd trim1     sky130_fd_sc_hd__buf_2
-Xbt0  0 0 0 vdd vdd trim0     sky130_fd_sc_hd__buf_2
+* pd held low from the start by a buffer on the ramping supply
+Xbpd  0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+.include $ROOT/benches/pins_low.inc
 
 * ----------------------------------------------------------------------------
 * Macro and loads
@@ -42,9 +33,9 @@ wrdata ramp_pdlow_wave.txt v(vref) v(xdut.vbg) v(xdut.xmacro.det)
 * ----------------------------------------------------------------------------
 * vref 60 us after the supply is up
 * ----------------------------------------------------------------------------
-meas tran vref_v find v(vref) when v(mark)=0.5 cross=1
-meas tran vbg_v  find v(xdut.vbg) when v(mark)=0.5 cross=1
-echo "vref_v = $&vref_v"
-echo "vbg_v = $&vbg_v"
+meas tran vref_60 find v(vref) when v(mark)=0.5 cross=1
+meas tran vbg_60  find v(xdut.vbg) when v(mark)=0.5 cross=1
+echo "vref_v = $&vref_60"
+echo "vbg_v = $&vbg_60"
 .endc
 .end

@@ -14,15 +14,8 @@ Vsup  sup  0 pwl(0 0 5u {vdd})
 Rsup  sup  vdd 1
 * pd from a buffer on vdd, its input edges 100 ps
 Vpdi  pdi  0 pwl(0 0 {37u-tpd} 0 {37u-tpd+100p} {vdd} 37u {vdd} 37.0001u 0)
-Xbpd  pdi  0 0 vdd vdd pd        sky130_fd_sc_hd__buf_2
-Xben  0    0 0 vdd vdd tmux_en   sky130_fd_sc_hd__buf_2
-Xbs1  0    0 0 vdd vdd tmux_sel1 sky130_fd_sc_hd__buf_2
-Xbs0  0    0 0 vdd vdd tmux_sel0 sky130_fd_sc_hd__buf_2
-Xbt4  0    0 0 vdd vdd trim4     sky130_fd_sc_hd__buf_2
-Xbt3  0    0 0 vdd vdd trim3     sky130_fd_sc_hd__buf_2
-Xbt2  0    0 0 vdd vdd trim2     sky130_fd_sc_hd__buf_2
-Xbt1  0    0 0 vdd vdd trim1     sky130_fd_sc_hd__buf_2
-Xbt0  0    0 0 vdd vdd trim0     sky130_fd_sc_hd__buf_2
+Xbpd  pdi 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+.include $ROOT/benches/pins_low.inc
 Xdut  vdd 0 pd tmux_en tmux_sel1 tmux_sel0 vref atest trim4 trim3 trim2 trim1 trim0 sokvar
 Cload vref 0 2p
 Rpad  atest 0 1g

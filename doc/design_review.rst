@@ -275,6 +275,8 @@ The findings below came from the review of the trim plan against the built macro
 7 Faults found in the built macro
 =================================
 
+Each figure comes from the run named in doc/design_notes.md, rows 121 and 123.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
