@@ -23,8 +23,8 @@ Cpad  atest 0 10p
 
 .control
 save v(vref) v(xdut.vbg) v(pd) v(pdi) v(xdut.vb) v(xdut.ve2)
-* 2.5 ns at most: at 10 ns the wake after a short power-down read about
-* 0.1 us short
+* 2.5 ns at most: at 10 ns this wake read 10.20 against 10.23 us
+* (slow_cold, 1.98 V, 2 us of power-down)
 tran 2.5n 77u 0 2.5n
 wrdata wake_short_wave.txt v(vref) v(xdut.vbg) v(pd)
 
