@@ -23,7 +23,8 @@ Cpad  atest 0 10p
 
 .control
 save v(vref) v(xdut.vbg) v(pd) v(pdi) v(xdut.vb) v(xdut.ve2)
-* 2.5 ns at most: at 10 ns this wake read 10.20 against 10.23 us
+* 2.5 ns at most: at 10 ns this wake read 10.20 against 10.23 us on commit
+* 3838cea, before the landing after the assist
 * (slow_cold, 1.98 V, 2 us of power-down)
 tran 2.5n 77u 0 2.5n
 wrdata wake_short_wave.txt v(vref) v(xdut.vbg) v(pd)

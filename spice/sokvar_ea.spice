@@ -95,6 +95,44 @@ XNks rp  run   cc  vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 
 XNby o1  run   cc  vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * ----------------------------------------------------------------------------
+* Landing after the assist
+* ----------------------------------------------------------------------------
+* The bias generator's start couples va and vb down through the pair, and
+* only vb's eight PNPs discharge it, so when run falls vb still stands up to
+* 0.27 V above va (slow_cold, 1.98 V). Left alone, the pair then pulled o1
+* from its running 0.58 V to 0.34 V, the gate line rose back and vbg dipped
+* from 1.05 to 0.87 V. While land is high the inputs are shorted and o1 and
+* cc are held at rf, o1's running level, so the core lands on its current
+* while the emitters charge, and the amplifier takes over from there.
+* rf: one bias unit into a copy of the mirror unit, where XN2 (1.5 units)
+* sinks P0's running current. Fed only while tm is low (the assist and the
+* landing), so it draws nothing when running or in power-down.
+XPrf rs  pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XPrg rf  tm    rs  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XNrf rf  rf    vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* Timer. run holds tm low; once run falls XPtm recharges it, and land ends
+* 0.16 / 0.25 / 0.50 us later at fast_hot / typical / slow_cold (0.22 us at
+* slow_cold with 1.98 V). With its gate at vss XPtm also holds tm high in
+* power-down and on a supply ramp, so no landing happens unless the assist
+* has run; fed from pbias, tm stayed low while the bias was off on the ramp
+* and the supply-ramp peak rose to 5 to 6 %.
+XPtm tm  vss   vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XNtm tm  run   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ outdrives XPtm
+XCtm tm  vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* land = NOR(run, tm); small devices, it drives three gates
+XPl0 ln0  run vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XPl1 land tm  ln0 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XNl0 land run vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XNl1 land tm  vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* The three landing switches. Without XNeq the pair sank about as much as
+* rf's one unit and pulled rf down with o1; a tie of o1 to the mirror diode
+* d1 in place of rf held o1 up where the pair must stop the gate line at
+* fast_hot (doc/design_notes.md, rows 128 to 130).
+XNeq va  land vb  vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6   $ va = vb while the emitters charge
+XNld o1  land rf  vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ o1 to its running level
+XNbl o1  land cc  vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ as XNby, so cc lands with o1
+
+* ----------------------------------------------------------------------------
 * Wire loads, estimated until drawn
 * ----------------------------------------------------------------------------
 Ccw_o1 o1 vss 5f

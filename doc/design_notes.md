@@ -190,11 +190,14 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 120 | Read in the wake waveforms of all 93 dies: vbg dips to -0.09 to -0.11 V, 1.5 to 4.5 us after pd falls, while the gate line is still coming down (slow_cold sample 23 the lowest, -0.107 V) | With pd released, vbg, va and vb lose their pull-down and have no conducting path yet: Q1 to Q3 need about 0.5 V. The gate line falls from 1.73 to 0.35 V over about 4 us, and P1 to P3, still off, most likely couple that fall into their drains through their gate-drain capacitance (not separated by a run). vbg rises as soon as the sources conduct. The dip is the same with the tree's schematic (-0.104 V against -0.102 V, nominal die at slow_cold), so it came before this tree | Not changed: at 0.1 V below vss no junction on these nodes conducts measurably (the pull-down's drain diode carries about 10^-8 of its current at 0.6 V), and no row depends on it | `bash .ci/run` on commit 2dfcf96, wake_wave.txt of every die; a plain ngspice copy of the nominal slow_cold wake deck, saving gl, va, vb, vsel and det; `signoff sim ... wake --corner slow_cold --samples 0` with and without the tree's layout |
 | 121 | With pd held low from the start of a supply ramp of 2, 3 or 5 us (every pin driven low by kit buffers on vdd), vref was 0.360 to 0.361 V 60 us after the supply was up at ff, -40 C on three of six runs (1.62 V after 2 and 3 us, 1.98 V after 3 us), and at typical it entered its window only 16.9 to 18.3 us after the ramp. det rose 0.85 to 3.5 us into the ramp, with vbg at 0.17 to 0.25 V, at every corner but slow_cold | The detector was preset only while pd was high. With pd low from power-up nbias stays near 0 V during the ramp, so XNc sank nothing while XPc and the latch's pull-up raised det, and the latch held it: the kick never fired and XNsx held the start assist off, so the core crept up on the amplifier's own currents | XNds (W=0.5 L=0.5) pulls det low while st, the sense node of the bias generator's start device, is high. st rises whenever the bias must start, so a latch set during the ramp is cleared before the kick can act (read in the waveforms: det still rises on the ramp at every corner but slow_cold; at ff, -40 C, 1.98 V with a 3 us ramp it latched at 1.85 us and was cleared at 2.7 us, when st rose, and the kick then acted). All 15 runs of start_pdlow and start_pdlow_ff_cold_1v62 and _1v98 then met (1.1726 to 1.1746 V), vref in its window 1.8 to 3.7 us after the ramp, and 1 and 20 us ramps started too. The nominal wakes moved from 6.48, 9.50 and 4.48 us to 6.49, 9.45 and 4.48 us. The added device changes the mismatch that each fixed seed draws, so the 30-die figures moved with new dies | `signoff sim signoff/sokvar.toml ramp_pdlow -j 4` on commits 1cf9903 and 7849cb4; a plain ngspice copy of the ff, -40 C, 1.98 V, 3 us deck saving st, nbias, det, the kick and run; copies of four decks with 1 and 20 us ramps; `signoff sim ... wake macro ramp_pdlow -j 4`, `... mismatch trim -j 7` and the other benches on commit 7849cb4 |
 | 122 | The noise bench stopped at every corner with `Noise simulation is not (yet) supported with 'option KLU'` | The macro's configuration selects KLU for every bench since commit 2dfcf96, and ngspice's noise analysis runs only with Sparse 1.3. The CI run leaves the noise bench out, as no row holds it, so no run showed it until the datasheet's figures were rerun | The noise deck selects Sparse 1.3 (`option sparse`) in its control block. Its figures then match the datasheet's from commit c5fa93e to their printed digits: 1525.3, 1505.5 and 1558.5 nV/rtHz at 1 kHz and 259.0, 245.5 and 277.4 uV rms from 10 Hz to 100 kHz at typical, slow_cold and fast_hot | `signoff sim signoff/sokvar.toml noise` at the three corners on commit 7849cb4, failing, and with the deck's change; a plain ngspice copy of the typical deck with `option sparse` |
-| 123 | The wake after a short power-down missed 10 us at slow_cold with a high supply: 10.235 us after 2 us of power-down at 1.98 V, 10.185 us after 5 us and 9.903 us after 20 us; 10.097, 10.118 and 9.921 us at 1.8 V (row wake_short_pd, pd from a kit buffer, 2.5 ns steps) | After 2 us of power-down va and vb still hold 0.31 V at release. The assist's 0.6 V step on o1 and cc pulls va to -0.17 V and vb to +0.06 V, so when the detector ends the assist 5.3 us after release vb still leads va by about 80 mV. The pair sinks about 1 uA, o1 falls from 0.54 to 0.34 V through Rz, the gate line rises back from 0.70 to 0.77 V and vbg dips from 1.05 to 0.87 V; the core loop needs about 4 us more | Open: three attempts at the handover and one at the assist's slew (rows 124 to 127) broke met rows, worsened a listed miss by more than a tenth or slowed the wake, so the circuit is unchanged and wake_short_pd stays in signoff/pending with 10.235 us | `signoff sim signoff/sokvar.toml wake_short --corner slow_cold -j 6 --at vdd=1.8,1.98 --at tpd=2u,5u,20u` on commit 3838cea; a plain ngspice copy of the 1.98 V, 2 us deck saving va, vb, gl, o1, cc, run and det |
+| 123 | The wake after a short power-down missed 10 us at slow_cold with a high supply: 10.235 us after 2 us of power-down at 1.98 V, 10.185 us after 5 us and 9.903 us after 20 us; 10.097, 10.118 and 9.921 us at 1.8 V (row wake_short_pd, pd from a kit buffer, 2.5 ns steps) | After 2 us of power-down va and vb still hold 0.31 V at release. The assist's 0.6 V step on o1 and cc pulls va to -0.17 V and vb to +0.06 V, so when the detector ends the assist 5.3 us after release vb still leads va by about 80 mV. The pair sinks about 1 uA, o1 falls from 0.54 to 0.34 V through Rz, the gate line rises back from 0.70 to 0.77 V and vbg dips from 1.05 to 0.87 V; the core loop needs about 4 us more | Repaired in row 130, after six attempts that broke met rows, worsened a listed miss by more than a tenth or left too little margin (rows 124 to 129) | `signoff sim signoff/sokvar.toml wake_short --corner slow_cold -j 6 --at vdd=1.8,1.98 --at tpd=2u,5u,20u` on commit 3838cea; a plain ngspice copy of the 1.98 V, 2 us deck saving va, vb, gl, o1, cc, run and det |
 | 124 | Attempt 1 at row 123: va and vb shorted by an NMOS gated by run for the whole assist. The wake after 2 us of power-down at slow_cold took 6.57, 7.89 and 7.98 us at 1.62, 1.8 and 1.98 V, and the nominal wakes 5.85, 6.40 and 4.08 us, but at fast_hot vref overshot 11.8 % and fell 17.6 % (wake_overshoot_pct and wake_fall_pct, met before), and the supply-ramp peak rose to 4.47 % at typical and 9.58 % at fast_hot | With its inputs shorted the amplifier most likely could not brake the core during the assist (not separated by a run); at fast_hot vbg peaked 23 % high | Not taken | `signoff sim signoff/sokvar.toml wake macro --samples 0 -j 3` and `... wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u,20u` on a scratch copy of commit 3838cea with the change |
 | 125 | Attempt 2: va and vb shorted in power-down and for about 1 us after release (a node held at vss in power-down, charged from a tenth of a bias unit into 0.1 pF, through a long-channel inverter). The wake after 2 us of power-down at slow_cold took 8.99, 9.88 and 9.54 us at 1.98, 1.8 and 1.62 V, but the wake at fast_hot fell 1.39 % (0.49 % before) and the nominal wake at slow_cold rose from 9.45 to 9.57 us | At fast_hot the equaliser had already ended 0.4 us after release, so only the equal start of va and vb acted. o1 then stayed at 0.46 V at the handover instead of falling to 0.40 V, vbg ran to 1.186 V and rang down to 1.157 V, and vref followed | Not taken | the same runs with this change; plain ngspice copies of the fast_hot wake deck with and without it, saving the same nodes |
 | 126 | Attempt 3: the Rz bypass kept on for about 0.5 us after the assist ends (its gate on a node that follows run up through an NMOS diode and down through 262 kohm and 2 pF). The wakes took 14.2, 22.4 and 7.5 us at typical, slow_cold and fast_hot, and 21.5 to 22.0 us after 2 us of power-down at slow_cold | Not traced | Not taken | `signoff sim signoff/sokvar.toml wake macro --samples 0 -j 4` and `... wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u` on a scratch copy with the change |
 | 127 | Attempt 4: a faster slew of the gate line during the assist, with the clamp's replica XNrp narrowed from W=10 to 8 or 6, so that XN2 carries 7.5 or 10 times the assist's four units in place of 6. With W=6 the wake after 2 us of power-down at slow_cold took 9.96, 9.79 and 9.05 us at 1.98, 1.8 and 1.62 V and the nominal wakes 6.33, 9.05 and 4.33 us, but the supply-ramp peak at typical rose from 1.56 to 1.75 %; with W=8 the wake at 1.98 V still took 10.11 us (ramp peak 1.65 %) | The same clamp bounds how far o1 winds up while the supply ramp holds the core off (row 65), so a higher clamp raises the ramp peak as it speeds the wake | Not taken: W=6 worsens the listed ramp_overshoot_pct by more than a tenth of its figure, and W=8 does not meet the wake | `signoff sim signoff/sokvar.toml wake macro --samples 0 -j 2` and `... wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u -j 2` on two scratch copies of commit c2c2d80 with the change |
+| 128 | Attempt 5 at row 123: a pulse at the fall of run ties o1 to the mirror diode d1 (land = NOR(run, tm); run holds tm low, and after it falls a W=0.5 L=20 PMOS with its gate at vss recharges tm into a 5 x 5 um MIM capacitor). The pulse lasted 43, 70 and 61 ns at fast_hot, typical and slow_cold with 1.98 V. Nominal wakes 6.32 / 9.16 / 4.36 us, 9.56 us after 2 us of power-down at slow_cold and 1.98 V, overshoot at most 0.003 %, fall at most 0.50 %, supply-ramp peak 1.61 / 0.0001 / 1.07 %; but the wake at the crossing fast_hot_1v62 fell 2.01 % (0.72 % before), and over 90 dies wake_fall_mismatch read 2.10 % (typical sample 19; 1.10 % before). With an 8 x 8 um capacitor (107 ns at fast_hot) the wake at fast_hot fell 1.14 %. The same tie with the timer fed from pbias (12 % of a unit into an NMOS gate of W=8 or 16, L=2, or a MIM capacitor of 5 or 8 um) gave supply-ramp peaks of 5.1 to 6.0 % at typical | At slow_cold and 1.98 V the pulse only shares charge between o1 (0.55 V) and d1, which the false vb - va of row 123 has raised to 0.64 V; once it ends the pair pulls o1 down again, to 0.48 V 0.3 us later against 0.58 V running. At fast_hot the gate line is near its level when run falls, and the pair must pull o1 below d1 at once to stop it; the tie holds o1 at d1 instead, and the longer the pulse, the further vbg runs past its level. Fed from pbias, tm did not charge while the bias generator was off on the supply ramp, so land stayed high for up to 13 us with o1 tied to d1 while the core started | Not taken: it breaks the wake's fall at a crossing and worsens the listed wake_fall_mismatch by more than a tenth | `signoff sim signoff/sokvar.toml wake macro --samples 0` at the three corners, `... wake_short --corner slow_cold --at vdd=1.98 --at tpd=2u`, `BENCHES="wake wake_short macro" make crossings` and `... wake --samples 30` on scratch copies of commit bf51a78 with the change; plain ngspice copies of the fast_hot wake deck and the slow_cold 1.98 V wake_short deck saving run, land, o1, d1, cc, the gate line, va and vb |
+| 129 | Attempt 6: o1 and cc tied for about 0.2 us after run falls (a 10 x 10 um capacitor on tm, the same always-on pull-up) to rf, one bias unit into a copy of the mirror unit (W=40 or 48, L=8), at which XN2 sinks P0's running current. The wake after 2 us of power-down at slow_cold and 1.98 V took 9.92 us, and the wake at fast_hot fell 0.85 to 0.89 %. The supply-ramp peak at typical fell from 1.56 to 0.04 % | rf can only sink its one unit. The pair, driven by the false vb - va, sinks about as much from o1, and pulled rf down with o1 from 0.58 to 0.50 V during the tie; after it o1 fell to 0.43 V | Not taken: 0.08 us of margin on the 10 us. The tie to rf with the inputs shorted is row 130 | the runs of row 128 (wake, macro, wake_short) on two scratch copies; a plain ngspice copy of the slow_cold 1.98 V wake_short deck saving rf, land, o1, cc, va and vb |
+| 130 | Repair of row 123, attempt 7: the tie of row 129 with the inputs shorted as well. For about 0.2 us after run falls (0.16 / 0.25 / 0.50 us at fast_hot / typical / slow_cold, 0.22 us at slow_cold with 1.98 V) land shorts va to vb (XNeq) and holds o1 and cc at rf, which is fed only while tm is low | With its inputs shorted the pair neither sinks o1 on the false vb - va nor pulls rf down, and va and vb charge to their emitter level together (0.82 V at slow_cold with 1.98 V, 0.16 us after run falls); the core lands near its running current and the amplifier takes over from the emitters' true difference | Taken. The wake after 2, 5 and 20 us of power-down at slow_cold took 9.41, 9.54 and 9.45 us at 1.62 V, 9.63, 9.68 and 9.50 us at 1.8 V and 9.40, 9.39 and 9.22 us at 1.98 V (10.235 us before at 1.98 V after 2 us), and from the power-down operating point 6.32 / 8.10 / 3.75 us at typical / slow_cold / fast_hot and 6.60 and 7.08 us at slow_cold with 1.8 and 1.98 V. Nominal wakes 6.32 / 9.43 / 3.96 us (6.49 / 9.45 / 4.48 before), overshoot at most 0.0044 %, fall at most 0.51 %; supply-ramp peak 0.0034 / 0.0043 / 1.09 % (1.56 / 0.006 / 1.02 % before). Over 30 dies at each corner the wake falls at most 0.86 % (fast_hot sample 15), so wake_fall_mismatch is met, and overshoots at most 0.015 %, but 7 dies at slow_cold still take 10.06 to 10.43 us, rising monotonically on the core loop's own settling. Every crossing meets the wake rows (doc/crossings.md, section 1.5). From the power-down operating point vref still overshoots 34 % at typical (38 % before). Without the assist's switch (fault no_assist) the wake takes 14.8 and 24.8 us at typical and slow_cold | `signoff sim signoff/sokvar.toml wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u,5u,20u`, `... wake --samples 30 -j 4`, every other bench at its rows' corners, `BENCHES="wake wake_short macro ramp_pdlow" JOBS=4 make crossings`, a scratch copy of the wake_short deck released from the power-down operating point, and `... wake` on a copy with tests/faults/no_assist.patch, all on the circuit of this commit; waveforms of the nominal decks and of slow_cold samples 6 and 7 read |
 
 ## 3 Spread over mismatch
 
