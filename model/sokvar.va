@@ -40,7 +40,7 @@ parameter real f_zero   = 811.77      from (0:inf);   // Hz
 parameter real f_pole   = 2.3505e6    from (0:inf);   // Hz
 
 // Wake and power-down
-parameter real tau_wake = 1.2252e-6   from (0:inf);   // s
+parameter real tau_wake = 1.1929e-6   from (0:inf);   // s
 parameter real tau_pd   = 20e-9       from (0:inf);   // s
 parameter real v_smooth = 0.05        from (0:inf);   // V, width of the pd threshold
 

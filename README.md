@@ -23,57 +23,57 @@ The signal path runs from the core through the output buffer to vref, and the te
 
 ## 2 Results
 
-The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the corners at which it is judged, at trim code 0 unless it says otherwise. The macro's figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit 7849cb4 (in three runs, on 4 to 7 cores each), the logic and flow rows from the same on commit c5fa93e, whose RTL and flow are the same, and the core's from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. The clean-clone CI run (`bash .ci/run`) repeats both with the planted faults; it is not named here, since it runs on the finished commit. The core and the trim switch tree are drawn, so every macro figure comes from their extracted netlists with the EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, trim_path_kohm from the extracted tree alone (`signoff run signoff/sokvar_trim.toml` on commit c5fa93e), model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
+The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below gives every row with its worst figure over the corners at which it is judged, at trim code 0 unless it says otherwise. The macro's figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on the circuit of commit 105a428 (in four runs: wake with 30 samples on 4 cores, wake_short on 1, the other macro benches on 3, and tc with 30 samples on 4), the logic and flow rows from the same on commit c5fa93e, whose RTL and flow are the same, and the core's from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. The clean-clone CI run (`bash .ci/run`) repeats both with the planted faults; it is not named here, since it runs on the finished commit. The core and the trim switch tree are drawn, so every macro figure comes from their extracted netlists with the EA, start-up, buffer, mux and control on their schematics (the control is the flow's routed netlist). The core_balance and metal rows come from the core alone, trim_path_kohm from the extracted tree alone (`signoff run signoff/sokvar_trim.toml` on commit c5fa93e), model_vref from the Verilog-A model against the macro, and the logic and flow rows from the RTL and its routed netlist. Rows marked pending are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | 1.14 to 1.26 V | 1.174 V | typical | extracted core | met |
 | function_corners | 1.14 to 1.26 V | 1.173 to 1.175 V | all three | extracted core | met |
 | tc_typical | at most 15 ppm/C | 4.75 ppm/C | typical | extracted core | met |
-| tc_corners | at most 40 ppm/C | 9.68 ppm/C | slow_cold | extracted core | met |
+| tc_corners | at most 40 ppm/C | 10.09 ppm/C | slow_cold | extracted core | met |
 | tc_typical_stretch | at most 10 ppm/C | 4.75 ppm/C | typical | extracted core | met (stretch) |
-| trim_tc (project) | at most 15 ppm/C | 6.34 ppm/C | typical, 30 samples | extracted core | met |
+| trim_tc (project) | at most 15 ppm/C | 6.60 ppm/C | typical, 30 samples | extracted core | met |
 | trim_tc_corners (project) | at most 15 ppm/C | 5.65 ppm/C | slow_cold | extracted core | met |
-| trim_tc_stretch (project) | at most 13 ppm/C | 6.34 ppm/C | typical, 30 samples | extracted core | met (stretch) |
+| trim_tc_stretch (project) | at most 13 ppm/C | 6.60 ppm/C | typical, 30 samples | extracted core | met (stretch) |
 | trim_step_mv (project) | at most 1.0 mV | 0.851 mV | typical, 27 C | extracted core | met |
 | trim_dnl_lsb (project) | at most 0.5 LSB | 0.001 LSB | typical, 27 C | extracted core | met |
-| vref_sigma | at most 10 mV | 5.91 mV | typical, 30 samples | extracted core | met |
-| vref_sigma_mismatch (project) | at most 5 mV | 5.91 mV | typical, 30 samples | extracted core | pending |
-| vref_window_mismatch (project) | 1140 to 1260 mV | 1162 to 1184 mV | typical and slow_cold, 30 samples | extracted core | met |
+| vref_sigma | at most 10 mV | 5.81 mV | typical, 30 samples | extracted core | met |
+| vref_sigma_mismatch (project) | at most 5 mV | 5.81 mV | typical, 30 samples | extracted core | pending |
+| vref_window_mismatch (project) | 1140 to 1260 mV | 1161 to 1183 mV | typical and slow_cold, 30 samples | extracted core | met |
 | ea_offset_sigma (project) | at most 0.3 mV | 0.557 mV | typical, 30 samples | extracted core | pending |
 | psrr_1khz | at least 50 dB | 55.5 dB | fast_hot | extracted core | met |
-| psrr_1khz_ends (project) | at least 50 dB | 53.6 dB | typical, 125 C, 1.62 V, code 15 | extracted core | met |
-| wake | at most 10 us | 9.45 us | slow_cold | extracted core | met |
-| wake_overshoot_pct (project) | at most 1 % | 0.109 % | typical, after 20 us of power-down | extracted core | met after 20 us of power-down; fails after a long power-down |
-| wake_fall_pct (project) | at most 1 % | 0.59 % | typical | extracted core | met |
-| wake_short_pd (project) | at most 10 us | 10.24 us | slow_cold, 1.98 V, after 2 us of power-down | extracted core, commit 3838cea | pending |
-| wake_mismatch (project) | at most 10 us | 10.51 us, 7 of 30 samples over | slow_cold, 30 samples | extracted core | pending |
-| wake_overshoot_mismatch (project) | at most 1 % | 0.30 % | three corners, 30 samples each | extracted core | met |
-| wake_fall_mismatch (project) | at most 1 % | 1.10 %, 1 of 90 samples over | three corners, 30 samples each | extracted core | pending |
-| ramp_overshoot_pct (project) | at most 1 % | 1.56 % | typical | extracted core | pending |
+| psrr_1khz_ends (project) | at least 50 dB | 53.7 dB | typical, 125 C, 1.62 V, code 15 | extracted core | met |
+| wake | at most 10 us | 9.43 us | slow_cold | extracted core | met |
+| wake_overshoot_pct (project) | at most 1 % | 0.0044 % | slow_cold, after 20 us of power-down | extracted core | met after 20 us of power-down; fails after a long power-down |
+| wake_fall_pct (project) | at most 1 % | 0.51 % | fast_hot | extracted core | met |
+| wake_short_pd (project) | at most 10 us | 9.40 us | slow_cold, 1.98 V, after 2 us of power-down | extracted core | met |
+| wake_mismatch (project) | at most 10 us | 10.43 us, 7 of 30 samples over | slow_cold, 30 samples | extracted core | pending |
+| wake_overshoot_mismatch (project) | at most 1 % | 0.015 % | three corners, 30 samples each | extracted core | met |
+| wake_fall_mismatch (project) | at most 1 % | 0.86 % | three corners, 30 samples each | extracted core | met |
+| ramp_overshoot_pct (project) | at most 1 % | 1.09 % | fast_hot | extracted core | pending |
 | start_pdlow (project) | 1.14 to 1.26 V | 1.173 to 1.175 V | three corners, 2, 3 and 5 us ramps, pins low | extracted core | met |
 | start_pdlow_ff_cold_1v62 (project) | 1.14 to 1.26 V | 1.173 V | ff, -40 C, 1.62 V, 2, 3 and 5 us ramps, pins low | extracted core | met |
 | start_pdlow_ff_cold_1v98 (project) | 1.14 to 1.26 V | 1.173 V | ff, -40 C, 1.98 V, 2, 3 and 5 us ramps, pins low | extracted core | met |
 | supply_current | at most 40 uA | 29.5 uA | typical | extracted core | met |
 | powerdown_current_stretch | at most 200 nA | 77 nA | fast_hot | extracted core | met (stretch) |
-| pad_error | at most 0.5 mV | 0.021 mV | 125 C | extracted core | met |
+| pad_error | at most 0.5 mV | 0.034 mV | 125 C | extracted core | met |
 | pm_core | at least 45 deg | 55.1 deg | fast_hot | extracted core | met |
 | pm_buffer | at least 45 deg | 55.3 deg | fast_hot | extracted core | met |
 | core_balance | 1.14 to 1.26 V | 1.173 to 1.175 V | all three | extracted core alone | met |
 | metal_r1_path (project) | at most 10 ohm | 3.2 ohm | drawn | layout script | met |
 | metal_r2_path (project) | at most 50 ohm | 43.3 ohm | drawn | layout script | met |
 | trim_path_kohm (project) | at most 100 kohm | 76.3 kohm | slow_cold, worst code | extracted tree alone | met |
-| model_vref | at most 2 mV | 0.74 mV | slow_cold | model | met |
-| model_vref_ends (project) | at most 2 mV | 0.74 mV | slow_cold, codes -16 and 15 | model | met |
+| model_vref | at most 2 mV | 0.82 mV | slow_cold | model | met |
+| model_vref_ends (project) | at most 2 mV | 0.82 mV | slow_cold, codes -16 and 15 | model | met |
 | logic_bench | 0 failures | 0 | no corner | RTL, Icarus | met |
 | logic_reset | 0 unknowns | 0 | no corner | RTL, Icarus | met |
 | flow_setup_slack | at least 0 ns | 3.624 ns | ss, -40 C, 1.60 V | routed netlist | met |
 | flow_hold_slack | at least 0 ns | 0.061 ns | ff, -40 C, 1.95 V | routed netlist | met |
 | flow_violations | 0 | 0 | stock flow | routed netlist | met |
 
-Every locked row is met. The slope trim brings all 300 dies of make trim-300 (commit c5fa93e) to 6.64 ppm/C or under (doc/crossings.md, section 3), and all 30 fixed-seed dies of CI from 4.83 to 17.62 ppm/C (2 of them above 15) to 3.99 to 6.34 ppm/C, with the code taken from the tester's two insertions (doc/datasheet.md, section 9). The macro starts from a supply ramp of 2 to 5 us with every pin held low at every corner and crossing, since the start-up's detector is also preset while the bias generator is off (doc/design_notes.md, row 121). Six project rows are missed and listed in signoff/pending. After a short power-down the wake misses its 10 us at slow_cold with a high supply: 10.24 us after 2 us of power-down at 1.98 V (wake_short_pd, commit 3838cea), since the amplifier's output steps down when the assist hands over and vbg dips; three attempts at that handover and one at the assist's slew broke met rows, worsened the listed ramp peak by more than a tenth or slowed the wake (doc/design_notes.md, rows 123 to 127). The wake over mismatch overshoots at most 0.30 % on all 90 dies but falls by more than 1 % on 1 of them, and 7 dies at slow_cold take 10.01 to 10.51 us, since the trim string's units around vbg slow the core's start further. The amplifier's offset (0.557 mV over these 30 dies) and with it VREF's spread (5.91 mV) miss their rows; an amplifier with a larger pair and a degenerated mirror met both on earlier dies but broke the wake, so it was not taken. The supply-ramp peak (1.56 % at typical) has its analysis and attempts in the design notes. The attempts at all of these are recorded in doc/design_notes.md, rows 70 to 118. The 30-sample figures moved against the runs on commit c5fa93e because the start-up's added device changes the mismatch that each fixed seed draws.
+Every locked row is met. The slope trim brings all 300 dies of make trim-300 (commit c5fa93e) to 6.64 ppm/C or under (doc/crossings.md, section 3), and all 30 fixed-seed dies of CI from 4.59 to 18.05 ppm/C (2 of them above 15) to 4.10 to 6.60 ppm/C, with the code taken from the tester's two insertions (doc/datasheet.md, section 9). The macro starts from a supply ramp of 2 to 5 us with every pin held low at every corner and crossing, since the start-up's detector is also preset while the bias generator is off (doc/design_notes.md, row 121). After the start assist the amplifier's inputs are shorted and its output is held at a replica of its running level for about 0.2 us, so the wake takes 9.22 to 9.68 us at slow_cold after 2, 5 and 20 us of power-down at 1.62, 1.8 and 1.98 V (wake_short_pd, doc/design_notes.md, row 130), and the wake rows are met at every crossing (doc/crossings.md, section 1.5). Four project rows are missed and listed in signoff/pending. The wake over mismatch overshoots at most 0.015 % and falls at most 0.86 % on all 90 dies, but 7 dies at slow_cold take 10.06 to 10.43 us, since the trim string's units around vbg slow the core's start further. The amplifier's offset (0.557 mV over these 30 dies) and with it VREF's spread (5.81 mV) miss their rows; an amplifier with a larger pair and a degenerated mirror met both on earlier dies but broke the wake, so it was not taken. The supply-ramp peak (1.09 % at fast_hot) has its analysis and attempts in the design notes. The attempts at all of these are recorded in doc/design_notes.md, rows 70 to 130. The 30-sample figures moved against the runs on commit 7849cb4 because the landing's added devices change the mismatch that each fixed seed draws in the buffer and the mux.
 
-The CI run judges every planted fault: without the start assist's switch the wake takes over 10 us, without the detector's preset while the bias generator is off vref is 0.36 V 60 us after a 2 or 3 us ramp with pd low at ff, -40 C and 1.62 V, without Cx the PSRR falls below 50 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro, with two select bits swapped in the decode of channel 2 or two trim bits swapped on their way to the tree the logic testbench fails, with the leaf switches of codes -10 and -9 wired to each other's taps in the drawn tree the trim step deck reads 1.00 LSB off its line, a Q2 unit left off ve2 in the core's layout fails LVS, and a level-1 switch of the tree drawn on the other gate line of its pair fails the tree's LVS. The two trim faults were run on patched copies while they were written (128 logic failures, and 1.00 LSB with a 1.70 mV step). Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
+The CI run judges every planted fault: without the start assist's switch the wake takes over 10 us, without the three switches of the landing after the assist the wake after 2 us of power-down at slow_cold and 1.98 V takes 10.26 us, without the detector's preset while the bias generator is off vref is 0.36 V 60 us after a 2 or 3 us ramp with pd low at ff, -40 C and 1.62 V, without Cx the PSRR falls below 50 dB, with one input device of the buffer drawn W=18 for W=16 the model misses the macro, with two select bits swapped in the decode of channel 2 or two trim bits swapped on their way to the tree the logic testbench fails, with the leaf switches of codes -10 and -9 wired to each other's taps in the drawn tree the trim step deck reads 1.00 LSB off its line, a Q2 unit left off ve2 in the core's layout fails LVS, and a level-1 switch of the tree drawn on the other gate line of its pair fails the tree's LVS. The two trim faults were run on patched copies while they were written (128 logic failures, and 1.00 LSB with a 1.70 mV step). Crossings and the 300-sample run are recorded in doc/crossings.md, design failures in doc/design_notes.md and the review table in doc/design_review.rst.
 
 ## 3 Layout
 

@@ -103,7 +103,23 @@ The wake_short bench, the wake after 2 us of power-down with 2.5 ns steps, was r
 | ff_rc_high_hot | 6.911 |
 | ff_rc_high_1v98 | 6.911 |
 
-Only slow_cold, that is slow transistors with high passives at -40 C, misses the 10 us (10.23 us, row wake_short_pd, listed in signoff/pending); with low passives the same wake takes 7.06 us.
+Only slow_cold, that is slow transistors with high passives at -40 C, missed the 10 us on that commit (10.23 us, row wake_short_pd); with low passives the same wake took 7.06 us. Section 1.5 gives the figures with the landing after the assist.
+
+### 1.5 Start-up benches with the landing after the assist
+
+With the landing of doc/design_notes.md, row 130 (for about 0.2 us after the assist the amplifier's inputs are shorted and its output is held at a replica of its running level), the start-up benches were run again at every crossing by `BENCHES="wake wake_short macro ramp_pdlow" JOBS=4 make crossings` on the circuit of commit 105a428, and tools/crossings_table.py wrote the table below. As in section 1.4, the wake_short row sets 1.98 V, so the crossings that set no supply of their own repeat their 1.98 V neighbours in that column.
+
+| Crossing | macro vref_v | wake t_wake_us | wake wake_overshoot_pct | wake wake_fall_pct | macro ramp_overshoot_pct | ramp_pdlow vref_v | wake_short t_wake_us |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 1.173 | 9.428 | 0.004416 | 0.3209 | 0.004306 | 1.173 | 9.402 |
+| fast_hot_1v62 | 1.174 | 4.434 | 0.0007706 | 0.4556 | 0.5009 | 1.173 | 4.641 |
+| slow_hot_1v98 | 1.172 | 6.455 | 0.00111 | 0.5554 | 0.0009081 | 1.172 | 6.878 |
+| ss_rc_low_cold | 1.172 | 5.653 | 0.1374 | 0.3576 | 0.1359 | 1.172 | 5.406 |
+| ss_rc_low_1v98 | 1.172 | 5.183 | 0.144 | 0.4992 | 0.9789 | 1.172 | 5.406 |
+| ff_rc_high_hot | 1.178 | 6.96 | 0.001263 | 0.4071 | 0.0006026 | 1.173 | 6.831 |
+| ff_rc_high_1v98 | 1.178 | 6.461 | 0.0008022 | 0.4699 | 0.000457 | 1.174 | 6.831 |
+
+Every wake row is met at every crossing: the wake takes at most 9.43 us (slow_cold), the wake after 2 us of power-down at most 9.40 us, and the wake falls at most 0.56 % (slow_hot_1v98). The supply-ramp peak stays under 1 % at every crossing (0.98 % at ss_rc_low_1v98, against 6.19 % in section 1.3), and the macro starts from the ramp with pd held low at every crossing.
 
 ## 2 Mismatch
 

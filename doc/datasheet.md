@@ -50,45 +50,45 @@ The corners of every figure below are those of the locked specification.
 | slow_cold | ss | 1.62 V | -40 C | high |
 | fast_hot | ff | 1.98 V | 125 C | low |
 
-The next table gives every row of the specification with its minimum, typical and maximum over the corners at which it is judged. The figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on commit 7849cb4 (extracted core and trim tree; three runs: ramp_pdlow, wake and macro on 4 cores, mismatch and trim on 7, and the other benches on 5), read from their values.csv by tools/datasheet_table.py, and from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. The logic and flow rows come from the run on commit c5fa93e, whose RTL and flow are the same. In the source column, "extracted core" means that the core and the trim tree are the netlists extracted from their layouts while the amplifier, start-up, buffer, mux and control are schematics. signoff labels these rows "schematic" in its own table, because the macro holds schematic blocks. Every row is judged at trim code 0 unless it says otherwise.
+The next table gives every row of the specification with its minimum, typical and maximum over the corners at which it is judged. The figures come from `signoff sim signoff/sokvar.toml` of every bench at its rows' corners and samples on the circuit of commit 105a428 (extracted core and trim tree; three runs: wake with 30 samples on 4 cores, wake_short on 1, and the other benches on 3), read from their values.csv by tools/datasheet_table.py, and from `signoff run signoff/sokvar_core.toml` on commit 137efaa, whose core is the same. The logic and flow rows come from the run on commit c5fa93e, whose RTL and flow are the same. In the source column, "extracted core" means that the core and the trim tree are the netlists extracted from their layouts while the amplifier, start-up, buffer, mux and control are schematics. signoff labels these rows "schematic" in its own table, because the macro holds schematic blocks. Every row is judged at trim code 0 unless it says otherwise.
 
 | Parameter | Row | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | VREF after supply ramp and after pd release | function_corners | every corner | 1.173 V | 1.174 V | 1.175 V | 1.14 to 1.26 V | extracted core |
-| Temperature coefficient, box method | tc_typical, tc_corners | -40 to 125 C | 4.75 ppm/C | 4.75 ppm/C | 9.68 ppm/C | 15 (typical), 40 ppm/C | extracted core |
-| Temperature coefficient after trim | trim_tc, trim_tc_corners (project) | typical, 30 samples; every corner, nominal die | 3.99 ppm/C | 4.76 ppm/C | 6.34 ppm/C | 15 ppm/C, 13 ppm/C (stretch) | extracted core |
+| Temperature coefficient, box method | tc_typical, tc_corners | -40 to 125 C | 4.75 ppm/C | 4.75 ppm/C | 10.09 ppm/C | 15 (typical), 40 ppm/C | extracted core |
+| Temperature coefficient after trim | trim_tc, trim_tc_corners (project) | typical, 30 samples; every corner, nominal die | 4.10 ppm/C | 4.76 ppm/C | 6.60 ppm/C | 15 ppm/C, 13 ppm/C (stretch) | extracted core |
 | Trim step, largest | trim_step_mv (project) | typical, 27 C, every code | | 0.851 mV | | 1.0 mV | extracted core |
-| Trim linearity, deviation from the end-point line | trim_dnl_lsb (project) | typical, 27 C, every code | | 0.001 LSB | | 0.5 LSB | extracted core |
-| VREF sigma before trim | vref_sigma, vref_sigma_mismatch (project) | typical, 30 fixed-seed samples | | 5.91 mV | | 10 mV, 5 mV (project, missed) | extracted core |
-| VREF over mismatch | vref_window_mismatch (project) | typical and slow_cold, 30 samples each | 1162 mV | | 1184 mV | 1140 to 1260 mV | extracted core |
+| Trim linearity, deviation from the end-point line | trim_dnl_lsb (project) | typical, 27 C, every code | | 0.0009 LSB | | 0.5 LSB | extracted core |
+| VREF sigma before trim | vref_sigma, vref_sigma_mismatch (project) | typical, 30 fixed-seed samples | | 5.81 mV | | 10 mV, 5 mV (project, missed) | extracted core |
+| VREF over mismatch | vref_window_mismatch (project) | typical and slow_cold, 30 samples each | 1161 mV | | 1183 mV | 1140 to 1260 mV | extracted core |
 | Amplifier input offset sigma, va - vb | ea_offset_sigma (project) | typical, 30 samples | | 0.557 mV | | 0.3 mV (missed) | extracted core |
 | PSRR at 1 kHz | psrr_1khz | every corner | 55.5 dB | 57.9 dB | 57.9 dB | 50 dB | extracted core |
-| PSRR at 1 kHz, supply, temperature and code ends | psrr_1khz_ends (project) | 1.62 and 1.98 V, -40 and 125 C, codes -16, 0 and 15, at each corner | 53.6 dB | | 60.0 dB | 50 dB | extracted core |
-| Wake, pd release to within 0.5 % | wake | 2 pF, after 20 us of power-down | 4.48 us | 6.49 us | 9.45 us | 10 us | extracted core |
-| Wake after a short power-down | wake_short_pd (project) | slow_cold, 1.98 V, 2 us of power-down, pd from a kit buffer | | | 10.24 us | 10 us | extracted core, missed (commit 3838cea) |
-| Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 8.59 us | | 10.51 us | 10 us | extracted core, 7 of 30 over (section 6) |
-| Wake overshoot | wake_overshoot_pct, wake_overshoot_mismatch (project) | every corner; 30 samples at each; after 20 us of power-down | 0.0001 % | 0.109 % | 0.30 % | 1 % | extracted core |
-| Wake fall below running maximum | wake_fall_pct, wake_fall_mismatch (project) | every corner; 30 samples at each; after 20 us of power-down | 0.29 % | 0.59 % | 1.10 % | 1 % | extracted core, 1 of 90 samples over |
-| Overshoot on the supply ramp | ramp_overshoot_pct (project) | 20 us ramp | 0.006 % | 1.56 % | 1.56 % | 1 % | extracted core, missed |
+| PSRR at 1 kHz, supply, temperature and code ends | psrr_1khz_ends (project) | 1.62 and 1.98 V, -40 and 125 C, codes -16, 0 and 15, at each corner | 53.7 dB | | 60.0 dB | 50 dB | extracted core |
+| Wake, pd release to within 0.5 % | wake | 2 pF, after 20 us of power-down | 3.96 us | 6.32 us | 9.43 us | 10 us | extracted core |
+| Wake after a short power-down | wake_short_pd (project) | slow_cold, 1.98 V, 2 us of power-down, pd from a kit buffer | | | 9.40 us | 10 us | extracted core |
+| Wake over mismatch | wake_mismatch (project) | slow_cold, 30 samples | 8.70 us | | 10.43 us | 10 us | extracted core, 7 of 30 over (section 6) |
+| Wake overshoot | wake_overshoot_pct, wake_overshoot_mismatch (project) | every corner; 30 samples at each; after 20 us of power-down | 0.0004 % | 0.0018 % | 0.015 % | 1 % | extracted core |
+| Wake fall below running maximum | wake_fall_pct, wake_fall_mismatch (project) | every corner; 30 samples at each; after 20 us of power-down | 0.30 % | 0.48 % | 0.86 % | 1 % | extracted core |
+| Overshoot on the supply ramp | ramp_overshoot_pct (project) | 20 us ramp | 0.0034 % | 0.0034 % | 1.09 % | 1 % | extracted core, missed |
 | VREF 60 us after a supply ramp with every pin low | start_pdlow, start_pdlow_ff_cold_1v62 and _1v98 (project) | 2, 3 and 5 us ramps from 0 V, every corner; ff, -40 C, low passives, 1.62 and 1.98 V | 1.173 V | 1.174 V | 1.175 V | 1.14 to 1.26 V | extracted core |
 | Supply current, mux off | supply_current | typical, 1.8 V, 27 C | | 29.5 uA | | 40 uA | extracted core |
 | Power-down current | powerdown_current_stretch | fast_hot | | | 77 nA | 200 nA (stretch) | extracted core |
-| Test-pad error, 1 Gohm and 10 pF | pad_error | 125 C, every code | 0.0004 mV | | 0.021 mV | 0.5 mV | extracted core |
+| Test-pad error, 1 Gohm and 10 pF | pad_error | 125 C, every code | 0.0004 mV | | 0.034 mV | 0.5 mV | extracted core |
 | Phase margin, core loop | pm_core | mux off and on ve2 | 55.1 deg | 62.4 deg | 71.3 deg | 45 deg | extracted core |
 | Phase margin, buffer | pm_buffer | 2 pF, with and without the pad | 55.3 deg | 61.2 deg | 92.2 deg | 45 deg | extracted core |
 | Core balance, vbg where va = vb | core_balance | core alone | 1.173 V | | 1.175 V | 1.14 to 1.26 V | extracted core alone |
-| Model against the macro | model_vref, model_vref_ends (project) | -40 to 125 C; codes 0, -16 and 15 | 0.203 mV | 0.461 mV | 0.739 mV | 2 mV | model |
+| Model against the macro | model_vref, model_vref_ends (project) | -40 to 125 C; codes 0, -16 and 15 | 0.202 mV | 0.534 mV | 0.820 mV | 2 mV | model |
 | Logic testbench failures, unknowns after reset | logic_bench, logic_reset | Icarus | | 0, 0 | | 0 | RTL |
 | Setup and hold slack | flow_setup_slack, flow_hold_slack | slow and fast, 5 % derate | | 3.624 ns, 0.061 ns | | 0 ns | routed netlist |
 | Routing and DRC violations | flow_violations | stock flow | | 0 | | 0 | routed netlist |
 
 After a long power-down vref overshoots well above its window before it settles, and wake_overshoot_pct fails there.
 
-The 10 ppm/C stretch row is met (4.75 ppm/C at typical). The layout rows of signoff/sokvar_core.toml hold the drawn metal of the R1 path at 3.2 ohm (limit 10) and of the R2 path, from P3's drain through the trim span to the Q3 emitter, at 43.3 ohm (limit 50). That configuration ended SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's decks and an LVS match. The 30-sample figures (VREF sigma, the amplifier's offset, the trimmed TC and the wake over mismatch) moved against the runs on commit c5fa93e because the start-up's added device changes the mismatch that each fixed seed draws, so the 30 dies are new draws. The trim step and linearity, and the pad error, moved by a few microvolts with the solution of the operating point.
+The 10 ppm/C stretch row is met (4.75 ppm/C at typical). The layout rows of signoff/sokvar_core.toml hold the drawn metal of the R1 path at 3.2 ohm (limit 10) and of the R2 path, from P3's drain through the trim span to the Q3 emitter, at 43.3 ohm (limit 50). That configuration ended SIGNOFF PASS, with zero DRC errors in KLayout's and Magic's decks and an LVS match. The 30-sample figures of VREF and the trimmed TC moved against the runs on commit 7849cb4 because the landing's added devices (section 6) change the mismatch that each fixed seed draws in the buffer and the mux; the amplifier's offset, drawn before them, is unchanged. With those devices VREF at slow_cold sits 0.08 mV lower at 125 C, a shift that grows with temperature like a leakage, so tc_corners rose from 9.68 to 10.09 ppm/C and the model's error from 0.74 to 0.82 mV; the pad error at fast_hot rose from 0.021 to 0.034 mV. Neither cause is traced (doc/design_notes.md, row 131).
 
 ## 4 Figures for the converter designer
 
-The output noise of vref comes from the noise bench (benches/noise.sp), which the CI run leaves out because no row holds it. It was run as `signoff sim signoff/sokvar.toml noise` at the three corners on commit 547a501, whose circuit is that of section 3; the deck solves on Sparse 1.3, since ngspice's noise analysis does not run with the KLU solver of the other benches. The bench first checks that one unit of the core's poly resistor gives the same thermal noise per ohm as an ideal resistor (ratio 1.00 at every corner), since a silent resistor model would make the core read quiet.
+The output noise of vref comes from the noise bench (benches/noise.sp), which the CI run leaves out because no row holds it. It was run as `signoff sim signoff/sokvar.toml noise` at the three corners on the circuit of commit 105a428, that of section 3, with the same figures as on commit 547a501; the deck solves on Sparse 1.3, since ngspice's noise analysis does not run with the KLU solver of the other benches. The bench first checks that one unit of the core's poly resistor gives the same thermal noise per ohm as an ideal resistor (ratio 1.00 at every corner), since a silent resistor model would make the core read quiet.
 
 | Noise of vref | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -110,17 +110,17 @@ PSRR above 1 kHz is set by the core loop (UGF 170 to 310 kHz) and the buffer. Th
 | 100 kHz | 6.4 dB | 2.4 dB | 10.4 dB |
 | 1 MHz | 7.4 dB | 16.6 dB | 2.4 dB |
 
-Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` on commit 35ec9c7, before the trim string (doc/crossings.md, section 2.3, extracted core), and from the 30-sample runs on commit 7849cb4 (the run of section 3, and `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit). Every added device changes the mismatch that each fixed seed draws, so the two sets of dies differ, and make mismatch-300 was not rerun with the trim string.
+Without trim a die's TC and VREF follow its mismatch. The spread below comes from `make mismatch-300` on commit 35ec9c7, before the trim string (doc/crossings.md, section 2.3, extracted core), and from the 30-sample runs on the circuit of commit 105a428 (the run of section 3, and `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same circuit). Every added device changes the mismatch that each fixed seed draws, so the two sets of dies differ, and make mismatch-300 was not rerun with the trim string.
 
 | Spread before trim | Samples | Mean | Sigma | Range |
 |---|---|---|---|---|
 | VREF at typical, commit 35ec9c7 | 300 | 1173.5 mV | 6.24 mV | 1155.5 to 1188.2 mV, none outside 1140 to 1260 mV |
 | Amplifier input offset, va - vb, commit 35ec9c7 | 300 | 0.014 mV | 0.528 mV | -1.237 to 1.467 mV |
-| VREF at typical, commit 7849cb4 | 30 | | 5.91 mV | 1162.1 to 1183.5 mV |
-| Amplifier input offset, commit 7849cb4 | 30 | | 0.557 mV | -1.446 to 1.030 mV |
-| Die TC, box method, typical, commit 7849cb4 | 30 | 9.81 ppm/C | 3.53 ppm/C | 4.83 to 17.62 ppm/C, 2 of 30 above 15 ppm/C |
+| VREF at typical, commit 105a428 | 30 | | 5.81 mV | 1161.0 to 1183.1 mV |
+| Amplifier input offset, commit 105a428 | 30 | | 0.557 mV | -1.446 to 1.030 mV |
+| Die TC, box method, typical, commit 105a428 | 30 | 10.08 ppm/C | 3.52 ppm/C | 4.59 to 18.05 ppm/C, 2 of 30 above 15 ppm/C |
 
-The slope trim of section 9 brings every one of these 30 dies to 3.99 to 6.34 ppm/C.
+The slope trim of section 9 brings every one of these 30 dies to 4.10 to 6.60 ppm/C.
 
 ## 5 Typical curves
 
@@ -146,25 +146,25 @@ The curves are drawn by tools/datasheet_plots.py (`make plots`) from the bench o
 
 With pd high every block is off: the gate line is pulled to vdd, the bias generator stops, the kick detector is preset, the amplifier's first-stage output and the Miller plate sit at vss, and vref is pulled to vss. In power-down the control forces code 0 and vbg and the buffer's input are pulled to vss. The power-down current is 77 nA at fast_hot and 2.0 nA at typical (idd bench).
 
-When pd falls, the bias generator starts in about 0.4 us. The kick, one bias unit on the gate line, lifts the core out of its zero-current state and is latched off once a copy of the core current passes half its running value. Its detector is preset while pd is high and also while the bias generator's start device senses no bias current, so it is armed at every release and on a supply ramp with pd low. Meanwhile a start assist charges the amplifier's Miller capacitor from four bias units, with its nulling resistor shorted, until the core draws a quarter of its running current, and at the latest until the kick's detector latches at half of it, so the gate line reaches its level with the loop closed. The assist's output is clamped at the gate voltage of a copy of the second stage that carries the four units, so the second stage never sinks more than about 24 uA. The buffer holds vref at vss until a replica of its output device conducts, which means that o1 has reached its running level and the output is driven. The hold is latched once a wake. vref then slews to the selected tap without overshoot or dip after a power-down of 20 us. After a long power-down, when the emitters of Q1 and Q2 have settled on leakage, vref overshoots well above its window before it settles.
+When pd falls, the bias generator starts in about 0.4 us. The kick, one bias unit on the gate line, lifts the core out of its zero-current state and is latched off once a copy of the core current passes half its running value. Its detector is preset while pd is high and also while the bias generator's start device senses no bias current, so it is armed at every release and on a supply ramp with pd low. Meanwhile a start assist charges the amplifier's Miller capacitor from four bias units, with its nulling resistor shorted, until the core draws a quarter of its running current, and at the latest until the kick's detector latches at half of it, so the gate line reaches its level with the loop closed. The assist's output is clamped at the gate voltage of a copy of the second stage that carries the four units, so the second stage never sinks more than about 24 uA. When the assist ends, the bias generator's start has left vb up to 0.27 V above va, since it couples both down through the amplifier's input pair and only vb's eight PNPs discharge it. For about 0.2 us (0.16 us at fast_hot, 0.5 us at slow_cold) the amplifier's inputs are then shorted and its output and Miller plate are held at a replica of the output's running level, so the core lands near its running current while the emitters charge, and the amplifier takes over from their true difference. The buffer holds vref at vss until a replica of its output device conducts, which means that o1 has reached its running level and the output is driven. The hold is latched once a wake. vref then slews to the selected tap without overshoot or dip after a power-down of 20 us. After a long power-down, when the emitters of Q1 and Q2 have settled on leakage, vref overshoots well above its window before it settles.
 
 The wake after 20 us of power-down:
 
 | Wake into 2 pF | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| To within 0.5 % | 6.49 us | 9.45 us | 4.48 us |
-| Overshoot | 0.109 % | 0.009 % | 0.0012 % |
-| Fall below running maximum | 0.59 % | 0.31 % | 0.49 % |
+| To within 0.5 % | 6.32 us | 9.43 us | 3.96 us |
+| Overshoot | 0.0018 % | 0.0044 % | 0.0007 % |
+| Fall below running maximum | 0.48 % | 0.32 % | 0.51 % |
 
-The assist and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. With the hot-side correction the start at slow_cold takes about 0.7 us longer than with the correction's gate on va, for a reason not yet traced, and the trim string adds about 0.3 us more: the units around vbg add capacitance that P3's current must charge, and the tree's PMOS switches pass a tap only once it is well above their threshold (doc/design_notes.md, rows 113 and 114). At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake falls 0.72 %, and it falls less than 1 % at every crossing (doc/crossings.md, section 1.3).
+The assist and the buffer's slew from vss (about 1.7 us) set the wake at slow_cold. With the hot-side correction the start at slow_cold takes about 0.7 us longer than with the correction's gate on va, for a reason not yet traced, and the trim string adds about 0.3 us more: the units around vbg add capacitance that P3's current must charge, and the tree's PMOS switches pass a tap only once it is well above their threshold (doc/design_notes.md, rows 113 and 114). At ff, 125 C and 1.62 V, a crossing outside the locked corners, the wake falls 0.46 %, and it falls at most 0.56 % at every crossing (doc/crossings.md, section 1.5).
 
-Over 30 mismatch samples at each corner, after 20 us of power-down, the overshoot stays under 0.30 %, but the wake does not yet behave like the nominal die on every die (run of section 3, waveforms of the worst dies read). On 1 of the 90 dies vref falls more than 1 % below its running maximum: on typical sample 23 (1.10 %) vref dips near 0.86 V while it rises, as vbg falls back from 0.98 to 0.87 V. At slow_cold 7 of the 30 dies take 10.01 to 10.51 us against the 10 us of the project row wake_mismatch (the others 8.59 to 9.99 us). On the slowest, sample 7, vbg stays near 0 V for about 5 us after release before the core starts, and vref follows it. These project rows are listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
+Over 30 mismatch samples at each corner, after 20 us of power-down, the overshoot stays under 0.015 % and the fall under 0.86 % (fast_hot sample 15; run of section 3, waveforms of the worst dies read). At slow_cold 7 of the 30 dies take 10.06 to 10.43 us against the 10 us of the project row wake_mismatch (the others 8.70 to 9.92 us). On the slowest, sample 7, vbg stays near 0 V for about 5 us after release and then rises without overshoot on the core loop's own settling, and vref follows it. This project row is listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
 
-After a short power-down the wake misses its 10 us at slow_cold with a high supply. After 2, 5 and 20 us of power-down it takes 10.24, 10.19 and 9.90 us at 1.98 V and 10.10, 10.12 and 9.92 us at 1.8 V (wake_short bench, pd from a sky130_fd_sc_hd__buf_2, 2.5 ns steps, commit 3838cea, whose circuit is that of section 3). va and vb then still hold about 0.31 V at release; when the start-up detector ends the assist, the amplifier's output falls by about 0.2 V through its zero resistor, the gate line rises back and vbg dips from 1.05 to 0.87 V before the core loop recovers. At the crossings of doc/crossings.md, section 1.4, this wake misses only at slow_cold, and takes 7.06 us with low passives. The project row wake_short_pd is listed in signoff/pending.
+After 2, 5 and 20 us of power-down the wake at slow_cold takes 9.41, 9.54 and 9.45 us at 1.62 V, 9.63, 9.68 and 9.50 us at 1.8 V and 9.40, 9.39 and 9.22 us at 1.98 V (wake_short bench, pd from a sky130_fd_sc_hd__buf_2, 2.5 ns steps, circuit of commit 105a428), and at most 9.40 us at every crossing of doc/crossings.md, section 1.5. Released from the power-down operating point, in a scratch copy of the same bench, it takes 6.32, 8.10 and 3.75 us at typical, slow_cold and fast_hot, and vref overshoots 34 % at typical and 3.7 % at slow_cold before it settles. Without the landing after the assist the wake after 2 us of power-down at 1.98 V took 10.24 us (doc/design_notes.md, row 123).
 
-On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.006 % above its level at slow_cold, 1.56 % at typical and 1.02 % at fast_hot (macro bench, same run as section 3). The peak at typical follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps. A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
+On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.0043 % above its level at slow_cold, 0.0034 % at typical and 1.09 % at fast_hot (macro bench, same run as section 3). The peak at fast_hot follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps (waveform read). A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
 
-With pd held low from the first moment of a supply ramp, no pd edge arms the detector, and its preset while the bias is off does. 60 us after ramps of 2, 3 and 5 us from 0 V, with every pin held low by sky130_fd_sc_hd__buf_2 cells on vdd, vref is 1.173 to 1.175 V at the three corners and at ff, -40 C, low passives, with 1.62 and 1.98 V (ramp_pdlow bench, same run as section 3), and at every crossing of doc/crossings.md, section 1.3. It stays in its window from 1.8 to 3.7 us after the ramp ends, and within 0.5 % from 3.1 to 6.3 us. Before the core runs, vref follows vdd up to 0.89 to 1.65 V (1.65 V at fast_hot with a 2 us ramp), and once in its window it can still peak up to 5.7 % above its level (ff, -40 C, 1.62 V, 3 us ramp); the converters should not use vref during the first 7 us after the supply is up (waveforms of the same run).
+With pd held low from the first moment of a supply ramp, no pd edge arms the detector, and its preset while the bias is off does. 60 us after ramps of 2, 3 and 5 us from 0 V, with every pin held low by sky130_fd_sc_hd__buf_2 cells on vdd, vref is 1.173 to 1.175 V at the three corners and at ff, -40 C, low passives, with 1.62 and 1.98 V (ramp_pdlow bench, same run as section 3), and at every crossing of doc/crossings.md, sections 1.3 and 1.5. On commit 7849cb4 it stayed in its window from 1.8 to 3.7 us after the ramp ended, and within 0.5 % from 3.1 to 6.3 us. Before the core ran, vref followed vdd up to 0.89 to 1.65 V (1.65 V at fast_hot with a 2 us ramp), and once in its window it could still peak up to 5.7 % above its level (ff, -40 C, 1.62 V, 3 us ramp); the converters should not use vref during the first 7 us after the supply is up (waveforms of the run on commit 7849cb4, before the landing after the assist; not read again).
 
 ## 7 Test mux
 
@@ -177,7 +177,7 @@ The mux connects one node at a time to atest through a transmission gate, a 1 ko
 | 2 | ve2 | 0.65 V | emitter node of Q2; vbe - ve2 is the PTAT term |
 | 3 | vss | 0 V | zero of the pad path |
 
-Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.021 mV at 125 C (pad_error). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.5 to 6.2 us to recover to within 0.5 %, the longest at slow_cold (tmux bench, same run as section 3). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). Entering code 2 from idle or from code 3 pulls ve2 down, which raises the core current, and vbg and vref rise to about 1.52 V before they recover; entering code 0 from idle or code 3 drags vref to 0.37 V for a moment (waveforms of a scratch copy of the tmux bench, slow_cold process and supply at 125 C, commit 1234e53). The buffer's output hold is set once after release and does not act again during these steps. A converter must not use vref while the mux switches.
+Each reading must dwell 16 us. The pad error at the end of the dwell is at most 0.034 mV at 125 C (pad_error). Entering code 1 or 2 from idle charges the pad's 10 pF from the node, which disturbs the core, and vref takes 4.5 to 6.2 us to recover to within 0.5 %, the longest at slow_cold (tmux bench, same run as section 3). At slow_cold vref falls to about 0.36 V for about 6 us on entering code 1 from idle (scratch copy of the readings bench). Entering code 2 from idle or from code 3 pulls ve2 down, which raises the core current, and vbg and vref rise to about 1.52 V before they recover; entering code 0 from idle or code 3 drags vref to 0.37 V for a moment (waveforms of a scratch copy of the tmux bench, slow_cold process and supply at 125 C, commit 1234e53). The buffer's output hold is set once after release and does not act again during these steps. A converter must not use vref while the mux switches.
 
 ## 8 Production test of the temperature coefficient
 
@@ -220,13 +220,13 @@ Each code raises VREF by one step, a fixed fraction of R2's drop, so the step is
 
 The production flow reads the die at -40 and 125 C at code 0 (section 8). The tester then predicts the die's curve at every code as its estimated curve plus code times step(T) and chooses the code whose predicted box TC is lowest, ties going to the smaller code. It prints the code, the predicted TC after trim and the predicted VREF at 27 C. A best code beyond -16 to 15 gives the nearest code, a FAIL line and exit status 3. The code is then programmed into the fuses that drive trim4 to trim0. A trim at one temperature would take the constant part of the die's error, the amplifier's offset, for a slope. On the test dies of tests/cases/tester it picks -4 and +5 where the slope needs +6 and -8.
 
-The trim bench (benches/trim.py) runs this flow on each die. It reads the insertions from the die's nodes (the pad path adds at most 0.021 mV, pad_error), runs the tester package, sweeps the die at the chosen code from -40 to 125 C in 15 C steps and prints its box TC and VREF at 27 C. An extreme of the trimmed curve that falls inside the sweep is taken from the vertex of the parabola through that point and its two neighbours, since the 15 C points alone read the TC up to 0.03 ppm/C low (doc/design_notes.md, row 117). The table gives its figures in the run of section 3; the TC before trim comes from `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit.
+The trim bench (benches/trim.py) runs this flow on each die. It reads the insertions from the die's nodes (the pad path adds at most 0.034 mV, pad_error), runs the tester package, sweeps the die at the chosen code from -40 to 125 C in 15 C steps and prints its box TC and VREF at 27 C. An extreme of the trimmed curve that falls inside the sweep is taken from the vertex of the parabola through that point and its two neighbours, since the 15 C points alone read the TC up to 0.03 ppm/C low (doc/design_notes.md, row 117). The table gives its figures in the run of section 3; the TC before trim comes from `signoff sim signoff/sokvar.toml tc --corner typical --samples 30` on the same commit.
 
 | After trim | Dies | Mean | Sigma | Range |
 |---|---|---|---|---|
-| TC, typical | 30 | 5.00 ppm/C | 0.62 ppm/C | 3.99 to 6.34 ppm/C |
-| TC before trim, the same dies | 30 | 9.81 ppm/C | 3.53 ppm/C | 4.83 to 17.62 ppm/C |
-| VREF at 27 C, typical | 30 | 1172.9 mV | 5.77 mV | 1161.2 to 1187.4 mV |
+| TC, typical | 30 | 5.19 ppm/C | 0.62 ppm/C | 4.10 to 6.60 ppm/C |
+| TC before trim, the same dies | 30 | 10.08 ppm/C | 3.52 ppm/C | 4.59 to 18.05 ppm/C |
+| VREF at 27 C, typical | 30 | 1172.8 mV | 5.73 mV | 1163.0 to 1188.3 mV |
 | Codes chosen | 30 | | | -5 to +6 |
 | TC, nominal die at typical / slow_cold / fast_hot | 1 each | | | 4.76 / 5.65 / 4.54 ppm/C at codes 0 / +3 / -3 |
 
@@ -263,9 +263,9 @@ The model bench (model/fit.py) fits VREF(T) to the core alone, balanced where va
 | gain0 | ripple below the zero | 8.0589e-4 | 8.5027e-4 | 1.4592e-3 |
 | f_zero | zero of the ripple | 811.77 Hz | 589.41 Hz | 1766.3 Hz |
 | f_pole | pole of the ripple | 2.3505 MHz | 1.5594 MHz | 3.0078 MHz |
-| tau_wake | wake time constant | 1.225 us | 1.784 us | 0.846 us |
-| err_mv | worst error against the macro, code 0 | 0.461 mV | 0.739 mV | 0.203 mV |
-| err_ends_mv | the same at codes -16 and 15 | 0.462 mV | 0.739 mV | 0.204 mV |
+| tau_wake | wake time constant | 1.193 us | 1.779 us | 0.747 us |
+| err_mv | worst error against the macro, code 0 | 0.534 mV | 0.819 mV | 0.202 mV |
+| err_ends_mv | the same at codes -16 and 15 | 0.536 mV | 0.820 mV | 0.203 mV |
 
 tau_wake is the macro's wake time divided by ln 200, so that the model settles to 0.5 % at the same time. Its PSRR at 1 kHz equals the macro's by construction.
 
@@ -285,9 +285,8 @@ The amplifier, start-up, buffer and mux are not drawn yet, and the control's lay
 
 The following are missed or not yet built, and are listed in signoff/pending:
 
-- The overshoot on a supply ramp (1.56 % at typical, 1.02 % at fast_hot, row ramp_overshoot_pct).
-- The wake after a short power-down: 10.24 us after 2 us of power-down at slow_cold and 1.98 V (row wake_short_pd), section 6.
-- The wake over mismatch: 1 of 90 dies falls more than 1 % (row wake_fall_mismatch), and 7 of 30 dies at slow_cold take 10.01 to 10.51 us (row wake_mismatch), section 6.
-- The amplifier's offset, 0.557 mV sigma over the 30 dies against 0.3 mV (row ea_offset_sigma), and with it VREF's sigma, 5.91 against 5 mV (row vref_sigma_mismatch). A larger pair with a degenerated mirror met both on earlier dies but broke the wake, so its start-up must be redesigned first (doc/design_notes.md, rows 82 to 88).
+- The overshoot on a supply ramp (1.09 % at fast_hot, row ramp_overshoot_pct).
+- The wake over mismatch: 7 of 30 dies at slow_cold take 10.06 to 10.43 us (row wake_mismatch), section 6.
+- The amplifier's offset, 0.557 mV sigma over the 30 dies against 0.3 mV (row ea_offset_sigma), and with it VREF's sigma, 5.81 against 5 mV (row vref_sigma_mismatch). A larger pair with a degenerated mirror met both on earlier dies but broke the wake, so its start-up must be redesigned first (doc/design_notes.md, rows 82 to 88).
 
-make trim-300 and make tester-check were last run on commit c5fa93e; the start-up's added device of commit 7849cb4 changes the dies that their fixed seeds draw, and neither was run again.
+make trim-300 and make tester-check were last run on commit c5fa93e; the added devices of commits 7849cb4 and 105a428 change the dies that their fixed seeds draw, and neither was run again.
