@@ -295,4 +295,4 @@ Each figure comes from the run named in doc/design_notes.md, rows 121 and 123.
      - Wake after 2 us of power-down at slow_cold, 1.98 V: 10.24 us, as o1 steps down when the assist hands over.
      - moderate
      - Landing: inputs shorted, o1 held at its running level for 0.2 us; 9.40 us.
-     - wake_short_pd; crossings; fault no_assist.
+     - wake_short_pd; crossings; fault no_landing.

@@ -112,10 +112,9 @@ XPrg rf  tm    rs  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 
 XNrf rf  rf    vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * Timer. run holds tm low; once run falls XPtm recharges it, and land ends
 * 0.16 / 0.25 / 0.50 us later at fast_hot / typical / slow_cold (0.22 us at
-* slow_cold with 1.98 V). With its gate at vss XPtm also holds tm high in
-* power-down and on a supply ramp, so no landing happens unless the assist
-* has run; fed from pbias, tm stayed low while the bias was off on the ramp
-* and the supply-ramp peak rose to 5 to 6 %.
+* slow_cold with 1.98 V). Its gate is at vss, not pbias, so tm also sits
+* high in power-down and on a supply ramp with the bias off, and no landing
+* happens unless the assist has run.
 XPtm tm  vss   vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XNtm tm  run   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ outdrives XPtm
 XCtm tm  vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10

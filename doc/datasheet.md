@@ -160,11 +160,11 @@ The assist and the buffer's slew from vss (about 1.7 us) set the wake at slow_co
 
 Over 30 mismatch samples at each corner, after 20 us of power-down, the overshoot stays under 0.015 % and the fall under 0.86 % (fast_hot sample 15; run of section 3, waveforms of the worst dies read). At slow_cold 7 of the 30 dies take 10.06 to 10.43 us against the 10 us of the project row wake_mismatch (the others 8.70 to 9.92 us). On the slowest, sample 7, vbg stays near 0 V for about 5 us after release and then rises without overshoot on the core loop's own settling, and vref follows it. This project row is listed in signoff/pending, with the attempts in doc/design_notes.md, rows 70 to 95, 113 and 114.
 
-After 2, 5 and 20 us of power-down the wake at slow_cold takes 9.41, 9.54 and 9.45 us at 1.62 V, 9.63, 9.68 and 9.50 us at 1.8 V and 9.40, 9.39 and 9.22 us at 1.98 V (wake_short bench, pd from a sky130_fd_sc_hd__buf_2, 2.5 ns steps, circuit of commit 105a428), and at most 9.40 us at every crossing of doc/crossings.md, section 1.5. Released from the power-down operating point, in a scratch copy of the same bench, it takes 6.32, 8.10 and 3.75 us at typical, slow_cold and fast_hot, and vref overshoots 34 % at typical and 3.7 % at slow_cold before it settles. Without the landing after the assist the wake after 2 us of power-down at 1.98 V took 10.24 us (doc/design_notes.md, row 123).
+After 2, 5 and 20 us of power-down the wake at slow_cold takes 9.41, 9.54 and 9.45 us at 1.62 V, 9.63, 9.68 and 9.50 us at 1.8 V and 9.40, 9.39 and 9.22 us at 1.98 V (wake_short bench, pd from a sky130_fd_sc_hd__buf_2, 2.5 ns steps, circuit of commit 105a428), and at most 9.40 us at every crossing of doc/crossings.md, section 1.5. Released from the power-down operating point, in a scratch copy of the same bench, it takes 6.32, 8.10 and 3.75 us at typical, slow_cold and fast_hot, and vref overshoots 34 % at typical and 3.7 % at slow_cold before it settles. In these waveforms vref rises without overshoot (at most 0.013 % above its level), while vbg still falls back by up to 2.1 % of its level as the amplifier takes over, before the buffer releases vref. Without the landing after the assist the wake after 2 us of power-down at 1.98 V took 10.24 us (doc/design_notes.md, row 123).
 
 On a supply ramp of 20 us the amplifier winds up while vdd is too low for the core. vref peaks 0.0043 % above its level at slow_cold, 0.0034 % at typical and 1.09 % at fast_hot (macro bench, same run as section 3). The peak at fast_hot follows the bench's pd pulse released at vdd = 1.49 V, below the supply range, while vdd still ramps (waveform read). A pd release with the supply up gives the wake above, so the converters should hold pd high until the supply is up. The ramp row is missed and listed in signoff/pending.
 
-With pd held low from the first moment of a supply ramp, no pd edge arms the detector, and its preset while the bias is off does. 60 us after ramps of 2, 3 and 5 us from 0 V, with every pin held low by sky130_fd_sc_hd__buf_2 cells on vdd, vref is 1.173 to 1.175 V at the three corners and at ff, -40 C, low passives, with 1.62 and 1.98 V (ramp_pdlow bench, same run as section 3), and at every crossing of doc/crossings.md, sections 1.3 and 1.5. On commit 7849cb4 it stayed in its window from 1.8 to 3.7 us after the ramp ended, and within 0.5 % from 3.1 to 6.3 us. Before the core ran, vref followed vdd up to 0.89 to 1.65 V (1.65 V at fast_hot with a 2 us ramp), and once in its window it could still peak up to 5.7 % above its level (ff, -40 C, 1.62 V, 3 us ramp); the converters should not use vref during the first 7 us after the supply is up (waveforms of the run on commit 7849cb4, before the landing after the assist; not read again).
+With pd held low from the first moment of a supply ramp, no pd edge arms the detector, and its preset while the bias is off does. 60 us after ramps of 2, 3 and 5 us from 0 V, with every pin held low by sky130_fd_sc_hd__buf_2 cells on vdd, vref is 1.173 to 1.175 V at the three corners and at ff, -40 C, low passives, with 1.62 and 1.98 V (ramp_pdlow bench, same run as section 3), and at every crossing of doc/crossings.md, sections 1.3 and 1.5. It enters its window for good 2.3 to 4.8 us after the ramp ends, and stays within 0.5 % from 3.0 to 6.3 us. Before the core runs, vref follows vdd up to 1.17 to 1.65 V (1.65 V at fast_hot with a 2 us ramp); once in its window it rises from the window's lower edge and peaks at most 0.44 % above its level (ff, -40 C, 1.98 V, 5 us ramp), so the converters should not use vref during the first 7 us after the supply is up (waveforms of the same run).
 
 ## 7 Test mux
 

@@ -197,8 +197,9 @@ Each entry gives what failed, its cause, the fix and the run that showed it. Run
 | 127 | Attempt 4: a faster slew of the gate line during the assist, with the clamp's replica XNrp narrowed from W=10 to 8 or 6, so that XN2 carries 7.5 or 10 times the assist's four units in place of 6. With W=6 the wake after 2 us of power-down at slow_cold took 9.96, 9.79 and 9.05 us at 1.98, 1.8 and 1.62 V and the nominal wakes 6.33, 9.05 and 4.33 us, but the supply-ramp peak at typical rose from 1.56 to 1.75 %; with W=8 the wake at 1.98 V still took 10.11 us (ramp peak 1.65 %) | The same clamp bounds how far o1 winds up while the supply ramp holds the core off (row 65), so a higher clamp raises the ramp peak as it speeds the wake | Not taken: W=6 worsens the listed ramp_overshoot_pct by more than a tenth of its figure, and W=8 does not meet the wake | `signoff sim signoff/sokvar.toml wake macro --samples 0 -j 2` and `... wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u -j 2` on two scratch copies of commit c2c2d80 with the change |
 | 128 | Attempt 5 at row 123: a pulse at the fall of run ties o1 to the mirror diode d1 (land = NOR(run, tm); run holds tm low, and after it falls a W=0.5 L=20 PMOS with its gate at vss recharges tm into a 5 x 5 um MIM capacitor). The pulse lasted 43, 70 and 61 ns at fast_hot, typical and slow_cold with 1.98 V. Nominal wakes 6.32 / 9.16 / 4.36 us, 9.56 us after 2 us of power-down at slow_cold and 1.98 V, overshoot at most 0.003 %, fall at most 0.50 %, supply-ramp peak 1.61 / 0.0001 / 1.07 %; but the wake at the crossing fast_hot_1v62 fell 2.01 % (0.72 % before), and over 90 dies wake_fall_mismatch read 2.10 % (typical sample 19; 1.10 % before). With an 8 x 8 um capacitor (107 ns at fast_hot) the wake at fast_hot fell 1.14 %. The same tie with the timer fed from pbias (12 % of a unit into an NMOS gate of W=8 or 16, L=2, or a MIM capacitor of 5 or 8 um) gave supply-ramp peaks of 5.1 to 6.0 % at typical | At slow_cold and 1.98 V the pulse only shares charge between o1 (0.55 V) and d1, which the false vb - va of row 123 has raised to 0.64 V; once it ends the pair pulls o1 down again, to 0.48 V 0.3 us later against 0.58 V running. At fast_hot the gate line is near its level when run falls, and the pair must pull o1 below d1 at once to stop it; the tie holds o1 at d1 instead, and the longer the pulse, the further vbg runs past its level. Fed from pbias, tm did not charge while the bias generator was off on the supply ramp, so land stayed high for up to 13 us with o1 tied to d1 while the core started | Not taken: it breaks the wake's fall at a crossing and worsens the listed wake_fall_mismatch by more than a tenth | `signoff sim signoff/sokvar.toml wake macro --samples 0` at the three corners, `... wake_short --corner slow_cold --at vdd=1.98 --at tpd=2u`, `BENCHES="wake wake_short macro" make crossings` and `... wake --samples 30` on scratch copies of commit bf51a78 with the change; plain ngspice copies of the fast_hot wake deck and the slow_cold 1.98 V wake_short deck saving run, land, o1, d1, cc, the gate line, va and vb |
 | 129 | Attempt 6: o1 and cc tied for about 0.2 us after run falls (a 10 x 10 um capacitor on tm, the same always-on pull-up) to rf, one bias unit into a copy of the mirror unit (W=40 or 48, L=8), at which XN2 sinks P0's running current. The wake after 2 us of power-down at slow_cold and 1.98 V took 9.92 us, and the wake at fast_hot fell 0.85 to 0.89 %. The supply-ramp peak at typical fell from 1.56 to 0.04 % | rf can only sink its one unit. The pair, driven by the false vb - va, sinks about as much from o1, and pulled rf down with o1 from 0.58 to 0.50 V during the tie; after it o1 fell to 0.43 V | Not taken: 0.08 us of margin on the 10 us. The tie to rf with the inputs shorted is row 130 | the runs of row 128 (wake, macro, wake_short) on two scratch copies; a plain ngspice copy of the slow_cold 1.98 V wake_short deck saving rf, land, o1, cc, va and vb |
-| 130 | Repair of row 123, attempt 7: the tie of row 129 with the inputs shorted as well. For about 0.2 us after run falls (0.16 / 0.25 / 0.50 us at fast_hot / typical / slow_cold, 0.22 us at slow_cold with 1.98 V) land shorts va to vb (XNeq) and holds o1 and cc at rf, which is fed only while tm is low | With its inputs shorted the pair neither sinks o1 on the false vb - va nor pulls rf down, and va and vb charge to their emitter level together (0.82 V at slow_cold with 1.98 V, 0.16 us after run falls); the core lands near its running current and the amplifier takes over from the emitters' true difference | Taken. The wake after 2, 5 and 20 us of power-down at slow_cold took 9.41, 9.54 and 9.45 us at 1.62 V, 9.63, 9.68 and 9.50 us at 1.8 V and 9.40, 9.39 and 9.22 us at 1.98 V (10.235 us before at 1.98 V after 2 us), and from the power-down operating point 6.32 / 8.10 / 3.75 us at typical / slow_cold / fast_hot and 6.60 and 7.08 us at slow_cold with 1.8 and 1.98 V. Nominal wakes 6.32 / 9.43 / 3.96 us (6.49 / 9.45 / 4.48 before), overshoot at most 0.0044 %, fall at most 0.51 %; supply-ramp peak 0.0034 / 0.0043 / 1.09 % (1.56 / 0.006 / 1.02 % before). Over 30 dies at each corner the wake falls at most 0.86 % (fast_hot sample 15), so wake_fall_mismatch is met, and overshoots at most 0.015 %, but 7 dies at slow_cold still take 10.06 to 10.43 us, rising monotonically on the core loop's own settling. Every crossing meets the wake rows (doc/crossings.md, section 1.5). From the power-down operating point vref still overshoots 34 % at typical (38 % before). Without the assist's switch (fault no_assist) the wake takes 14.8 and 24.8 us at typical and slow_cold, and without the three landing switches (fault no_landing) the wake after 2 us of power-down at slow_cold and 1.98 V takes 10.26 us | `signoff sim signoff/sokvar.toml wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u,5u,20u`, `... wake --samples 30 -j 4`, every other bench at its rows' corners, `BENCHES="wake wake_short macro ramp_pdlow" JOBS=4 make crossings`, a scratch copy of the wake_short deck released from the power-down operating point, and `... wake` on a copy with tests/faults/no_assist.patch, all on the circuit of this commit; waveforms of the nominal decks and of slow_cold samples 6 and 7 read |
+| 130 | Repair of row 123, attempt 7: the tie of row 129 with the inputs shorted as well. For about 0.2 us after run falls (0.16 / 0.25 / 0.50 us at fast_hot / typical / slow_cold, 0.22 us at slow_cold with 1.98 V) land shorts va to vb (XNeq) and holds o1 and cc at rf, which is fed only while tm is low | With its inputs shorted the pair neither sinks o1 on the false vb - va nor pulls rf down, and va and vb charge to their emitter level together (0.82 V at slow_cold with 1.98 V, 0.16 us after run falls); the core lands near its running current and the amplifier takes over from the emitters' true difference | Taken. The wake after 2, 5 and 20 us of power-down at slow_cold took 9.41, 9.54 and 9.45 us at 1.62 V, 9.63, 9.68 and 9.50 us at 1.8 V and 9.40, 9.39 and 9.22 us at 1.98 V (10.235 us before at 1.98 V after 2 us), and from the power-down operating point 6.32 / 8.10 / 3.75 us at typical / slow_cold / fast_hot and 6.60 and 7.08 us at slow_cold with 1.8 and 1.98 V. Nominal wakes 6.32 / 9.43 / 3.96 us (6.49 / 9.45 / 4.48 before), overshoot at most 0.0044 %, fall at most 0.51 %; supply-ramp peak 0.0034 / 0.0043 / 1.09 % (1.56 / 0.006 / 1.02 % before). Over 30 dies at each corner the wake falls at most 0.86 % (fast_hot sample 15), so wake_fall_mismatch is met, and overshoots at most 0.015 %, but 7 dies at slow_cold still take 10.06 to 10.43 us, rising monotonically on the core loop's own settling. Every crossing meets the wake rows (doc/crossings.md, section 1.5). From the power-down operating point vref still overshoots 34 % at typical (38 % before). Without the assist's switch (fault no_assist) the wake takes 14.8 and 24.8 us at typical and slow_cold, and without the three landing switches (fault no_landing) the wake after 2 us of power-down at slow_cold and 1.98 V takes 10.26 us | `signoff sim signoff/sokvar.toml wake_short --corner slow_cold --at vdd=1.62,1.8,1.98 --at tpd=2u,5u,20u`, `... wake --samples 30 -j 4`, every other bench at its rows' corners, `BENCHES="wake wake_short macro ramp_pdlow" JOBS=4 make crossings`, a scratch copy of the wake_short deck released from the power-down operating point, and `... wake` on a copy with tests/faults/no_assist.patch, all on the circuit of this commit; waveforms read of the nominal decks, of slow_cold samples 6 and 7, fast_hot sample 15 and typical sample 7, of the 13 wake_short runs (vref at most 0.013 % over its level, vbg falling back by up to 2.1 % before vref is released) and of the 15 ramp_pdlow runs |
 | 131 | With the landing's devices of row 130, tc_corners at slow_cold rose from 9.68 to 10.09 ppm/C, model_vref at slow_cold from 0.74 to 0.82 mV and pad_error at fast_hot from 0.021 to 0.034 mV; all stay met. At slow_cold VREF sits 0.001 mV lower up to 50 C, 0.010 mV at 95 C and 0.080 mV at 125 C | The shift grows with temperature like a leakage. Without XNeq the TC read 10.14 ppm/C and without XNld 9.97 ppm/C, and with rf fed at all times (so that XNld sees no drain-source voltage) 10.04 ppm/C, so no single switch accounts for it; not traced further | Open; the rows keep their margin (40 ppm/C, 2 mV and 0.5 mV) | `signoff sim signoff/sokvar.toml tc --corner slow_cold` on commit bf51a78, on the circuit of commit 105a428 and on three scratch copies of it; tc_curve.txt compared point by point |
+| 132 | An attempt at row 123 made before rows 128 to 130: two bias units into each of va and vb through PMOS switches while det is low, so that the emitters are charged before the core runs. The wake took 6.08 us at slow_cold and 5.94 us after 2 us of power-down at 1.98 V, but vref overshot 36.3 % and fell 41.5 % at fast_hot and overshot 5.5 % at typical, with supply-ramp peaks of 5.7 and 29.7 %; with the pulse of row 128 added the fast_hot overshoot was 17.5 % | Below the core's running current the injected current makes va stand above vb, so the pair pushes o1 up with the assist (0.59 V at fast_hot against 0.51 V), the gate line slews faster, and when run falls it runs on to 0.66 V against its level of 0.825 V while the pair, limited to 1 uA into Cc, brings o1 down | Not taken | `signoff sim signoff/sokvar.toml wake macro --samples 0` at the three corners and `... wake_short --corner slow_cold --at vdd=1.98 --at tpd=2u` on scratch copies of commit bf51a78; a plain ngspice copy of the fast_hot wake deck saving va, vb, o1, cc, d1, the gate line, run and det |
 
 ## 3 Spread over mismatch
 
